@@ -1,0 +1,205 @@
+"""Sizing of the godualiffilter leapfrog (architecture section 1).
+
+A doubly terminated third-order Butterworth ladder (g1 = 1, g2 = 2, g3 = 1), simulated by leapfrog with
+CFOA lossy and lossless integrators, is shifted by s -> s - j w_IF with grounded resistors R_IF,k
+("Low-Voltage Complex Filters Using Current Feedback Operational Amplifiers", section 2, equations (1)
+to (4); "General synthesis of complex analogue filters", section 2).
+
+    w_c = 1 / (Ro C1)     C1 = C3 = g1 / (Ro w_c),  C2 = g2 / (Ro w_c)
+    R_IF,k = 1 / (w_IF C_k)
+    R_in = Ro / 2 (input weight 2G: 0 dB passband gain)
+
+Each C_k is a node total: the MIM drawn is C_k less the node's estimated parasitic load (switch, Y gates,
+Z outputs, wire), which PARASITIC_F lists.
+
+Run as a script, it prints the sizes, the rppd and cap_cmim geometry and the peak X current of every CFOA
+for a 100 mV peak tone, from which the CFOA scale k of each instance follows.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+RO = 15e3                      # ohm, impedance level of the original (Table 1)
+F_PROTO = 0.95e6               # Hz, prototype -3 dB frequency: band 1.90 MHz wide
+F_IF = 1.92e6                  # Hz, centre: centres the kit's R*C spread in 1.5 to 2.5 MHz
+G_LADDER = (1.0, 2.0, 1.0)     # doubly terminated third-order Butterworth
+
+# rppd: 260 ohm/sq typical (cornerRES.lib res_typ), TC1 +170 ppm/K; head resistance rzspec/w = 35 um.ohm / w
+RPPD_RSH = 260.0
+RPPD_RZ = 35e-6
+RPPD_W = 1.0e-6                # um: wide enough for 1.5 % sheet mismatch to average; 0.5 um kit minimum
+# cap_cmim: 1.5 fF/um2 area, 40 aF/um sidewall (capacitors_mod.lib cmim_core)
+CMIM_CA = 1.5e-3               # F/m2
+CMIM_CP = 40e-12               # F/m
+CMIM_MAX_SIDE = 75e-6          # kit range 7 to 75 um
+
+# Estimated parasitic load of each integrating node, farads. Each N_k carries: one precharge switch
+# (transmission gate drain, about 10 fF), the Y gates of the CFOAs that read it (about 30 fF each with
+# gate-bulk not bootstrapped), the Z outputs that drive it (cascode drains, about 15 fF each) and wire
+# (about 20 fF). The count of Y readers and Z writers per node follows architecture section 2.
+C_SWITCH = 10e-15
+C_YGATE = 30e-15
+C_ZOUT = 15e-15
+C_WIRE = 20e-15
+# node: (Y readers, Z writers) in the I path, the Q path the same or fewer; the I path is used for both
+NODE_LOAD = {
+    1: (3, 1),   # N1: read by M2, F? no: M2 and K1 of both paths -> Y of M2, K1I/K1Q; written by M1
+    2: (4, 1),   # N2: read by M3, F2, K2I, K2Q; written by M2
+    3: (3, 2),   # N3: read by F3, K3I/K3Q, M3's W loop; written by M3 and (Q path) K3Q
+}
+
+
+def parasitic_f(node: int) -> float:
+    """Estimated parasitic capacitance on integrating node N_node, farads."""
+    ny, nz = NODE_LOAD[node]
+    return C_SWITCH + ny * C_YGATE + nz * C_ZOUT + C_WIRE
+
+
+@dataclass
+class Sizing:
+    ro: float = RO
+    f_proto: float = F_PROTO
+    f_if: float = F_IF
+    c: tuple = field(default=())
+    r_if: tuple = field(default=())
+    r_in: float = 0.0
+
+    @property
+    def w_c(self) -> float:
+        return 2 * math.pi * self.f_proto
+
+    @property
+    def w_if(self) -> float:
+        return 2 * math.pi * self.f_if
+
+
+def size(ro: float = RO, f_proto: float = F_PROTO, f_if: float = F_IF, g=G_LADDER) -> Sizing:
+    """Ro, C_k, R_IF,k and R_in for the given impedance level, prototype edge and IF."""
+    if ro <= 0 or f_proto <= 0 or f_if <= 0:
+        raise ValueError("Ro, prototype frequency and IF must be positive")
+    w_c = 2 * math.pi * f_proto
+    w_if = 2 * math.pi * f_if
+    c = tuple(gk / (ro * w_c) for gk in g)
+    r_if = tuple(1.0 / (w_if * ck) for ck in c)
+    return Sizing(ro=ro, f_proto=f_proto, f_if=f_if, c=c, r_if=r_if, r_in=ro / 2)
+
+
+def r_if_for(c_k: float, f_if: float) -> float:
+    """R_IF = 1 / (w_IF C): the shift resistor for capacitor c_k."""
+    if c_k <= 0 or f_if <= 0:
+        raise ValueError("capacitance and IF must be positive")
+    return 1.0 / (2 * math.pi * f_if * c_k)
+
+
+def rppd_length(r: float, w: float = RPPD_W, rsh: float = RPPD_RSH) -> float:
+    """Body length of an rppd of resistance r: r = rsh L / w + 2 * rz / w (both heads)."""
+    body = r - 2 * RPPD_RZ / w
+    if body <= 0:
+        raise ValueError(f"{r} ohm is shorter than the heads of a {w * 1e6} um rppd")
+    return body * w / rsh
+
+
+def cmim_side(c: float) -> float:
+    """Side of a square cap_cmim of capacitance c (area and sidewall terms), metres."""
+    # CA s^2 + 4 CP s - c = 0
+    a, b = CMIM_CA, 4 * CMIM_CP
+    return (-b + math.sqrt(b * b + 4 * a * c)) / (2 * a)
+
+
+def mim_values(s: Sizing) -> tuple:
+    """The MIM to draw on each node: node total less its estimated parasitic load."""
+    return tuple(ck - parasitic_f(k + 1) for k, ck in enumerate(s.c))
+
+
+def node_voltages(s: Sizing, f: float) -> tuple:
+    """Complex phasors V1, V2, V3 per volt of complex input at frequency f (f < 0 is the image).
+
+    Solves (j w - j w_IF) C_k V_k = currents of the leapfrog with G = 1/Ro:
+        C1: 2G Vin - G V1 - G V2;  C2: G V1 - G V3;  C3: G V2 - G V3
+    """
+    g = 1.0 / s.ro
+    sk = 1j * 2 * math.pi * f - 1j * s.w_if
+    c1, c2, c3 = s.c
+    # matrix form A V = b
+    a = [[sk * c1 + g, g, 0], [-g, sk * c2, g], [0, -g, sk * c3 + g]]
+    b = [2 * g, 0, 0]
+    return _solve3(a, b)
+
+
+def _solve3(a, b):
+    """Cramer's rule for a 3x3 complex system."""
+    def det(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    d = det(a)
+    if abs(d) == 0:
+        raise ZeroDivisionError("singular leapfrog matrix")
+    out = []
+    for col in range(3):
+        m = [row[:] for row in a]
+        for r in range(3):
+            m[r][col] = b[r]
+        out.append(det(m) / d)
+    return tuple(out)
+
+
+def x_currents(s: Sizing, f: float, vin: float = 0.1) -> dict:
+    """Peak X-stage current of every CFOA, amperes, for a wanted tone of vin peak per path at f.
+
+    The Q voltage phasor of a complex phasor V is -j V. A '-' term enters the main's X node, so the main's
+    X stage carries its own term less the injected ones (architecture section 2).
+    """
+    g = 1.0 / s.ro
+    gif = [1.0 / r for r in s.r_if]
+    v1, v2, v3 = (vin * v for v in node_voltages(s, f))
+    q = lambda v: -1j * v          # Q-path phasor of a complex node voltage
+    cur = {
+        "M1I": 2 * g * vin - g * v2 - gif[0] * q(v1),
+        "M1Q": 2 * g * q(vin) - g * q(v2),
+        "M2I": g * v1 - g * v3 - gif[1] * q(v2),
+        "M2Q": g * q(v1) - g * q(v3),
+        "M3I": g * v2 - gif[2] * q(v3),
+        "M3Q": g * q(v2),
+        "F2": g * v2,
+        "F3": g * v3,
+        "K1": gif[0] * v1,
+        "K2": gif[1] * v2,
+        "K3": gif[2] * v3,
+        # currents of the X resistors alone (the X-Y buffer's output current excluding injections)
+    }
+    return {k: abs(v) for k, v in cur.items()}
+
+
+def peak_x_currents(s: Sizing, f_lo: float = 0.5e6, f_hi: float = 4.0e6, n: int = 351,
+                    vin: float = 0.1) -> dict:
+    """Largest X current of each CFOA over f_lo..f_hi for the wanted tone and for the image."""
+    peak: dict = {}
+    for i in range(n):
+        f = f_lo + (f_hi - f_lo) * i / (n - 1)
+        for sign in (1, -1):
+            for k, v in x_currents(s, sign * f, vin).items():
+                peak[k] = max(peak.get(k, 0.0), v)
+    return peak
+
+
+def main() -> None:
+    s = size()
+    print(f"Ro = {s.ro / 1e3:.2f} kOhm, R_in = {s.r_in / 1e3:.2f} kOhm, "
+          f"prototype {s.f_proto / 1e6:.3f} MHz, IF {s.f_if / 1e6:.3f} MHz")
+    mims = mim_values(s)
+    for k in range(3):
+        lr = rppd_length(s.r_if[k])
+        side = cmim_side(mims[k])
+        print(f"N{k + 1}: C = {s.c[k] * 1e12:.3f} pF (parasitic {parasitic_f(k + 1) * 1e15:.0f} fF, "
+              f"MIM {mims[k] * 1e12:.3f} pF, square side {side * 1e6:.2f} um); "
+              f"R_IF = {s.r_if[k] / 1e3:.3f} kOhm (rppd w {RPPD_W * 1e6:.1f} um, l {lr * 1e6:.2f} um)")
+    print(f"Ro rppd: l {rppd_length(s.ro) * 1e6:.2f} um; R_in rppd: l {rppd_length(s.r_in) * 1e6:.2f} um")
+    for k, v in sorted(peak_x_currents(s).items()):
+        print(f"peak X current {k}: {v * 1e6:.1f} uA")
+
+
+if __name__ == "__main__":
+    main()
