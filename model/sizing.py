@@ -26,10 +26,13 @@ F_PROTO = 0.95e6               # Hz, prototype -3 dB frequency: band 1.90 MHz wi
 F_IF = 1.92e6                  # Hz, centre: centres the kit's R*C spread in 1.5 to 2.5 MHz
 G_LADDER = (1.0, 2.0, 1.0)     # doubly terminated third-order Butterworth
 
-# rppd: 260 ohm/sq typical (cornerRES.lib res_typ), TC1 +170 ppm/K; head resistance rzspec/w = 35 um.ohm / w
-RPPD_RSH = 260.0
+# rppd at tt, 27 C: R = RSH_EFF l / (w + 6 nm) + 2 RZ / w. RSH_EFF is the kit's 260 ohm/sq as the r3_cmc model
+# gives it (fitted to ngspice: 14.822 kOhm for w 1 um, l 57.42 um; 2.639 kOhm for l 10 um); RZ = rzspec = 35 ohm.um
+# per head. TC1 +170 ppm/K.
+RPPD_RSH = 258.5
+RPPD_DW = 6e-9
 RPPD_RZ = 35e-6
-RPPD_W = 1.0e-6                # um: wide enough for 1.5 % sheet mismatch to average; 0.5 um kit minimum
+RPPD_W = 1.0e-6                # 1 um: twice the kit minimum, so width error and the 1.5 % sheet spread average
 # cap_cmim: 1.5 fF/um2 area, 40 aF/um sidewall (capacitors_mod.lib cmim_core)
 CMIM_CA = 1.5e-3               # F/m2
 CMIM_CP = 40e-12               # F/m
@@ -43,12 +46,13 @@ C_SWITCH = 10e-15
 C_YGATE = 30e-15
 C_ZOUT = 15e-15
 C_WIRE = 20e-15
-# node: (Y readers, Z writers) in the I path, the Q path the same or fewer; the I path is used for both
+# node: (Y inputs that read it, Z outputs that drive it), taking the larger of the two paths:
 NODE_LOAD = {
-    1: (3, 1),   # N1: read by M2, F? no: M2 and K1 of both paths -> Y of M2, K1I/K1Q; written by M1
-    2: (4, 1),   # N2: read by M3, F2, K2I, K2Q; written by M2
-    3: (3, 2),   # N3: read by F3, K3I/K3Q, M3's W loop; written by M3 and (Q path) K3Q
+    1: (2, 2),   # N1: Y of M2 and of the opposite path's K1; Z of M1 and (Q path) K1Q
+    2: (3, 2),   # N2: Y of M3, F2 and the opposite K2; Z of M2 and (Q path) K2Q
+    3: (3, 2),   # N3: Y of F3, the opposite K3 and M3's W buffer; Z of M3 and (Q path) K3Q
 }
+MIM_UNITS = (2, 4, 2)          # cap_cmim units per node: side under the kit's 75 um, I and Q interleavable
 
 
 def parasitic_f(node: int) -> float:
@@ -98,7 +102,12 @@ def rppd_length(r: float, w: float = RPPD_W, rsh: float = RPPD_RSH) -> float:
     body = r - 2 * RPPD_RZ / w
     if body <= 0:
         raise ValueError(f"{r} ohm is shorter than the heads of a {w * 1e6} um rppd")
-    return body * w / rsh
+    return body * (w + RPPD_DW) / rsh
+
+
+def rppd_ohm(l: float, w: float = RPPD_W, rsh: float = RPPD_RSH) -> float:
+    """Resistance of an rppd of body length l and width w at tt, 27 C."""
+    return rsh * l / (w + RPPD_DW) + 2 * RPPD_RZ / w
 
 
 def cmim_side(c: float) -> float:
@@ -111,6 +120,18 @@ def cmim_side(c: float) -> float:
 def mim_values(s: Sizing) -> tuple:
     """The MIM to draw on each node: node total less its estimated parasitic load."""
     return tuple(ck - parasitic_f(k + 1) for k, ck in enumerate(s.c))
+
+
+def mim_units(s: "Sizing") -> tuple:
+    """(units, square side in metres, capacitance of one unit) for each node's MIM."""
+    out = []
+    for k, c in enumerate(mim_values(s)):
+        n = MIM_UNITS[k]
+        side = cmim_side(c / n)
+        if side > CMIM_MAX_SIDE or side < 7e-6:
+            raise ValueError(f"N{k + 1}: unit side {side * 1e6:.1f} um is outside the kit's 7 to 75 um")
+        out.append((n, side, c / n))
+    return tuple(out)
 
 
 def node_voltages(s: Sizing, f: float) -> tuple:
@@ -190,11 +211,10 @@ def main() -> None:
     print(f"Ro = {s.ro / 1e3:.2f} kOhm, R_in = {s.r_in / 1e3:.2f} kOhm, "
           f"prototype {s.f_proto / 1e6:.3f} MHz, IF {s.f_if / 1e6:.3f} MHz")
     mims = mim_values(s)
-    for k in range(3):
+    for k, (n, side, cu) in enumerate(mim_units(s)):
         lr = rppd_length(s.r_if[k])
-        side = cmim_side(mims[k])
         print(f"N{k + 1}: C = {s.c[k] * 1e12:.3f} pF (parasitic {parasitic_f(k + 1) * 1e15:.0f} fF, "
-              f"MIM {mims[k] * 1e12:.3f} pF, square side {side * 1e6:.2f} um); "
+              f"MIM {mims[k] * 1e12:.3f} pF = {n} x {cu * 1e12:.4f} pF, side {side * 1e6:.2f} um); "
               f"R_IF = {s.r_if[k] / 1e3:.3f} kOhm (rppd w {RPPD_W * 1e6:.1f} um, l {lr * 1e6:.2f} um)")
     print(f"Ro rppd: l {rppd_length(s.ro) * 1e6:.2f} um; R_in rppd: l {rppd_length(s.r_in) * 1e6:.2f} um")
     for k, v in sorted(peak_x_currents(s).items()):

@@ -1,0 +1,36 @@
+godualiffilter AC: wanted and image responses of the analog core
+* The core runs as the sequencer leaves it after ready: en high, pre low, both given as logic levels through
+* the kit's cells. I and Q come from 1 kOhm sources at VDD/2; each output drives a 2 pF next stage.
+* Run 1: Q source at -90 degrees (Q lags I: the wanted, positive-frequency band).
+* Run 2: Q source at +90 degrees: the image (the response at -f).
+* measure/ac.py reads both sweeps and prints centre, bandwidth, peak gain, image rejection and 7 MHz
+* attenuation, the worse of the I and Q outputs.
+.include $ROOT/ip/cint.sp
+.include $ROOT/ip/filter.sp
+.include $ROOT/ip/core.sp
+
+vdd vdd 0 {vdd}
+Iref vdd ibias 10u                         ; bench reference: 10 uA from vdd (counted in the supply)
+Ven enl 0 {vdd}                            ; enable, logic high
+Vpre prel 0 0                              ; precharge released, logic low
+XBE enl en vdd 0 sg13g2_buf_2              ; en through kit cells, as the top drives it
+XIE enl enb vdd 0 sg13g2_inv_2
+XBP prel pre vdd 0 sg13g2_buf_2
+XIP prel preb vdd 0 sg13g2_inv_2
+VinI sI 0 dc {vdd/2} ac 1 0                ; I source
+VinQ sQ 0 dc {vdd/2} ac 1 -90              ; Q source, lagging I: wanted
+RsI sI inI 1k                              ; 1 kOhm source impedance
+RsQ sQ inQ 1k
+XDUT vdd 0 inI inQ outI outQ vbi vbq ibias en enb pre preb gdcore
+CLI outI 0 2p                              ; next stage
+CLQ outQ 0 2p
+
+.control
+save v(outI) v(outQ)
+ac dec 200 100k 20Meg
+wrdata ac_wanted.txt mag(v(outI)) mag(v(outQ))
+alter @VinQ[acphase] = 90
+ac dec 200 100k 20Meg
+wrdata ac_image.txt mag(v(outI)) mag(v(outQ))
+.endc
+.end

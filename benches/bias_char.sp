@@ -1,0 +1,108 @@
+bias_char: bias lines, unit currents under the gate load, supply and power-down current
+* The bias block with its full gate load: on each line the 16 CFOAs and 2 VB buffers put about
+* 16 x 4 unit gates; here 63 units sit on each line as load banks in operation (NMOS and PMOS unit
+* banks with their cascode banks, drains held at vdd/2 by bench sources on their own supplies, so their
+* 5 uA each is not counted as IP current), plus one cascoded probe unit per polarity (its current is
+* the 64th) and one plain probe unit per polarity at |VDS| = 0.25 V, the contract's condition.
+* The 10 uA reference is a bench-only current source from vdd that follows en. en enters through 1 kOhm
+* with 5 ns edges and the kit's buffer; enb comes from the kit's inverter.
+*
+* Printed: vbn_v, vbp_v (as vdd - vbp), vcn_v, vcp_v (as vdd - vcp); in_casc_ua, ip_casc_ua (cascoded
+* probe units), vds_n_casc_v, vds_p_casc_v (their unit's |VDS|), in_025_ua, ip_025_ua (plain probe units
+* at |VDS| = 0.25 V); idd_ua (supply current of the IP blocks incl. the 10 uA, transient average, enabled)
+* and ipd_85c_ua (the same with en low at 85 C).
+
+Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
+Vmid mid 0 {vdd/2}
+
+* enable: low until 1 us, 5 ns edge, through 1 kOhm and the kit's cells
+Ven ens 0 PWL(0 0 1u 0 1.005u {vdd})
+Ren ens ens1 1k
+Xbuf en ens1 vdd 0 sg13g2_buf_2
+Xinv enb en vdd 0 sg13g2_inv_1
+
+* bench reference: 10 uA from vdd into ibias, follows en (5 ns edge)
+Iref vdd ibias PWL(0 0 1u 0 1.005u 10u)
+
+XDUT ibias en enb vbn vbp vcn vcp vdd 0 bias
+
+* ---- gate load: 63 units per line, in operation ----
+XLN  lns  vbn 0   0    sg13_lv_nmos w=126u l=1u ng=63 as=37.8p ad=37.8p ps=378u pd=378u
+XLNC mid  vcn lns 0    sg13_lv_nmos w=126u l=1u ng=63 as=37.8p ad=37.8p ps=378u pd=378u
+XLP  lps  vbp vddl vddl sg13_lv_pmos w=378u l=1u ng=63 as=113p ad=113p ps=882u pd=882u
+XLPC mid  vcp lps vddl sg13_lv_pmos w=378u l=1u ng=63 as=113p ad=113p ps=882u pd=882u
+* cascoded probe units (the 64th on each line), drains at vdd/2 through 0 V ammeters
+Vqn mid qnd 0
+XQN  qns  vbn 0   0    sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XQNC qnd  vcn qns 0    sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Vqp qpd mid 0
+XQP  qps  vbp vddl vddl sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XQPC qpd  vcp qps vddl sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* plain probe units at |VDS| = 0.25 V
+Vn25 n25 0 0.25
+XQN25 n25 vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Vp25 p25 0 {vdd-0.25}
+XQP25 p25 vbp vddl vddl sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+
+.options method=gear reltol=1e-4
+.control
+save v(vbn) v(vbp) v(vcn) v(vcp) v(qns) v(qps) v(vdd) i(Vdd) i(Vqn) i(Vqp) i(Vn25) i(Vp25)
+tran 2n 3u
+let ok = 1
+meas tran vbn_m avg v(vbn) from=2.5u to=3u
+meas tran vbp_m avg v(vbp) from=2.5u to=3u
+meas tran vcn_m avg v(vcn) from=2.5u to=3u
+meas tran vcp_m avg v(vcp) from=2.5u to=3u
+meas tran vqns avg v(qns) from=2.5u to=3u
+meas tran vqps avg v(qps) from=2.5u to=3u
+meas tran iqn avg i(Vqn) from=2.5u to=3u
+meas tran iqp avg i(Vqp) from=2.5u to=3u
+meas tran in25 avg i(Vn25) from=2.5u to=3u
+meas tran ip25 avg i(Vp25) from=2.5u to=3u
+meas tran idd avg i(Vdd) from=2.5u to=3u
+meas tran vddm avg v(vdd) from=2.5u to=3u
+* a failed measure leaves no vector: mark the run failed rather than print a stale value
+if (length(vbn_m) < 1) or (length(idd) < 1) or (length(iqn) < 1) or (length(iqp) < 1)
+  let ok = 0
+end
+if ok = 1
+  let vbn_v = vbn_m
+  let vbp_v = vddm - vbp_m
+  let vcn_v = vcn_m
+  let vcp_v = vddm - vcp_m
+  let in_casc_ua = iqn / 1u
+  let ip_casc_ua = iqp / 1u
+  let vds_n_casc_v = vqns
+  let vds_p_casc_v = vddm - vqps
+  let in_025_ua = -in25 / 1u
+  let ip_025_ua = ip25 / 1u
+  let idd_ua = -idd / 1u
+  echo "vbn_v = $&vbn_v"
+  echo "vbp_v = $&vbp_v"
+  echo "vcn_v = $&vcn_v"
+  echo "vcp_v = $&vcp_v"
+  echo "in_casc_ua = $&in_casc_ua"
+  echo "ip_casc_ua = $&ip_casc_ua"
+  echo "vds_n_casc_v = $&vds_n_casc_v"
+  echo "vds_p_casc_v = $&vds_p_casc_v"
+  echo "in_025_ua = $&in_025_ua"
+  echo "ip_025_ua = $&ip_025_ua"
+  echo "idd_ua = $&idd_ua"
+else
+  echo "ERROR: bias_char enabled transient failed"
+  echo "idd_ua = 1e9"
+end
+* power-down at 85 C: the same transient, averaged while en is still low
+option temp=85
+tran 2n 1u
+meas tran ipd avg i(Vdd) from=0.5u to=0.95u
+if length(ipd) < 1
+  echo "ERROR: bias_char power-down transient failed"
+  echo "ipd_85c_ua = 1e9"
+else
+  let ipd_85c_ua = -ipd / 1u
+  echo "ipd_85c_ua = $&ipd_85c_ua"
+end
+.endc
+.end

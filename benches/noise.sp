@@ -1,0 +1,47 @@
+godualiffilter noise: input-referred noise from .noise, per path
+* The core as it runs after ready (en high, pre low, through kit cells), I and Q from 1 kOhm sources at VDD/2,
+* outputs into 2 pF. For each path: .noise at its output (all sources on; the bench's 1 kOhm sources are
+* included, a conservative choice) and an AC run with the complex (wanted) drive for |H_w(f)| on the same
+* grid. measure/noise.py refers the density to the input at each frequency:
+*   v_in = sqrt( integral 1..3 MHz of 2 S_out^2 / |H_w|^2 df )
+* and measure/noise_share.py prints each block's share from the per-device summary.
+* This is a .noise estimate of a continuous-time circuit: the clocked sequencer is static here.
+.include $ROOT/ip/cint.sp
+.include $ROOT/ip/filter.sp
+.include $ROOT/ip/core.sp
+.options sparse
+
+vdd vdd 0 {vdd}
+Iref vdd ibias 10u                         ; bench reference: 10 uA from vdd
+Ven enl 0 {vdd}                            ; enable, logic high
+Vpre prel 0 0                              ; precharge released
+XBE enl en vdd 0 sg13g2_buf_2
+XIE enl enb vdd 0 sg13g2_inv_2
+XBP prel pre vdd 0 sg13g2_buf_2
+XIP prel preb vdd 0 sg13g2_inv_2
+VinI sI 0 dc {vdd/2} ac 1 0
+VinQ sQ 0 dc {vdd/2} ac 1 -90              ; wanted drive for the gain runs
+RsI sI inI 1k
+RsQ sQ inQ 1k
+XDUT vdd 0 inI inQ outI outQ vbi vbq ibias en enb pre preb gdcore
+CLI outI 0 2p
+CLQ outQ 0 2p
+
+.control
+ac lin 41 1Meg 3Meg
+wrdata gain_i.txt mag(v(outI))
+wrdata gain_q.txt mag(v(outQ))
+noise v(outI) VinI lin 41 1Meg 3Meg
+setplot noise1
+wrdata noise_i.txt onoise_spectrum
+noise v(outQ) VinQ lin 41 1Meg 3Meg
+setplot noise3
+wrdata noise_q.txt onoise_spectrum
+noise v(outI) VinI lin 41 1Meg 3Meg 41
+setplot noise6
+print all > shares_i.txt
+noise v(outQ) VinQ lin 41 1Meg 3Meg 41
+setplot noise8
+print all > shares_q.txt
+.endc
+.end

@@ -1,0 +1,74 @@
+pchsw bench: on-resistance, off leakage and added capacitance of the precharge switch
+* Four copies of the switch, each with its own ideal probes (bench only):
+*  X1 closed, a at vdd/2 + 1 mV, b at vdd/2: ron_kohm = 1 mV / I (both ends at vdd/2; 0.54 V at ss_cold)
+*  X2 open, a at vdd/2 + 170 mV, b at vdd/2; X3 open, a at vdd/2 - 170 mV: leak_pa = worst |I| out of a
+*     (channel, junction and gate current together: all of it discharges the filter node)
+*  X4 open, AC on a; X5 open, AC on b: cadd_ff = worst of C(a), C(b) at 1 MHz, from Im(I) / (2 pi f)
+* Also printed for information: ron_lo_kohm and ron_hi_kohm with both ends at vdd/2 -/+ 170 mV, and
+* the supply vdd_v that the corner set.
+* Gate levels pre/preb are static rails here (the switch is characterised, not the driver).
+
+Vdd vdd 0 {vdd}
+Vvb vb 0 {vdd/2}
+Von on 0 {vdd}
+Voff off 0 0
+
+* closed, at vdd/2
+Va1 a1 0 {vdd/2+1m}
+X1 a1 vb on off vdd 0 pchsw
+* closed, both ends at vdd/2 - 170 mV and vdd/2 + 170 mV
+Vbl bl 0 {vdd/2-0.17}
+Val al 0 {vdd/2-0.17+1m}
+X6 al bl on off vdd 0 pchsw
+Vbh bh 0 {vdd/2+0.17}
+Vah ah 0 {vdd/2+0.17+1m}
+X7 ah bh on off vdd 0 pchsw
+* open, +-170 mV across
+Va2 a2 0 {vdd/2+0.17}
+X2 a2 vb off on vdd 0 pchsw
+Va3 a3 0 {vdd/2-0.17}
+X3 a3 vb off on vdd 0 pchsw
+* open, capacitance of each side
+Va4 a4 0 dc {vdd/2} ac 1
+Vb4 b4 0 dc {vdd/2}
+X4 a4 b4 off on vdd 0 pchsw
+Va5 a5 0 dc {vdd/2}
+Vb5 b5 0 dc {vdd/2} ac 1
+X5 a5 b5 off on vdd 0 pchsw
+
+.control
+op
+let ron = -1m / i(Va1) / 1k
+let ronl = -1m / i(Val) / 1k
+let ronh = -1m / i(Vah) / 1k
+let l2 = abs(i(Va2)) / 1p
+let l3 = abs(i(Va3)) / 1p
+let leak = l3
+if l2 gt l3
+  let leak = l2
+end
+* sanity: a closed switch has a finite positive R; a failed op leaves nothing sane
+if (ron le 0) or (ron gt 1e6)
+  echo "ERROR: on-resistance out of range, op failed"
+  let ron = 1e9
+end
+let vsup = v(vdd)
+echo "vdd_v = $&vsup"
+echo "ron_kohm = $&ron"
+echo "ron_lo_kohm = $&ronl"
+echo "ron_hi_kohm = $&ronh"
+echo "leak_pa = $&leak"
+ac lin 1 1meg 1meg
+let ca = -imag(i(Va4)) / (2*pi*1e6) / 1f
+let cb = -imag(i(Vb5)) / (2*pi*1e6) / 1f
+let cadd = cb
+if ca gt cb
+  let cadd = ca
+end
+if (ca le 0) or (cb le 0)
+  echo "ERROR: capacitance not positive, ac failed"
+  let cadd = 1e9
+end
+echo "cadd_ff = $&cadd"
+.endc
+.end

@@ -1,0 +1,68 @@
+* seq: wake-up sequencer of godualiffilter, as ngspice sees it
+*
+* The logic is rtl/seq.sv, compiled by `make rtl` to build/seq.vvp and run inside ngspice by the XSPICE
+* d_cosim model through Icarus (ivlng). Around it:
+*  - kit input buffers (sg13g2 standard cells, transistor level) on clk, rst_n and en: the pins see a real
+*    gate load and a real threshold; the count pins are static straps and go to their bridges directly;
+*  - adc_bridge models at vdd/2 turn the buffered levels into logic for d_cosim;
+*  - dac_bridge models at 0 / vdd stand for the logic's own output flops;
+*  - kit cells drive the analog side: pre and preb to six precharge switches (pchsw) and the VB
+*    reference's pre input, and the ready pin;
+*  - enq / enqb: en buffered by kit cells only, with no clock and no logic in the path, for the bias
+*    block's power-down gates, the two VB buffers and the 16 CFOAs.
+* The bridges and d_cosim are the only ideal parts: they stand for the digital logic itself. Every
+* analog-facing net is driven by kit transistors. Bridge delays are set here (XSPICE defaults to 1 ns).
+*
+* ports, in this order: clk rst_n en (inputs), count5 .. count0 (static count, MSB first; 47 = 101111),
+*   pre preb (precharge: pre high = switches closed), ready (output), enq enqb (en, buffered: enq high
+*   = on), vdd vss
+* needs: .param vdd (the corner's supply; signoff sets it) and build/seq.vvp (`make rtl`).
+
+.subckt seq clk rst_n en count5 count4 count3 count2 count1 count0 pre preb ready enq enqb vdd vss
+
+* ---- input buffers (kit cells) ----
+* buf_1 on clk and rst_n: smallest load on the 32 MHz source, one clean edge into the bridge.
+XBclk clk_b clk vdd vss sg13g2_buf_1
+XBrst rst_b rst_n vdd vss sg13g2_buf_1
+* buf_2 on en: it feeds the logic's bridge and the two large enq / enqb drivers below.
+XBen en_b en vdd vss sg13g2_buf_2
+
+* ---- analog to logic: thresholds at vdd/2, 10 ps: the input buffers carry the real delay ----
+Aclk [clk_b rst_b en_b count5 count4 count3 count2 count1 count0]
++    [d_clk d_rst_n d_en d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] seq_adc
+.model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* ---- the logic: rtl/seq.sv in Icarus. Inputs in port order (clk, rst_n, en, count[5:0] MSB first),
+*      outputs (pre, ready) ----
+Aseq [d_clk d_rst_n d_en d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] [d_pre d_ready] seq_logic
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"]
+
+* ---- logic to analog: 0 / vdd, 100 ps edges for the logic's own output flops ----
+Adac [d_pre d_ready] [pre_l ready_l] seq_dac
+.model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++ t_rise=100p t_fall=100p
+
+* ---- pre / preb drivers (kit cells) ----
+* Load on each: six pchsw gates (sg13_lv W = 5u L = 1u, about 40 fF each), the VB reference's pre gate
+* and the route across the filter: about 0.4 pF. buf_4 / inv_4 switch that in well under 1 ns, far
+* inside one 31 ns clock period; preb is one stage shorter than pre, so the PMOS and NMOS edges of
+* the transmission gates stay within one gate delay (about 30 ps) of each other.
+XBpre pre pre_l vdd vss sg13g2_buf_4
+XIpre preb pre_l vdd vss sg13g2_inv_4
+* est. wire: routes to six switches and the VB reference across the filter
+Cw_pre pre vss 100f
+Cw_preb preb vss 100f
+
+* ---- ready driver: buf_2 into the pin (a digital input next door) ----
+XBrdy ready ready_l vdd vss sg13g2_buf_2
+
+* ---- enq / enqb: en straight through kit cells, no clock ----
+* Load: power-down gates of 16 CFOAs, 2 VB buffers and the bias block, a few fF each, plus the route:
+* about 0.5 pF each. buf_8 / inv_8 from the en pin's buf_2 give sub-ns edges, negligible against the
+* 1 us VB settling.
+XBenq enq en_b vdd vss sg13g2_buf_8
+XIenq enqb en_b vdd vss sg13g2_inv_8
+* est. wire: routes to the bias block, both VB buffers and 16 CFOAs
+Cw_enq enq vss 150f
+Cw_enqb enqb vss 150f
+.ends seq

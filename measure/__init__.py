@@ -1,0 +1,1 @@
+"""Measurement code of godualiffilter's benches: reads what a deck wrote and prints `name = number` figures."""
