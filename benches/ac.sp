@@ -10,13 +10,18 @@ godualiffilter AC: wanted and image responses of the analog core
 .include $ROOT/ip/core.sp
 
 vdd vdd 0 {vdd}
-Iref vdd ibias 10u                         ; bench reference: 10 uA from vdd (counted in the supply)
+* bench reference: 10 uA out of vdd into ibias through a kit PMOS mirror (real compliance); its diode side
+* runs from a separate bench supply so that only the 10 uA is counted in vdd's current
+vddr vddr 0 {vdd}
+Irf pdr 0 10u
+XPRD pdr pdr vddr vddr sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XPRS ibias pdr vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 Ven enl 0 {vdd}                            ; enable, logic high
 Vpre prel 0 0                              ; precharge released, logic low
-XBE enl en vdd 0 sg13g2_buf_2              ; en through kit cells, as the top drives it
-XIE enl enb vdd 0 sg13g2_inv_2
-XBP prel pre vdd 0 sg13g2_buf_2
-XIP prel preb vdd 0 sg13g2_inv_2
+XBE en enl vdd 0 sg13g2_buf_2              ; en through kit cells (output first), as the top drives it
+XIE enb enl vdd 0 sg13g2_inv_2
+XBP pre prel vdd 0 sg13g2_buf_2
+XIP preb prel vdd 0 sg13g2_inv_2
 VinI sI 0 dc {vdd/2} ac 1 0                ; I source
 VinQ sQ 0 dc {vdd/2} ac 1 -90              ; Q source, lagging I: wanted
 RsI sI inI 1k                              ; 1 kOhm source impedance

@@ -9,8 +9,9 @@ bias_char: bias lines, unit currents under the gate load, supply and power-down 
 *
 * Printed: vbn_v, vbp_v (as vdd - vbp), vcn_v, vcp_v (as vdd - vcp); in_casc_ua, ip_casc_ua (cascoded
 * probe units), vds_n_casc_v, vds_p_casc_v (their unit's |VDS|), in_025_ua, ip_025_ua (plain probe units
-* at |VDS| = 0.25 V); idd_ua (supply current of the IP blocks incl. the 10 uA, transient average, enabled)
-* and ipd_85c_ua (the same with en low at 85 C).
+* at |VDS| = 0.25 V); idd_ua (supply current
+* of bias, vbref and two vbbuf, incl. the 10 uA, transient average, enabled) and ipd_85c_ua (the same
+* blocks with en low at 85 C, bench reference off).
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
@@ -26,6 +27,17 @@ Xinv enb en vdd 0 sg13g2_inv_1
 Iref vdd ibias PWL(0 0 1u 0 1.005u 10u)
 
 XDUT ibias en enb vbn vbp vcn vcp vdd 0 bias
+* the blocks that share the supply row: reference (its filter bypassed for 1.5 us after en, then
+* released) and both VB buffers, each with a 1 kOhm rppd standing in for the filter resistors, far end
+* at a stiff vdd/2 (no DC current)
+Vpre pres 0 PWL(0 {vdd} 2.5u {vdd} 2.505u 0)
+Rpre pres pres1 1k
+Xbp pre pres1 vdd 0 sg13g2_buf_2
+XR ref pre en vdd 0 vbref
+XVI ref vbi en enb vbn vbp vdd 0 vbbuf
+XVQ ref vbq en enb vbn vbp vdd 0 vbbuf
+XRLI vbi mid 0 rppd w=1u l=3.8u b=0
+XRLQ vbq mid 0 rppd w=1u l=3.8u b=0
 
 * ---- gate load: 63 units per line, in operation ----
 XLN  lns  vbn 0   0    sg13_lv_nmos w=126u l=1u ng=63 as=37.8p ad=37.8p ps=378u pd=378u
@@ -48,20 +60,20 @@ XQP25 p25 vbp vddl vddl sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=
 .options method=gear reltol=1e-4
 .control
 save v(vbn) v(vbp) v(vcn) v(vcp) v(qns) v(qps) v(vdd) i(Vdd) i(Vqn) i(Vqp) i(Vn25) i(Vp25)
-tran 2n 3u
+tran 2n 4u
 let ok = 1
-meas tran vbn_m avg v(vbn) from=2.5u to=3u
-meas tran vbp_m avg v(vbp) from=2.5u to=3u
-meas tran vcn_m avg v(vcn) from=2.5u to=3u
-meas tran vcp_m avg v(vcp) from=2.5u to=3u
-meas tran vqns avg v(qns) from=2.5u to=3u
-meas tran vqps avg v(qps) from=2.5u to=3u
-meas tran iqn avg i(Vqn) from=2.5u to=3u
-meas tran iqp avg i(Vqp) from=2.5u to=3u
-meas tran in25 avg i(Vn25) from=2.5u to=3u
-meas tran ip25 avg i(Vp25) from=2.5u to=3u
-meas tran idd avg i(Vdd) from=2.5u to=3u
-meas tran vddm avg v(vdd) from=2.5u to=3u
+meas tran vbn_m avg v(vbn) from=3.5u to=4u
+meas tran vbp_m avg v(vbp) from=3.5u to=4u
+meas tran vcn_m avg v(vcn) from=3.5u to=4u
+meas tran vcp_m avg v(vcp) from=3.5u to=4u
+meas tran vqns avg v(qns) from=3.5u to=4u
+meas tran vqps avg v(qps) from=3.5u to=4u
+meas tran iqn avg i(Vqn) from=3.5u to=4u
+meas tran iqp avg i(Vqp) from=3.5u to=4u
+meas tran in25 avg i(Vn25) from=3.5u to=4u
+meas tran ip25 avg i(Vp25) from=3.5u to=4u
+meas tran idd avg i(Vdd) from=3.5u to=4u
+meas tran vddm avg v(vdd) from=3.5u to=4u
 * a failed measure leaves no vector: mark the run failed rather than print a stale value
 if (length(vbn_m) < 1) or (length(idd) < 1) or (length(iqn) < 1) or (length(iqp) < 1)
   let ok = 0

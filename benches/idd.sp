@@ -3,6 +3,7 @@ godualiffilter supply current: enabled and ready, inputs at VB
 * clock comes through 50 Ohm with 1 ns edges; count = 47. The inputs follow VB_I and VB_Q through 1 kOhm;
 * outputs carry 2 pF. The 10 uA bench reference comes from vdd and follows en, so it is counted.
 * The supply current is averaged over 3.5 to 4.0 us, after ready (about 1.8 us).
+.include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp

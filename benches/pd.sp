@@ -2,6 +2,7 @@ godualiffilter power-down current: enable low, bench reference off
 * The whole top level with en low throughout and the 10 uA bench reference off (it follows en). The clock
 * runs; the sequencer holds pre high and ready low. Run at 85 C by the row's temperature; the supply current
 * is averaged over the last 1 us of 3 us.
+.include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp

@@ -9,13 +9,18 @@ godualiffilter THD: 100 mV peak 2 MHz quadrature tone per path
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
-Iref vdd ibias 10u                         ; bench reference: 10 uA from vdd
+* bench reference: 10 uA out of vdd into ibias through a kit PMOS mirror (real compliance); its diode side
+* runs from a separate bench supply so that only the 10 uA is counted in vdd's current
+vddr vddr 0 {vdd}
+Irf pdr 0 10u
+XPRD pdr pdr vddr vddr sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+XPRS ibias pdr vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 Ven enl 0 {vdd}
 Vpre prel 0 0
-XBE enl en vdd 0 sg13g2_buf_2
-XIE enl enb vdd 0 sg13g2_inv_2
-XBP prel pre vdd 0 sg13g2_buf_2
-XIP prel preb vdd 0 sg13g2_inv_2
+XBE en enl vdd 0 sg13g2_buf_2
+XIE enb enl vdd 0 sg13g2_inv_2
+XBP pre prel vdd 0 sg13g2_buf_2
+XIP preb prel vdd 0 sg13g2_inv_2
 VinI sI 0 dc {vdd/2} sin({vdd/2} 0.1 2Meg 0 0 0)
 VinQ sQ 0 dc {vdd/2} sin({vdd/2} 0.1 2Meg 0 0 -90)
 RsI sI inI 1k

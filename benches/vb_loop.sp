@@ -1,22 +1,30 @@
-vb_loop: VB buffer loop gain (running and precharging), Z_out at 2 MHz, VB offset and wake-up settling
-* Four VB buffers share one vbref and one bias block (with the CFOAs' gate load on the bias lines):
-*  X1  vbbuf_core, running load, loop opened at fb by Tian's double injection  -> pm_run_deg
-*  X2  vbbuf_core, running load + precharge load through 1 kOhm switches, Tian   -> pm_pre1k_deg
-*  X3  vbbuf_core, running load + precharge load through 5 kOhm switches, Tian   -> pm_pre5k_deg
-*  X4  vbbuf (the product cell, fb tied to vb), running load, precharge load through the kit
-*      precharge switch ip/pchsw.sp driven by pre; AC current into vb         -> zout_2mhz_ohm
-* pm_pre_deg is the worse of the 1k and 5k cases (the precharge switch's R_on lies between them:
-* about 2.5 kOhm at ss_cold); phase_margin_deg is the worst of all three.
+vb_loop: VB buffer loop gain (running and precharging), Z_out and noise at 2 MHz, VB offset and wake-up settling
+* Five VB buffers share one vbref and one bias block (with the CFOAs' gate load on the bias lines):
+*  X1  vbbuf_core, running load, loop opened at fb by Tian's double injection      -> pm_run_deg
+*  X2  vbbuf_core, running load + precharge load through 1 kOhm resistors, Tian    -> pm_pre1k_deg
+*  X3  vbbuf_core, running load + precharge load through 5 kOhm resistors, Tian    -> pm_pre5k_deg
+*  X5  vbbuf_core, running load + precharge load through the kit switch pchsw, closed (pre held
+*      high for the AC runs of X5 by its own logic line), Tian                      -> pm_pchsw_deg
+*  X4  vbbuf (the product cell, fb tied to vb), running load, precharge load through pchsw driven by
+*      the bench's pre; AC current into vb                            -> zout_2mhz_ohm, vb_noise_nv
+*  X6  vbbuf, running load: X4's twin on X4's own vbref (XR2), as VB_I and VB_Q share one in the filter
+* The 1 k and 5 k cases bound the switch's R_on over the corners (architecture.md: 1 to 5 kOhm);
+* X5 is the switch itself. pm_pre_deg is the worst of X2, X3, X5; phase_margin_deg the worst of all.
 * Running load per buffer: the filter resistors that return to this VB, as rppd to a stiff vdd/2
 * (the worst case for stability): R_X of M1 7.5k; M2, M3, F2, F3 15k each; loss Ro of N1, N3 15k each;
 * the opposite path's couplers R_IF 7.42k, 3.71k, 7.42k (1.07 mS in all).
-* Precharge load: 11.2 pF, 22.3 pF, 11.2 pF (ideal bench capacitors standing in for the filter's MIMs)
-* through 1 kOhm or 5 kOhm resistors standing in for the switch (X2, X3), or through pchsw (X4).
-* AC analyses run in the enabled, released state (en high, pre low); then alterparam puts the bench in
-* the wake-up state: bias, reference and buffers off, precharge capacitors at 0 V, en rising at 0.2 us
-* with a 5 ns edge, pre high for the first 1.5 us after en. vb_settle_us is the time from en until VB
-* stays within 1 mV of its final value (4.2 us), worst of X2, X3, X4; vb_offset_mv = VB(X4) - vdd/2
-* at the end. Loop-gain formula checked on a circuit with a known return ratio (3.33 and a pole).
+* Precharge load: 11.2 pF, 22.3 pF, 11.2 pF (ideal bench capacitors standing in for the filter's MIMs).
+* AC and noise analyses run in the enabled, released state (en high, pre low, X5's switches closed).
+* vb_noise_nv: output noise density at VB of X4 at 2 MHz (.noise, every device of bias, vbref and
+* vbbuf, reference included); vb_noise_max_nv: the largest density from 1 to 3 MHz.
+* Then alterparam puts the bench in the wake-up state: bias, reference and buffers off, precharge
+* capacitors at 0 V, en rising at 0.2 us with a 5 ns edge, pre high for the first 1.5 us after en.
+* vb_settle_us: time from en until VB stays within 1 mV of its value at the end of precharge (1.5 us
+* after en), worst of X2, X3, X4, X5; the wake-up row (1.0 us) is met before the release.
+* vb_release_step_mv, vb_release_ns (X4): the step that the kit switches' channel charge makes on VB
+* when pre falls, and the time until VB is back within 1 mV of its final value (4.2 us).
+* vb_offset_mv = VB(X4) - vdd/2 at the end (the divider included). Loop-gain formula checked on a circuit with a known
+* return ratio (3.33 and a pole).
 
 .param en0=1 pre0=0
 Vdd vdd 0 {vdd}
@@ -32,12 +40,20 @@ Vpre pres 0 PWL(0 {pre0*vdd} 1.7u {pre0*vdd} 1.705u 0)
 Rpre pres pres1 1k
 Xbp pre pres1 vdd 0 sg13g2_buf_2
 Xip preb pre vdd 0 sg13g2_inv_1
+* X5's switch line: closed (pre5 high) in the AC runs, the bench's pre in the transient
+Vpre5 pres5 0 PWL(0 {vdd} 1.7u {vdd} 1.705u 0)
+Rpre5 pres5 pres51 1k
+Xbp5 pre5 pres51 vdd 0 sg13g2_buf_2
+Xip5 preb5 pre5 vdd 0 sg13g2_inv_1
 * bench reference 10 uA from vdd, follows en
 Iref vdd ibias PWL(0 {en0*10u} 0.2u {en0*10u} 0.205u 10u)
 
 * ---- bias and reference ----
 XB ibias en enb vbn vbp vcn vcp vdd 0 bias
 XR ref pre en vdd 0 vbref
+* the product pair VB_I (X4) and VB_Q (X6) on a reference of their own, as in the filter: two buffers
+* on one vbref, so that the noise that the buffers' inputs put back on ref is counted as it will be
+XR2 ref2 pre en vdd 0 vbref
 * gate load of the CFOAs on the bias lines: 63 units a line, in operation, on their own supply
 XLN  lns  vbn 0   0    sg13_lv_nmos w=126u l=1u ng=63 as=37.8p ad=37.8p ps=378u pd=378u
 XLNC mid  vcn lns 0    sg13_lv_nmos w=126u l=1u ng=63 as=37.8p ad=37.8p ps=378u pd=378u
@@ -60,13 +76,13 @@ XRK3 v mid vss rppd w=1u l=28.4u b=0
 
 * ---- X1: running, Tian probe (Vi1: fb = vb + Vi, Ii1 into vb) ----
 X1 ref fb1 vb1 en enb vbn vbp vdd 0 vbbuf_core
-Vi1 fb1 vb1 dc 0 ac 1
+Vi1 fb1 vb1 dc 0 ac 0
 Ii1 0 vb1 dc 0 ac 0
 XL1 vb1 mid 0 runload
 Co1 vb1 0 0.1p
 * ---- X2: running + precharge through 1 kOhm ----
 X2 ref fb2 vb2 en enb vbn vbp vdd 0 vbbuf_core
-Vi2 fb2 vb2 dc 0 ac 1
+Vi2 fb2 vb2 dc 0 ac 0
 Ii2 0 vb2 dc 0 ac 0
 XL2 vb2 mid 0 runload
 R21 vb2 c21 1k
@@ -77,7 +93,7 @@ C22 c22 0 22.3p
 C23 c23 0 11.2p
 * ---- X3: running + precharge through 5 kOhm ----
 X3 ref fb3 vb3 en enb vbn vbp vdd 0 vbbuf_core
-Vi3 fb3 vb3 dc 0 ac 1
+Vi3 fb3 vb3 dc 0 ac 0
 Ii3 0 vb3 dc 0 ac 0
 XL3 vb3 mid 0 runload
 R31 vb3 c31 5k
@@ -87,7 +103,7 @@ C31 c31 0 11.2p
 C32 c32 0 22.3p
 C33 c33 0 11.2p
 * ---- X4: product cell, running load, precharge through pchsw, AC current for Z_out ----
-X4 ref vb4 en enb vbn vbp vdd 0 vbbuf
+X4 ref2 vb4 en enb vbn vbp vdd 0 vbbuf
 Iz 0 vb4 dc 0 ac 1
 XL4 vb4 mid 0 runload
 XS41 c41 vb4 pre preb vdd 0 pchsw
@@ -97,26 +113,59 @@ C41 c41 0 11.2p
 C42 c42 0 22.3p
 C43 c43 0 11.2p
 
+* ---- X5: running + precharge through the kit switch (closed), Tian ----
+X5 ref fb5 vb5 en enb vbn vbp vdd 0 vbbuf_core
+Vi5 fb5 vb5 dc 0 ac 0
+Ii5 0 vb5 dc 0 ac 0
+XL5 vb5 mid 0 runload
+XS51 c51 vb5 pre5 preb5 vdd 0 pchsw
+XS52 c52 vb5 pre5 preb5 vdd 0 pchsw
+XS53 c53 vb5 pre5 preb5 vdd 0 pchsw
+C51 c51 0 11.2p
+C52 c52 0 22.3p
+C53 c53 0 11.2p
+
+* ---- X6: the other product buffer on ref2, running load ----
+X6 ref2 vb6 en enb vbn vbp vdd 0 vbbuf
+XL6 vb6 mid 0 runload
+
 * precharge capacitors start discharged in the wake-up transient
-.ic v(c21)=0 v(c22)=0 v(c23)=0 v(c31)=0 v(c32)=0 v(c33)=0 v(c41)=0 v(c42)=0 v(c43)=0
+.ic v(c21)=0 v(c22)=0 v(c23)=0 v(c31)=0 v(c32)=0 v(c33)=0 v(c41)=0 v(c42)=0 v(c43)=0 v(c51)=0 v(c52)=0 v(c53)=0
 
 .options method=gear reltol=1e-4
+* .noise needs the sparse solver (KLU breaks it)
+.options sparse
 .control
-save v(vb1) v(vb2) v(vb3) v(vb4) v(ref) v(vdd) i(Vi1) i(Vi2) i(Vi3)
-let fail = 0
-* ---------------- AC: run 1, voltage injection ----------------
-ac dec 40 10k 1g
-let vx1a = v(vb1)
-let ix1a = i(Vi1)
-let vx1b = v(vb2)
-let ix1b = i(Vi2)
-let vx1c = v(vb3)
-let ix1c = i(Vi3)
-let zo = mag(v(vb4))
-* Z_out at 2 MHz: interpolate on the log grid (40 points a decade from 10 kHz)
+* ---------------- noise at VB of X4 (all devices; Iz only names an input);
+* run before the save list, which would drop the noise vectors ----------------
+noise v(vb4) Iz dec 40 100k 10meg
+setplot noise1
+let nd = onoise_spectrum
 let fr = frequency
-let k = 0
 let nf = length(fr)
+let vb_noise_nv = -1
+let vb_noise_max_nv = -1
+let k = 0
+while k < nf - 1
+  if (real(fr[k]) le 2e6) and (real(fr[k+1]) gt 2e6)
+    let vb_noise_nv = 1e9*(nd[k] + (nd[k+1]-nd[k])*(2e6-real(fr[k]))/(real(fr[k+1])-real(fr[k])))
+  end
+  if (real(fr[k]) ge 0.999e6) and (real(fr[k]) le 3.001e6) and (1e9*nd[k] gt vb_noise_max_nv)
+    let vb_noise_max_nv = 1e9*nd[k]
+  end
+  let k = k + 1
+end
+set noplot = $curplot
+save v(vb1) v(vb2) v(vb3) v(vb4) v(vb5) v(ref) v(vdd) i(Vi1) i(Vi2) i(Vi3) i(Vi5)
+let fail = 0
+* Each AC run has one source on, so that no injection reaches another loop through the shared ref
+* and bias lines (Tian's method needs the two runs of a loop to differ only by its own injection).
+* ---------------- AC: Z_out of X4, AC current into vb4 ----------------
+ac dec 40 10k 1g
+let zo = mag(v(vb4))
+let fr = frequency
+let nf = length(fr)
+let k = 0
 let zout = -1
 while k < nf - 1
   if (real(fr[k]) le 2e6) and (real(fr[k+1]) gt 2e6)
@@ -124,38 +173,74 @@ while k < nf - 1
   end
   let k = k + 1
 end
-* ---------------- AC: run 2, current injection ----------------
+set zplot = $curplot
+alter Iz acmag=0
+* ---------------- Tian double injection on X1, X2, X3, X5: voltage run, then current run ----------------
+alter Vi1 acmag=1
+ac dec 40 10k 1g
+let vx1 = v(vb1)
+let ix1 = i(Vi1)
+set p1 = $curplot
 alter Vi1 acmag=0
-alter Vi2 acmag=0
-alter Vi3 acmag=0
 alter Ii1 acmag=1
+ac dec 40 10k 1g
+let vx1 = {$p1}.vx1
+let ix1 = {$p1}.ix1
+let ta = -1/(1-1/(2*(ix1*v(vb1) - vx1*i(Vi1)) - vx1 - i(Vi1)))
+set pa = $curplot
+alter Ii1 acmag=0
+alter Vi2 acmag=1
+ac dec 40 10k 1g
+let vx1 = v(vb2)
+let ix1 = i(Vi2)
+set p1 = $curplot
+alter Vi2 acmag=0
 alter Ii2 acmag=1
+ac dec 40 10k 1g
+let vx1 = {$p1}.vx1
+let ix1 = {$p1}.ix1
+let tb = -1/(1-1/(2*(ix1*v(vb2) - vx1*i(Vi2)) - vx1 - i(Vi2)))
+set pb = $curplot
+alter Ii2 acmag=0
+alter Vi3 acmag=1
+ac dec 40 10k 1g
+let vx1 = v(vb3)
+let ix1 = i(Vi3)
+set p1 = $curplot
+alter Vi3 acmag=0
 alter Ii3 acmag=1
 ac dec 40 10k 1g
-let vx2a = v(vb1)
-let ix2a = i(Vi1)
-let vx2b = v(vb2)
-let ix2b = i(Vi2)
-let vx2c = v(vb3)
-let ix2c = i(Vi3)
-let vx1a = ac1.vx1a
-let ix1a = ac1.ix1a
-let vx1b = ac1.vx1b
-let ix1b = ac1.ix1b
-let vx1c = ac1.vx1c
-let ix1c = ac1.ix1c
-* Tian: T = -1/(1 - 1/(2(I1 V2 - V1 I2) - V1 - I2)), positive at DC for negative feedback
-let ta = -1/(1-1/(2*(ix1a*vx2a - vx1a*ix2a) - vx1a - ix2a))
-let tb = -1/(1-1/(2*(ix1b*vx2b - vx1b*ix2b) - vx1b - ix2b))
-let tc = -1/(1-1/(2*(ix1c*vx2c - vx1c*ix2c) - vx1c - ix2c))
+let vx1 = {$p1}.vx1
+let ix1 = {$p1}.ix1
+let tc = -1/(1-1/(2*(ix1*v(vb3) - vx1*i(Vi3)) - vx1 - i(Vi3)))
+set pc = $curplot
+alter Ii3 acmag=0
+alter Vi5 acmag=1
+ac dec 40 10k 1g
+let vx1 = v(vb5)
+let ix1 = i(Vi5)
+set p1 = $curplot
+alter Vi5 acmag=0
+alter Ii5 acmag=1
+ac dec 40 10k 1g
+let vx1 = {$p1}.vx1
+let ix1 = {$p1}.ix1
+let td = -1/(1-1/(2*(ix1*v(vb5) - vx1*i(Vi5)) - vx1 - i(Vi5)))
+alter Ii5 acmag=0
+let ta = {$pa}.ta
+let tb = {$pb}.tb
+let tc = {$pc}.tc
+let zout = {$zplot}.zout
+let vb_noise_nv = {$noplot}.vb_noise_nv
+let vb_noise_max_nv = {$noplot}.vb_noise_max_nv
 let fr = frequency
 let nf = length(fr)
 * phase margin: 180 + phase(T) where |T| first falls through 1; -1 if it never does
-let pms = vector(3)
-let fcs = vector(3)
-let t0s = vector(3)
+let pms = vector(4)
+let fcs = vector(4)
+let t0s = vector(4)
 let j = 0
-while j < 3
+while j < 4
   if j = 0
     let tt = ta
   end
@@ -164,6 +249,9 @@ while j < 3
   end
   if j = 2
     let tt = tc
+  end
+  if j = 3
+    let tt = td
   end
   let tm = mag(tt)
   let tp = 180/pi*cph(tt)
@@ -186,31 +274,42 @@ end
 let pm_run_deg = pms[0]
 let pm_pre1k_deg = pms[1]
 let pm_pre5k_deg = pms[2]
-let pm_pre_deg = min(pms[1], pms[2])
+let pm_pchsw_deg = pms[3]
+let pm_pre_deg = min(min(pms[1], pms[2]), pms[3])
 let phase_margin_deg = min(pms[0], pm_pre_deg)
 let fc_run_mhz = fcs[0]/1e6
 let fc_pre1k_mhz = fcs[1]/1e6
 let fc_pre5k_mhz = fcs[2]/1e6
+let fc_pchsw_mhz = fcs[3]/1e6
 let t_dc_run_db = 20*log10(t0s[0])
 * a loop that never crosses 1, or a garbled T, prints a failing margin
-if (pms[0] < 0) or (pms[1] < 0) or (pms[2] < 0)
+if (pms[0] < 0) or (pms[1] < 0) or (pms[2] < 0) or (pms[3] < 0)
   echo "ERROR: a loop gain never fell through 1"
   let phase_margin_deg = -1
 end
 echo "pm_run_deg = $&pm_run_deg"
 echo "pm_pre1k_deg = $&pm_pre1k_deg"
 echo "pm_pre5k_deg = $&pm_pre5k_deg"
+echo "pm_pchsw_deg = $&pm_pchsw_deg"
 echo "pm_pre_deg = $&pm_pre_deg"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "fc_run_mhz = $&fc_run_mhz"
 echo "fc_pre1k_mhz = $&fc_pre1k_mhz"
 echo "fc_pre5k_mhz = $&fc_pre5k_mhz"
+echo "fc_pchsw_mhz = $&fc_pchsw_mhz"
 echo "t_dc_run_db = $&t_dc_run_db"
 if zout < 0
   echo "ERROR: Z_out not found at 2 MHz"
   let zout = 1e9
 end
 echo "zout_2mhz_ohm = $&zout"
+if (vb_noise_nv < 0) or (vb_noise_max_nv < 0)
+  echo "ERROR: noise density not found at 1-3 MHz"
+  let vb_noise_nv = 1e9
+  let vb_noise_max_nv = 1e9
+end
+echo "vb_noise_nv = $&vb_noise_nv"
+echo "vb_noise_max_nv = $&vb_noise_max_nv"
 * ---------------- wake-up transient ----------------
 alterparam en0=0
 alterparam pre0=1
@@ -220,10 +319,20 @@ let nt = length(time)
 let vf4 = v(vb4)[nt-1]
 let vdf = v(vdd)[nt-1]
 let vb_offset_mv = (vf4 - vdf/2)*1000
-* last time each VB was more than 1 mV from its final value (scan, so no measure can go stale)
-let ts = vector(3)
+* index of the last point before the release (pre falls at 1.7 us, 1.5 us after en)
+let krel = 0
+let k = 0
+while k < nt
+  if time[k] lt 1.695u
+    let krel = k
+  end
+  let k = k + 1
+end
+* wake-up: last time before the release at which VB was more than 1 mV from its value at the
+* release (a scan, so that no measure can go stale); 1 (us) if it never settled
+let ts = vector(4)
 let j = 0
-while j < 3
+while j < 4
   if j = 0
     let vv = v(vb2)
   end
@@ -233,11 +342,14 @@ while j < 3
   if j = 2
     let vv = v(vb4)
   end
-  let vfin = vv[nt-1]
+  if j = 3
+    let vv = v(vb5)
+  end
+  let vfin = vv[krel]
   let dv = abs(vv - vfin)
   let last = -1
   let k = 0
-  while k < nt
+  while k le krel
     if dv[k] gt 1m
       let last = k
     end
@@ -248,19 +360,45 @@ while j < 3
   else
     let ts[j] = time[last] - 0.2u
   end
-  if last ge nt - 1
-    let ts[j] = 1
+  if last ge krel - 1
+    let ts[j] = 10u
   end
   let j = j + 1
 end
 let vb_settle_pre1k_us = ts[0]/1u
 let vb_settle_pre5k_us = ts[1]/1u
-let vb_settle_pchsw_us = ts[2]/1u
-let vb_settle_us = max(ts[0], max(ts[1], ts[2]))/1u
+let vb_settle_prod_us = ts[2]/1u
+let vb_settle_pchsw_us = ts[3]/1u
+let vb_settle_us = max(max(ts[0], ts[1]), max(ts[2], ts[3]))/1u
+* X4 with the kit switch, after the release: the largest step of VB, and the time from the release
+* until VB stays within 1 mV of its final value
+let vv = v(vb4)
+let vfin = vv[nt-1]
+let dv = abs(vv - vfin)
+let glitch = 0
+let last = krel
+let k = krel
+while k < nt
+  if dv[k] gt glitch
+    let glitch = dv[k]
+  end
+  if dv[k] gt 1m
+    let last = k
+  end
+  let k = k + 1
+end
+let vb_release_step_mv = glitch*1000
+let vb_release_ns = (time[last] - 1.7u)/1n
+if last ge nt - 2
+  let vb_release_ns = 1e6
+end
 echo "vb_settle_pre1k_us = $&vb_settle_pre1k_us"
 echo "vb_settle_pre5k_us = $&vb_settle_pre5k_us"
 echo "vb_settle_pchsw_us = $&vb_settle_pchsw_us"
+echo "vb_settle_prod_us = $&vb_settle_prod_us"
 echo "vb_settle_us = $&vb_settle_us"
+echo "vb_release_step_mv = $&vb_release_step_mv"
+echo "vb_release_ns = $&vb_release_ns"
 echo "vb_offset_mv = $&vb_offset_mv"
 .endc
 .end

@@ -43,16 +43,18 @@ XMN0C vbn vcn n0s vss sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2
 * MN0: two NMOS units (10 uA = 2 x 5 uA), gate on vbn
 XMN0 n0s vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
 
-* ---- branch P: 5 uA -> vbp (top of RP), vcp (bottom of RP) ----
-* NMOS unit + cascode unit on vbn/vcn: a copy of one consumer unit, 5 uA
-XMN1 n1s vbn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMN1C vcp vcn n1s vss sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-* RP: 5 uA * 38 kOhm = 0.19 V, the PMOS image of R0 (same drop at half the current)
-XRP vbp vcp vss rppd w=0.5u l=73.7u b=0
-* MP1C: PMOS cascode unit (W = 6u, L = 1u), gate on vcp
-XMP1C vbp vcp p1s vdd sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
-* MP1: PMOS unit, gate on vbp
-XMP1 p1s vbp vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* ---- branch P: 40 uA -> vbp (top of RP), vcp (bottom of RP) ----
+* Eight units, not one: vbp and vcp carry about 17 pF of CFOA and buffer gates, which one 5 uA unit slewed
+* in about 0.5 us at wake-up; eight charge them within the precharge (0.2 us).
+* NMOS unit + cascode unit on vbn/vcn, eight fingers: 40 uA at the units' density
+XMN1 n1s vbn vss vss sg13_lv_nmos w=16u l=1u ng=8 as=4.8p ad=4.8p ps=36.8u pd=36.8u
+XMN1C vcp vcn n1s vss sg13_lv_nmos w=16u l=1u ng=8 as=4.8p ad=4.8p ps=36.8u pd=36.8u
+* RP: 40 uA * 4.75 kOhm = 0.19 V, the PMOS image of R0 (the same drop as before at 5 uA * 38 kOhm)
+XRP vbp vcp vss rppd w=0.5u l=9.02u b=0
+* MP1C: eight PMOS cascode units (W = 6u, L = 1u each), gate on vcp
+XMP1C vbp vcp p1s vdd sg13_lv_pmos w=48u l=1u ng=8 as=14.4p ad=14.4p ps=100.8u pd=100.8u
+* MP1: eight PMOS units, gate on vbp
+XMP1 p1s vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=8 as=14.4p ad=14.4p ps=100.8u pd=100.8u
 
 * ---- power-down pulls, short L (0.13 um) for high threshold and low leakage when open ----
 * W = 1u: pulls a few pF of gate load to the rail in a few ns; open, it leaks under 1 nA beside 5-10 uA

@@ -10,12 +10,14 @@
 * Each resistor returns to the VB of the path whose voltage it reads, so VB ripple stays symmetric under
 * I -> Q, Q -> -I and leaks no image (design review finding 1).
 *
-* Values from model/sizing.py (Ro 15 kOhm, prototype 0.95 MHz, IF 1.92 MHz), rppd w 1 um at 258.5 ohm/sq
-* effective plus 35 ohm per head; cap_cmim 1.5 fF/um2 + 40 aF/um, units square and under 75 um:
-*   R_X of M1 = Ro/2 = 7.5 kOhm  l 28.92 um    Ro = 15 kOhm      l 58.10 um
-*   R_IF1 = R_IF3 = 7.422 kOhm   l 28.61 um    R_IF2 = 3.711 kOhm l 14.17 um
-*   C1 = C3 = 11.169 pF node total: MIM 2 units of 60.6 um; C2 = 22.338 pF: MIM 4 units of 60.8 um
-* CFOA scale k from each instance's peak X current for a 100 mV tone over 0.5 to 4 MHz (sizing.py: M1I 34,
+* Values from model/sizing.py (Ro 15 kOhm, prototype 0.95 MHz, IF 1.92 MHz, trimmed for the CFOAs: node
+* totals x0.90, R_IF x1.026), rppd w 1 um at 258.5 ohm/sq effective plus 35 ohm per head; cap_cmim
+* 1.5 fF/um2 + 40 aF/um, units square and under 75 um:
+*   R_X of M1 = Ro/2 = 7.5 kOhm  l 28.92 um    Ro = 15 kOhm        l 58.10 um
+*   R_IF1 = R_IF3 = 7.615 kOhm   l 29.36 um    R_IF2 = 3.807 kOhm  l 14.54 um
+*   C1 = C3 = 10.05 pF node total: MIM 2 units of 57.5 um; C2 = 20.10 pF: MIM 4 units of 57.6 um
+* CFOA scale k from each instance's peak X current (the Q-path mains take the I-path mains' k, so that the
+* two paths' integrators match) for a 100 mV tone over 0.5 to 4 MHz (sizing.py: M1I 34,
 * M1Q 16, M2I 43, M2Q 13, M3I 18, M3Q 8, K1 21, K2 31, K3 14 uA), k = 1 per 10 uA of peak.
 * Wire loads are estimates (Cw_*), to be replaced by extraction once a section is drawn.
 *
@@ -25,25 +27,25 @@
 
 .subckt cint1 yI yQ xI xQ nI nQ wI wQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss
 * ---- I path
-XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0 ; main: 2G vin - G v2 - v1Q/R_IF1, 34 uA peak
+XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; main: 2G vin - G v2 - v1Q/R_IF1, 34 uA peak
 XRMI xI  vbi vss rppd w=1u l=28.92u b=0                              ; R_X = Ro/2: input weight 2G, 0 dB gain
-XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0 ; coupler: v1Q/R_IF1 into X of MI, 21 uA
-XRKI xkI vbq vss rppd w=1u l=28.61u b=0                              ; R_IF1 = 7.422 kOhm, returns to VB_Q
+XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0.5 ; coupler: v1Q/R_IF1 into X of MI, 21 uA
+XRKI xkI vbq vss rppd w=1u l=29.36u b=0                              ; R_IF1 = 7.615 kOhm, returns to VB_Q
 XLI  nI  vbi vss rppd w=1u l=58.10u b=0                              ; loss Ro: source termination g1
-XC1I nI  vss cap_cmim w=60.63u l=60.63u                              ; C1 unit 1 of 2 (5.524 pF)
-XC2I nI  vss cap_cmim w=60.63u l=60.63u                              ; C1 unit 2 of 2
+XC1I nI  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 1 of 2 (4.966 pF)
+XC2I nI  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 2 of 2
 XSI  nI  vbi pre preb vdd vss pchsw                                  ; holds N1I at VB while pre
 Cw_nI  nI  vss 20f                                                   ; est. wire: node ring round the MIMs
 Cw_xI  xI  vss 10f                                                   ; est. wire: X node, three CFOAs
 Cw_xkI xkI vss 5f                                                    ; est. wire
 * ---- Q path
-XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=2 kw=0   ; main: 2G vin - G v2, 16 uA peak
+XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; main: 2G vin - G v2, 16 uA; k as MI
 XRMQ xQ  vbq vss rppd w=1u l=28.92u b=0                              ; R_X = Ro/2
-XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0 ; coupler: +v1I/R_IF1 into N1Q, 21 uA
-XRKQ xkQ vbi vss rppd w=1u l=28.61u b=0                              ; R_IF1, returns to VB_I
+XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0.5 ; coupler: +v1I/R_IF1 into N1Q, 21 uA
+XRKQ xkQ vbi vss rppd w=1u l=29.36u b=0                              ; R_IF1, returns to VB_I
 XLQ  nQ  vbq vss rppd w=1u l=58.10u b=0                              ; loss Ro
-XC1Q nQ  vss cap_cmim w=60.63u l=60.63u                              ; C1 unit 1 of 2
-XC2Q nQ  vss cap_cmim w=60.63u l=60.63u                              ; C1 unit 2 of 2
+XC1Q nQ  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 1 of 2
+XC2Q nQ  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 2 of 2
 XSQ  nQ  vbq pre preb vdd vss pchsw                                  ; holds N1Q at VB while pre
 Cw_nQ  nQ  vss 20f                                                   ; est. wire
 Cw_xQ  xQ  vss 10f                                                   ; est. wire
@@ -52,27 +54,27 @@ Cw_xkQ xkQ vss 5f                                                    ; est. wire
 
 .subckt cint2 yI yQ xI xQ nI nQ wI wQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss
 * ---- I path (lossless: no Ro on N2)
-XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=4.5 kw=0 ; main: G v1 - G v3 - v2Q/R_IF2, 43 uA peak
+XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=4.5 kw=0.5 ; main: G v1 - G v3 - v2Q/R_IF2, 43 uA peak
 XRMI xI  vbi vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
-XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0 ; coupler: v2Q/R_IF2 into X of MI, 31 uA
-XRKI xkI vbq vss rppd w=1u l=14.17u b=0                              ; R_IF2 = 3.711 kOhm, returns to VB_Q
-XC1I nI  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 1 of 4 (5.547 pF)
-XC2I nI  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 2 of 4
-XC3I nI  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 3 of 4
-XC4I nI  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 4 of 4
+XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; coupler: v2Q/R_IF2 into X of MI, 31 uA
+XRKI xkI vbq vss rppd w=1u l=14.54u b=0                              ; R_IF2 = 3.807 kOhm, returns to VB_Q
+XC1I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 1 of 4 (4.988 pF)
+XC2I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 2 of 4
+XC3I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 3 of 4
+XC4I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 4 of 4
 XSI  nI  vbi pre preb vdd vss pchsw                                  ; holds N2I at VB while pre
 Cw_nI  nI  vss 30f                                                   ; est. wire: four MIM units
 Cw_xI  xI  vss 10f                                                   ; est. wire
 Cw_xkI xkI vss 5f                                                    ; est. wire
 * ---- Q path
-XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0 ; main: G v1 - G v3, 13 uA peak
+XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=4.5 kw=0.5 ; main: G v1 - G v3, 13 uA; k as MI
 XRMQ xQ  vbq vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
-XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0 ; coupler: +v2I/R_IF2 into N2Q, 31 uA
-XRKQ xkQ vbi vss rppd w=1u l=14.17u b=0                              ; R_IF2, returns to VB_I
-XC1Q nQ  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 1 of 4
-XC2Q nQ  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 2 of 4
-XC3Q nQ  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 3 of 4
-XC4Q nQ  vss cap_cmim w=60.76u l=60.76u                              ; C2 unit 4 of 4
+XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; coupler: +v2I/R_IF2 into N2Q, 31 uA
+XRKQ xkQ vbi vss rppd w=1u l=14.54u b=0                              ; R_IF2, returns to VB_I
+XC1Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 1 of 4
+XC2Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 2 of 4
+XC3Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 3 of 4
+XC4Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 4 of 4
 XSQ  nQ  vbq pre preb vdd vss pchsw                                  ; holds N2Q at VB while pre
 Cw_nQ  nQ  vss 30f                                                   ; est. wire
 Cw_xQ  xQ  vss 10f                                                   ; est. wire
@@ -83,23 +85,23 @@ Cw_xkQ xkQ vss 5f                                                    ; est. wire
 * ---- I path (W of the main drives the output)
 XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=2 kw=1   ; main: G v2 - v3Q/R_IF3, 18 uA; W out
 XRMI xI  vbi vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
-XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0 ; coupler: v3Q/R_IF3 into X of MI, 14 uA
-XRKI xkI vbq vss rppd w=1u l=28.61u b=0                              ; R_IF3 = 7.422 kOhm, returns to VB_Q
+XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0.5 ; coupler: v3Q/R_IF3 into X of MI, 14 uA
+XRKI xkI vbq vss rppd w=1u l=29.36u b=0                              ; R_IF3 = 7.615 kOhm, returns to VB_Q
 XLI  nI  vbi vss rppd w=1u l=58.10u b=0                              ; loss Ro: load termination g3
-XC1I nI  vss cap_cmim w=60.55u l=60.55u                              ; C3 unit 1 of 2 (5.509 pF)
-XC2I nI  vss cap_cmim w=60.55u l=60.55u                              ; C3 unit 2 of 2
+XC1I nI  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 1 of 2 (4.951 pF)
+XC2I nI  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 2 of 2
 XSI  nI  vbi pre preb vdd vss pchsw                                  ; holds N3I at VB while pre
 Cw_nI  nI  vss 20f                                                   ; est. wire
 Cw_xI  xI  vss 10f                                                   ; est. wire
 Cw_xkI xkI vss 5f                                                    ; est. wire
 * ---- Q path
-XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=1 kw=1   ; main: G v2, 8 uA peak; W out
+XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=2 kw=1   ; main: G v2, 8 uA; k as MI; W out
 XRMQ xQ  vbq vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
-XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0 ; coupler: +v3I/R_IF3 into N3Q, 14 uA
-XRKQ xkQ vbi vss rppd w=1u l=28.61u b=0                              ; R_IF3, returns to VB_I
+XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0.5 ; coupler: +v3I/R_IF3 into N3Q, 14 uA
+XRKQ xkQ vbi vss rppd w=1u l=29.36u b=0                              ; R_IF3, returns to VB_I
 XLQ  nQ  vbq vss rppd w=1u l=58.10u b=0                              ; loss Ro
-XC1Q nQ  vss cap_cmim w=60.55u l=60.55u                              ; C3 unit 1 of 2
-XC2Q nQ  vss cap_cmim w=60.55u l=60.55u                              ; C3 unit 2 of 2
+XC1Q nQ  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 1 of 2
+XC2Q nQ  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 2 of 2
 XSQ  nQ  vbq pre preb vdd vss pchsw                                  ; holds N3Q at VB while pre
 Cw_nQ  nQ  vss 20f                                                   ; est. wire
 Cw_xQ  xQ  vss 10f                                                   ; est. wire

@@ -3,7 +3,7 @@
 *
 * en drives the bias, the VB buffers and the CFOAs directly through kit cells (enq, enqb), with no clock: a
 * missing clock leaves pre high (nodes held at VB) and ready low (design review finding 10).
-* Decks .include ip/cint.sp, ip/filter.sp, ip/core.sp and this file.
+* Decks .include ip/seq.sp, ip/cint.sp, ip/filter.sp, ip/core.sp and this file.
 *
 * Ports: vdd vss; inI inQ outI outQ; vbi vbq; ibias (10 uA from vdd, following en); en; clk (32 MHz);
 *        rst_n; count5..count0 (precharge length, count + 1 clock periods); ready

@@ -17,6 +17,11 @@
 *   pre preb (precharge: pre high = switches closed), ready (output), enq enqb (en, buffered: enq high
 *   = on), vdd vss
 * needs: .param vdd (the corner's supply; signoff sets it) and build/seq.vvp (`make rtl`).
+* signoff substitutes $ROOT in decks and the files that they include, not in [library] cells: decks
+* .include $ROOT/ip/seq.sp.
+* Power-up: the operating point is solved before Icarus runs its time-zero events, so pre starts low and
+* rises about 1.4 ns into the run (reset is then applied); with en low at power-up the filter is off
+* meanwhile.
 
 .subckt seq clk rst_n en count5 count4 count3 count2 count1 count0 pre preb ready enq enqb vdd vss
 
@@ -43,10 +48,10 @@ Adac [d_pre d_ready] [pre_l ready_l] seq_dac
 + t_rise=100p t_fall=100p
 
 * ---- pre / preb drivers (kit cells) ----
-* Load on each: six pchsw gates (sg13_lv W = 5u L = 1u, about 40 fF each), the VB reference's pre gate
-* and the route across the filter: about 0.4 pF. buf_4 / inv_4 switch that in well under 1 ns, far
-* inside one 31 ns clock period; preb is one stage shorter than pre, so the PMOS and NMOS edges of
-* the transmission gates stay within one gate delay (about 30 ps) of each other.
+* Load on each: six pchsw gates (5 um x 1 um each), the VB reference's pre gates and the route across
+* the filter. buf_4 / inv_4 switch that well under 1 ns, far inside one 31 ns clock period; preb is one
+* stage shorter than pre, so the transmission gates' PMOS and NMOS edges stay within one gate delay
+* (preb 38 ps ahead of pre at tt). The opening leaves 0.3 mV of channel charge on an 11 pF node.
 XBpre pre pre_l vdd vss sg13g2_buf_4
 XIpre preb pre_l vdd vss sg13g2_inv_4
 * est. wire: routes to six switches and the VB reference across the filter

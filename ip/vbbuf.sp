@@ -4,66 +4,72 @@
 * (VDD/2) against the filter's resistors (about 1 mS per path, 110 uA peak of signal current at 2 MHz)
 * and, while pre is high, the three precharge switches to 45 pF of integrating capacitors.
 *
-* Low-voltage class AB by two parallel first stages, both NMOS pairs (a PMOS pair has no headroom at
-* 0.54 V input and 1.08 V supply; a translinear class-AB loop needs two stacked |VGS|, which ss_cold
-* does not have):
-*   path A: NMOS pair MA1/MA2 with PMOS mirror load MA3/MA4; its output A drives the PMOS output MP2.
-*           A sits at the mirror diode's level, so MP2 (8 x MA3) carries 8 x 10 uA.
-*   path B: NMOS pair MB1/MB2 folded by PMOS unit sources into an NMOS mirror MB5/MB6; its output B
-*           drives the NMOS output MN2. B sits at the diode MB5's level, so MN2 (8 x MB5) carries 8 x 10 uA.
-* Both outputs rise with vb - ref, so the two output devices move in push-pull: the sinking side is
-* not limited by a quiescent current source (class AB); the quiescent current (about 80 uA) is set by
-* the mirror ratios, and a mismatch between the two paths is absorbed by a small shift of the input.
-* Each path has its own Miller capacitor (with a nulling resistor) from vb to its output node.
-* Z_out in the band is about w Cc / (gm1 gm2) (Cc and gm1 of both paths in parallel).
+* First stage: NMOS pair (a PMOS pair has no headroom at 0.54 V input and 1.08 V supply) with a PMOS
+* mirror load; its output A drives the PMOS output MP2 directly. A translinear class-AB loop would need
+* two stacked |VGS| (about 1.0 V of PMOS at ss_cold), so the class-AB drive of the NMOS output is by
+* current mirrors instead: a 1/10 copy of MP2 (MS1) is subtracted from a fixed 30 uA (MS4) at node E,
+* and the rest, I_E = 30 uA - I_MP2/10, is mirrored x10 into MN2. So MN2 pulls 300 uA - I_MP2: the
+* output pair moves in push-pull, the quiescent current is about 160 uA in each (set by ratios), the
+* sinking side reaches 300 uA (above the 110 uA peak) and the sourcing side is not limited.
+* Miller compensation Cc = 2.2 pF with a nulling resistor from vb to A; in the band the closed-loop
+* output impedance is about |G_A + j w C_A| / (gm1 gm2), G_A and C_A the first stage's output
+* conductance and total capacitance at A (Cc included), gm1 about 0.8 mS, gm2 (both outputs) about
+* 4.5 mS. Supply current about 290 uA a buffer at tt.
 *
-* Loop-break pin: the amplifier is vbbuf_core with a separate feedback input fb (the gates of MA1 and
-* MB1); vbbuf ties fb to vb. benches/vb_loop.sp opens the loop at fb (Tian's double injection).
-* Power-down (en low): the tails (vbn) and the fold sources (vbp) are off through the bias lines, A is
-* pulled to vdd and B to vss by short-L switches, so MP2 and MN2 are off and vb floats.
+* Loop-break pin: the amplifier is vbbuf_core with a separate feedback input fb (the gate of MA1);
+* vbbuf ties fb to vb. benches/vb_loop.sp opens the loop at fb (Tian's double injection).
+* Power-down (en low): the tail (vbn) and MS4 (vbp) are off through the bias lines; A is pulled to vdd
+* (MP2 and MS1 off) and E to vss (MN2 off) by short-L switches, so vb floats and nothing draws current.
 *
 * ports: ref (VDD/2 from vbref), vb (output), en, enb, vbn, vbp (bias lines), vdd, vss
 
 .subckt vbbuf_core ref fb vb en enb vbn vbp vdd vss
 
-* ---- path A: NMOS pair, PMOS mirror load -> A (gate of MP2) ----
-* tail: 4 NMOS units (20 uA); VDS about 0.17-0.3 V under the pair
-XTA ta vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
-* pair: W = 20u L = 1u at 10 uA each, weak inversion (gm about 0.3 mS) for gain, noise and a low VGS
-XMA1 da fb ta vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=41.2u pd=41.2u
-XMA2 a ref ta vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=41.2u pd=41.2u
-* mirror load: 2 PMOS units each (W = 12u L = 1u, 10 uA); MP2 is 8 of these
-XMA3 da da vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.6p ad=3.6p ps=24.6u pd=24.6u
-XMA4 a da vdd vdd sg13_lv_pmos w=12u l=1u ng=2 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+* ---- first stage: 80 uA, gm1 about 0.8 mS (Z_out at 2 MHz and input noise both scale as 1/gm1) ----
+* tail: 16 NMOS units (80 uA); VDS about 0.2-0.3 V under the pair
+XTA ta vbn vss vss sg13_lv_nmos w=32u l=1u ng=16 as=9.6p ad=9.6p ps=67.2u pd=67.2u
+* pair: W = 160u L = 4u at 40 uA each, moderate inversion (gm about 0.8 mS): a low VGS for headroom
+* under ref at ss_cold, L = 4u for the output resistance at A (at 2 MHz the node's C already dominates)
+XMA1 da fb ta vss sg13_lv_nmos w=160u l=4u ng=16 as=48p ad=48p ps=322.4u pd=322.4u
+XMA2 a ref ta vss sg13_lv_nmos w=160u l=4u ng=16 as=48p ad=48p ps=322.4u pd=322.4u
+* mirror load W = 18u L = 0.7u (40 uA each): denser than the pair (gm about half of gm1), so that its
+* noise stays below the pair's (12u/1u gave the same noise but 9.7 mV of systematic offset at ss_hot,
+* 24u/0.5u 1.4 mV but 11 nV/rtHz); small gates put the mirror pole above 300 MHz. Its VSG sits close
+* to MP2's, so A and da match and the systematic offset is 3-4 mV.
+XMA3 da da vdd vdd sg13_lv_pmos w=18u l=0.7u ng=2 as=5.4p ad=5.4p ps=36.6u pd=36.6u
+XMA4 a da vdd vdd sg13_lv_pmos w=18u l=0.7u ng=2 as=5.4p ad=5.4p ps=36.6u pd=36.6u
 
-* ---- path B: NMOS pair folded into an NMOS mirror -> B (gate of MN2) ----
-XTB tb vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 as=2.4p ad=2.4p ps=17.2u pd=17.2u
-XMB1 fa fb tb vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=41.2u pd=41.2u
-XMB2 b ref tb vss sg13_lv_nmos w=20u l=1u ng=4 as=6p ad=6p ps=41.2u pd=41.2u
-* fold sources: 4 PMOS units each (20 uA), so 10 uA is left for the mirror at balance
-XMB3 fa vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=49.2u pd=49.2u
-XMB4 b vbp vdd vdd sg13_lv_pmos w=24u l=1u ng=4 as=7.2p ad=7.2p ps=49.2u pd=49.2u
-* NMOS mirror: 2 units each (W = 4u L = 1u, 10 uA); MN2 is 8 of these
-XMB5 fa fa vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
-XMB6 b fa vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.2p ad=1.2p ps=9.2u pd=9.2u
+* ---- output, PMOS side ----
+* MP2: W = 120u L = 0.5u, about 160 uA quiescent, gm about 2.2 mS; L = 0.5u halves the gate
+* capacitance on A against L = 1u (C at A sets Z_out as w C / (gm1 gm2))
+XMP2 vb a vdd vdd sg13_lv_pmos w=120u l=0.5u ng=20 as=36p ad=36p ps=246u pd=246u
 
-* ---- class-AB output ----
-* MP2: 8 x MA3 (W = 96u L = 1u), 80 uA quiescent, gm about 1.2 mS; sources up to several hundred uA
-XMP2 vb a vdd vdd sg13_lv_pmos w=96u l=1u ng=16 as=28.8p ad=28.8p ps=196u pd=196u
-* MN2: 8 x MB5 (W = 32u L = 1u), 80 uA quiescent, gm about 1.4 mS
-XMN2 vb b vss vss sg13_lv_nmos w=32u l=1u ng=16 as=9.6p ad=9.6p ps=68u pd=68u
+* ---- class-AB drive of the NMOS output: I_MN2 = 10 x (30 uA - I_MP2 / 10) ----
+* MS1: 1/10 of MP2 (W = 12u L = 0.5u), same gate: a copy of MP2's current, 16 uA quiescent
+XMS1 s1 a vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+* MS2 diode, MS3 copy: NMOS W = 4.5u L = 0.5u (short L for a fast mirror; its pole sits near 400 MHz)
+XMS2 s1 s1 vss vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
+XMS3 e s1 vss vss sg13_lv_nmos w=4.5u l=0.5u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
+* MS4: 6 PMOS units (30 uA) into E; the maximum sinking current is 10 x 30 uA = 300 uA (110 uA peak)
+XMS4 e vbp vdd vdd sg13_lv_pmos w=36u l=1u ng=6 as=10.8p ad=10.8p ps=73.8u pd=73.8u
+* MS5 diode at E and MN2 = 10 x MS5 at L = 0.35u (W = 31.5u): about 160 uA quiescent, gm about
+* 2.4 mS; the short L keeps E's pole (MN2's gate on MS5's gm) high: +1.4 deg of margin against 0.5u
+XMS5 e e vss vss sg13_lv_nmos w=3.15u l=0.35u ng=1 as=0.945p ad=0.945p ps=6.9u pd=6.9u
+XMN2 vb e vss vss sg13_lv_nmos w=31.5u l=0.35u ng=15 as=9.45p ad=9.45p ps=69u pd=69u
 
-* ---- Miller compensation, one per path: Cc = 1.0 pF (26u x 26u MIM), Rz about 1/gm2 ----
-* The MIM floats between vb and the path's output; its bottom plate is on vb (low impedance), so its
-* parasitic to the substrate loads the output, not the high-impedance node.
-XRZA a za vss rppd w=1u l=3u b=0
-XCCA za vb cap_cmim w=26u l=26u
-XRZB b zb vss rppd w=1u l=3u b=0
-XCCB zb vb cap_cmim w=26u l=26u
+* ---- Miller compensation: Cc about 2.2 pF (38u x 38u MIM), Rz about 0.9 kOhm (1u x 3.3u rppd) ----
+* Cc sets the loop's crossover (about 30-60 MHz over the corners) below the mirror and output poles:
+* 35u gave 60.5 deg at tt, 32u 44 deg at ff_cold. Rz puts a left-half-plane zero near crossover, but
+* gm1 Rz must stay well under 1, or the loop gain flattens at gm1 Rz above 1/(Rz Cc) and never
+* crosses unity (2.2 kOhm with gm1 = 0.8 mS did that).
+* The MIM floats between A and vb; its bottom plate is on vb (low impedance), so its parasitic to the
+* substrate loads the output, not the high-impedance node A.
+XRZ a z vss rppd w=1u l=3.3u b=0
+XCC z vb cap_cmim w=38u l=38u
 
-* ---- power-down: A to vdd, B to vss (short L, off when en is high) ----
+* ---- power-down: A to vdd, E to vss (short L, open when en is high) ----
 XPUA a en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XPDB b enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XPDE e enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * est. wire
 Cw_vb vb vss 50f

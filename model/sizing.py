@@ -52,7 +52,13 @@ NODE_LOAD = {
     2: (3, 2),   # N2: Y of M3, F2 and the opposite K2; Z of M2 and (Q path) K2Q
     3: (3, 2),   # N3: Y of F3, the opposite K3 and M3's W buffer; Z of M3 and (Q path) K3Q
 }
-MIM_UNITS = (2, 4, 2)          # cap_cmim units per node: side under the kit's 75 um, I and Q interleavable
+MIM_UNITS = (2, 4, 2)
+# Trim for the CFOAs as built: their Y-to-Z transconductance is 1 to 3 % below 1/R_X and r_X adds to each R_X,
+# which lowers w_c and w_IF alike. Measured with bench ac at tt (schematic): centre 1.78 MHz and -3 dB width
+# 1.71 MHz untrimmed; with these factors 1.91 and 1.87 MHz. C_TRIM scales the node totals (w_c and w_IF up),
+# RIF_TRIM the shift resistors (w_IF back down), so that both land in their tt windows.
+C_TRIM = 0.90
+RIF_TRIM = 1.026          # cap_cmim units per node: side under the kit's 75 um, I and Q interleavable
 
 
 def parasitic_f(node: int) -> float:
@@ -117,15 +123,20 @@ def cmim_side(c: float) -> float:
     return (-b + math.sqrt(b * b + 4 * a * c)) / (2 * a)
 
 
-def mim_values(s: Sizing) -> tuple:
-    """The MIM to draw on each node: node total less its estimated parasitic load."""
-    return tuple(ck - parasitic_f(k + 1) for k, ck in enumerate(s.c))
+def mim_values(s: Sizing, c_trim: float = C_TRIM) -> tuple:
+    """The MIM to draw on each node: the trimmed node total less its estimated parasitic load."""
+    return tuple(ck * c_trim - parasitic_f(k + 1) for k, ck in enumerate(s.c))
 
 
-def mim_units(s: "Sizing") -> tuple:
+def drawn_r_if(s: Sizing, rif_trim: float = RIF_TRIM) -> tuple:
+    """The shift resistors to draw: R_IF,k with the trim."""
+    return tuple(r * rif_trim for r in s.r_if)
+
+
+def mim_units(s: "Sizing", c_trim: float = C_TRIM) -> tuple:
     """(units, square side in metres, capacitance of one unit) for each node's MIM."""
     out = []
-    for k, c in enumerate(mim_values(s)):
+    for k, c in enumerate(mim_values(s, c_trim)):
         n = MIM_UNITS[k]
         side = cmim_side(c / n)
         if side > CMIM_MAX_SIDE or side < 7e-6:
@@ -211,11 +222,14 @@ def main() -> None:
     print(f"Ro = {s.ro / 1e3:.2f} kOhm, R_in = {s.r_in / 1e3:.2f} kOhm, "
           f"prototype {s.f_proto / 1e6:.3f} MHz, IF {s.f_if / 1e6:.3f} MHz")
     mims = mim_values(s)
+    print(f"trim: node totals x{C_TRIM}, R_IF x{RIF_TRIM}")
+    rif = drawn_r_if(s)
     for k, (n, side, cu) in enumerate(mim_units(s)):
-        lr = rppd_length(s.r_if[k])
-        print(f"N{k + 1}: C = {s.c[k] * 1e12:.3f} pF (parasitic {parasitic_f(k + 1) * 1e15:.0f} fF, "
-              f"MIM {mims[k] * 1e12:.3f} pF = {n} x {cu * 1e12:.4f} pF, side {side * 1e6:.2f} um); "
-              f"R_IF = {s.r_if[k] / 1e3:.3f} kOhm (rppd w {RPPD_W * 1e6:.1f} um, l {lr * 1e6:.2f} um)")
+        lr = rppd_length(rif[k])
+        print(f"N{k + 1}: C = {s.c[k] * 1e12:.3f} pF ideal, {s.c[k] * C_TRIM * 1e12:.3f} pF trimmed (parasitic "
+              f"{parasitic_f(k + 1) * 1e15:.0f} fF, MIM {mims[k] * 1e12:.3f} pF = {n} x {cu * 1e12:.4f} pF, "
+              f"side {side * 1e6:.2f} um); R_IF = {s.r_if[k] / 1e3:.3f} kOhm ideal, {rif[k] / 1e3:.3f} drawn "
+              f"(rppd w {RPPD_W * 1e6:.1f} um, l {lr * 1e6:.2f} um)")
     print(f"Ro rppd: l {rppd_length(s.ro) * 1e6:.2f} um; R_in rppd: l {rppd_length(s.r_in) * 1e6:.2f} um")
     for k, v in sorted(peak_x_currents(s).items()):
         print(f"peak X current {k}: {v * 1e6:.1f} uA")

@@ -50,9 +50,11 @@ def test_ideal_response_matches_architecture():
 
 def test_mim_is_node_total_less_parasitics():
     s = sizing.size()
-    for k, (c, mim) in enumerate(zip(s.c, sizing.mim_values(s))):
+    for k, (c, mim) in enumerate(zip(s.c, sizing.mim_values(s, c_trim=1.0))):
         assert c - mim == pytest.approx(sizing.parasitic_f(k + 1))
         assert 0 < c - mim < 0.05 * c
+    for c, mim, mim1 in zip(s.c, sizing.mim_values(s), sizing.mim_values(s, c_trim=1.0)):
+        assert mim1 - mim == pytest.approx(c * (1 - sizing.C_TRIM))
     for n, side, cu in sizing.mim_units(s):
         assert 7e-6 <= side <= 75e-6
         assert sizing.CMIM_CA * side ** 2 + 4 * sizing.CMIM_CP * side == pytest.approx(cu, rel=1e-9)
@@ -80,3 +82,16 @@ def test_peak_currents_order():
     assert max(p, key=p.get) == "M2I"
     assert min(p, key=p.get) == "F3"
     assert p["F3"] == pytest.approx(6.7e-6, rel=0.05)   # 100 mV / 15 kOhm at the passband
+
+
+def test_cint_netlist_matches_sizing():
+    # ip/cint.sp is written by hand from sizing.py's figures: its MIM sides and rppd lengths must agree
+    import re
+    text = (Path(__file__).resolve().parents[1] / "ip" / "cint.sp").read_text()
+    s = sizing.size()
+    sides = sorted({round(side * 1e6, 2) for _, side, _ in sizing.mim_units(s)})
+    got_sides = sorted({float(v) for v in re.findall(r"cap_cmim w=([0-9.]+)u", text)})
+    assert got_sides == sides
+    want = {round(sizing.rppd_length(r) * 1e6, 2) for r in (s.r_in, s.ro, *sizing.drawn_r_if(s))}
+    got = {float(v) for v in re.findall(r"rppd w=1u l=([0-9.]+)u", text)}
+    assert got == want
