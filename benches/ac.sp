@@ -31,6 +31,9 @@ CLI outI 0 2p                              ; next stage
 CLQ outQ 0 2p
 
 .control
+* operating point by a 4 us transient from the initial guess, without gmin or source stepping: the
+* stepping fails on some mismatch samples (rppd nodes run away), the transient settles every corner
+optran 1 1 1 10n 4u 0
 save v(outI) v(outQ)
 ac dec 200 100k 20Meg
 wrdata ac_wanted.txt mag(v(outI)) mag(v(outQ))

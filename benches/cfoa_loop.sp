@@ -43,13 +43,13 @@ XRk1i xk1i vb 0 rppd w=0.5u l=14.48u b=0
 Xm1iv vdd vb en enb lp_m1i av=1 ai=0
 Xm1ii vdd vb en enb lp_m1i av=0 ai=1
 
-* ---- M1Q: k = 2, R_X = 7.5 k, X also takes Z of F2Q (k 1); Z drives N1Q: 11.2 pF, 15 k ----
+* ---- M1Q: k = 3.5 (as M1I), R_X = 7.5 k, X also takes Z of F2Q (k 1); Z drives N1Q: 11.2 pF, 15 k ----
 .subckt lp_m1q vdd vb en enb av=0 ai=0
 Xb vbn vbp vcn vcp vdd biasstub
 Vi x xf dc 0 ac {av}
 Ii 0 x dc 0 ac {ai}
 Ry vb y 1k
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=2 kw=0.5
+Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=3.5 kw=0.5
 XRx x vb 0 rppd w=0.5u l=14.63u b=0
 Cz z 0 11.2p
 XRz z vb 0 rppd w=0.5u l=29.26u b=0
@@ -76,13 +76,13 @@ XRk2i xk2i vb 0 rppd w=0.5u l=7.24u b=0
 Xm2iv vdd vb en enb lp_m2i av=1 ai=0
 Xm2ii vdd vb en enb lp_m2i av=0 ai=1
 
-* ---- M2Q: k = 1.5, R_X = 15 k, X also takes Z of F3Q (k 1); Z drives N2Q: 22.3 pF ----
+* ---- M2Q: k = 4.5 (as M2I), R_X = 15 k, X also takes Z of F3Q (k 1); Z drives N2Q: 22.3 pF ----
 .subckt lp_m2q vdd vb en enb av=0 ai=0
 Xb vbn vbp vcn vcp vdd biasstub
 Vi x xf dc 0 ac {av}
 Ii 0 x dc 0 ac {ai}
 Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=1.5 kw=0.5
+Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=4.5 kw=0.5
 XRx x vb 0 rppd w=0.5u l=29.26u b=0
 Cz z 0 22.3p
 Xf3q vb xf3q x wf3q en enb vbn vbp vcn vcp vdd 0 cfoa k=1 kw=0.5
@@ -108,13 +108,13 @@ XRk3i xk3i vb 0 rppd w=0.5u l=14.48u b=0
 Xm3iv vdd vb en enb lp_m3i av=1 ai=0
 Xm3ii vdd vb en enb lp_m3i av=0 ai=1
 
-* ---- M3Q: k = 1, R_X = 15 k, X also takes nothing; Z drives N3Q: 11.2 pF, 15 k ----
+* ---- M3Q: k = 2 (as M3I), R_X = 15 k, X also takes nothing; Z drives N3Q: 11.2 pF, 15 k ----
 .subckt lp_m3q vdd vb en enb av=0 ai=0
 Xb vbn vbp vcn vcp vdd biasstub
 Vi x xf dc 0 ac {av}
 Ii 0 x dc 0 ac {ai}
 Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=1 kw=1
+Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=2 kw=1
 Cwl w 0 2p
 XRx x vb 0 rppd w=0.5u l=29.26u b=0
 Cz z 0 11.2p

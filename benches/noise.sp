@@ -33,6 +33,9 @@ CLI outI 0 2p
 CLQ outQ 0 2p
 
 .control
+* operating point by a 4 us transient from the initial guess, without gmin or source stepping: the
+* stepping fails on some mismatch samples (rppd nodes run away), the transient settles every corner
+optran 1 1 1 10n 4u 0
 ac lin 41 1Meg 3Meg
 wrdata gain_i.txt mag(v(outI))
 wrdata gain_q.txt mag(v(outQ))

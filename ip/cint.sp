@@ -11,11 +11,14 @@
 * I -> Q, Q -> -I and leaks no image (design review finding 1).
 *
 * Values from model/sizing.py (Ro 15 kOhm, prototype 0.95 MHz, IF 1.92 MHz, trimmed for the CFOAs: node
-* totals x0.90, R_IF x1.026), rppd w 1 um at 258.5 ohm/sq effective plus 35 ohm per head; cap_cmim
+* totals x0.874, R_IF x1.04), rppd w 2 um at 258.5 ohm/sq effective plus 35 ohm.um per head; cap_cmim
 * 1.5 fF/um2 + 40 aF/um, units square and under 75 um:
-*   R_X of M1 = Ro/2 = 7.5 kOhm  l 28.92 um    Ro = 15 kOhm        l 58.10 um
-*   R_IF1 = R_IF3 = 7.615 kOhm   l 29.36 um    R_IF2 = 3.807 kOhm  l 14.54 um
-*   C1 = C3 = 10.05 pF node total: MIM 2 units of 57.5 um; C2 = 20.10 pF: MIM 4 units of 57.6 um
+*   R_X of M1 = Ro/2 = 7.5 kOhm  l 57.93 um    Ro = 15 kOhm        l 116.13 um
+*   R_IF1 = R_IF3 = 7.719 kOhm   l 59.63 um    R_IF2 = 3.859 kOhm  l 29.68 um
+*   C1 = C3 = 9.76 pF node total: MIM 2 units of 56.6 um; C2 = 19.52 pF: MIM 4 units of 56.8 um
+*   R_S, in series with each node's MIM (nodes N_k, MIM top plates N_kc): 570 ohm (l 4.15 um) on N1
+*   and N3, 285 ohm (l 1.94 um) on N2: a 4 degree integrator lead at 2 MHz, which
+*   cancels the CFOAs' excess phase lag (without it the passband peaks by 3 dB)
 * CFOA scale k from each instance's peak X current (the Q-path mains take the I-path mains' k, so that the
 * two paths' integrators match) for a 100 mV tone over 0.5 to 4 MHz (sizing.py: M1I 34,
 * M1Q 16, M2I 43, M2Q 13, M3I 18, M3Q 8, K1 21, K2 31, K3 14 uA), k = 1 per 10 uA of peak.
@@ -28,24 +31,26 @@
 .subckt cint1 yI yQ xI xQ nI nQ wI wQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss
 * ---- I path
 XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; main: 2G vin - G v2 - v1Q/R_IF1, 34 uA peak
-XRMI xI  vbi vss rppd w=1u l=28.92u b=0                              ; R_X = Ro/2: input weight 2G, 0 dB gain
+XRMI xI  vbi vss rppd w=2u l=57.93u b=0                              ; R_X = Ro/2: input weight 2G, 0 dB gain
 XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0.5 ; coupler: v1Q/R_IF1 into X of MI, 21 uA
-XRKI xkI vbq vss rppd w=1u l=29.36u b=0                              ; R_IF1 = 7.615 kOhm, returns to VB_Q
-XLI  nI  vbi vss rppd w=1u l=58.10u b=0                              ; loss Ro: source termination g1
-XC1I nI  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 1 of 2 (4.966 pF)
-XC2I nI  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 2 of 2
+XRKI xkI vbq vss rppd w=2u l=59.63u b=0                              ; R_IF1 = 7.719 kOhm, returns to VB_Q
+XLI  nI  vbi vss rppd w=2u l=116.13u b=0                              ; loss Ro: source termination g1
+XC1I nIc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 1 of 2 (4.821 pF)
+XC2I nIc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 2 of 2
+XRSI nI nIc vss rppd w=2u l=4.15u b=0                                ; R_S: integrator phase lead
 XSI  nI  vbi pre preb vdd vss pchsw                                  ; holds N1I at VB while pre
 Cw_nI  nI  vss 20f                                                   ; est. wire: node ring round the MIMs
 Cw_xI  xI  vss 10f                                                   ; est. wire: X node, three CFOAs
 Cw_xkI xkI vss 5f                                                    ; est. wire
 * ---- Q path
 XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; main: 2G vin - G v2, 16 uA; k as MI
-XRMQ xQ  vbq vss rppd w=1u l=28.92u b=0                              ; R_X = Ro/2
+XRMQ xQ  vbq vss rppd w=2u l=57.93u b=0                              ; R_X = Ro/2
 XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0.5 ; coupler: +v1I/R_IF1 into N1Q, 21 uA
-XRKQ xkQ vbi vss rppd w=1u l=29.36u b=0                              ; R_IF1, returns to VB_I
-XLQ  nQ  vbq vss rppd w=1u l=58.10u b=0                              ; loss Ro
-XC1Q nQ  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 1 of 2
-XC2Q nQ  vss cap_cmim w=57.48u l=57.48u                              ; C1 unit 2 of 2
+XRKQ xkQ vbi vss rppd w=2u l=59.63u b=0                              ; R_IF1, returns to VB_I
+XLQ  nQ  vbq vss rppd w=2u l=116.13u b=0                              ; loss Ro
+XC1Q nQc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 1 of 2
+XC2Q nQc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 2 of 2
+XRSQ nQ nQc vss rppd w=2u l=4.15u b=0                                ; R_S: integrator phase lead
 XSQ  nQ  vbq pre preb vdd vss pchsw                                  ; holds N1Q at VB while pre
 Cw_nQ  nQ  vss 20f                                                   ; est. wire
 Cw_xQ  xQ  vss 10f                                                   ; est. wire
@@ -55,26 +60,28 @@ Cw_xkQ xkQ vss 5f                                                    ; est. wire
 .subckt cint2 yI yQ xI xQ nI nQ wI wQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss
 * ---- I path (lossless: no Ro on N2)
 XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=4.5 kw=0.5 ; main: G v1 - G v3 - v2Q/R_IF2, 43 uA peak
-XRMI xI  vbi vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
+XRMI xI  vbi vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; coupler: v2Q/R_IF2 into X of MI, 31 uA
-XRKI xkI vbq vss rppd w=1u l=14.54u b=0                              ; R_IF2 = 3.807 kOhm, returns to VB_Q
-XC1I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 1 of 4 (4.988 pF)
-XC2I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 2 of 4
-XC3I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 3 of 4
-XC4I nI  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 4 of 4
+XRKI xkI vbq vss rppd w=2u l=29.68u b=0                              ; R_IF2 = 3.859 kOhm, returns to VB_Q
+XC1I nIc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 1 of 4 (4.843 pF)
+XC2I nIc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 2 of 4
+XC3I nIc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 3 of 4
+XC4I nIc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 4 of 4
+XRSI nI nIc vss rppd w=2u l=1.94u b=0                                ; R_S: integrator phase lead
 XSI  nI  vbi pre preb vdd vss pchsw                                  ; holds N2I at VB while pre
 Cw_nI  nI  vss 30f                                                   ; est. wire: four MIM units
 Cw_xI  xI  vss 10f                                                   ; est. wire
 Cw_xkI xkI vss 5f                                                    ; est. wire
 * ---- Q path
 XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=4.5 kw=0.5 ; main: G v1 - G v3, 13 uA; k as MI
-XRMQ xQ  vbq vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
+XRMQ xQ  vbq vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; coupler: +v2I/R_IF2 into N2Q, 31 uA
-XRKQ xkQ vbi vss rppd w=1u l=14.54u b=0                              ; R_IF2, returns to VB_I
-XC1Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 1 of 4
-XC2Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 2 of 4
-XC3Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 3 of 4
-XC4Q nQ  vss cap_cmim w=57.61u l=57.61u                              ; C2 unit 4 of 4
+XRKQ xkQ vbi vss rppd w=2u l=29.68u b=0                              ; R_IF2, returns to VB_I
+XC1Q nQc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 1 of 4
+XC2Q nQc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 2 of 4
+XC3Q nQc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 3 of 4
+XC4Q nQc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 4 of 4
+XRSQ nQ nQc vss rppd w=2u l=1.94u b=0                                ; R_S: integrator phase lead
 XSQ  nQ  vbq pre preb vdd vss pchsw                                  ; holds N2Q at VB while pre
 Cw_nQ  nQ  vss 30f                                                   ; est. wire
 Cw_xQ  xQ  vss 10f                                                   ; est. wire
@@ -84,24 +91,26 @@ Cw_xkQ xkQ vss 5f                                                    ; est. wire
 .subckt cint3 yI yQ xI xQ nI nQ wI wQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss
 * ---- I path (W of the main drives the output)
 XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=2 kw=1   ; main: G v2 - v3Q/R_IF3, 18 uA; W out
-XRMI xI  vbi vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
+XRMI xI  vbi vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0.5 ; coupler: v3Q/R_IF3 into X of MI, 14 uA
-XRKI xkI vbq vss rppd w=1u l=29.36u b=0                              ; R_IF3 = 7.615 kOhm, returns to VB_Q
-XLI  nI  vbi vss rppd w=1u l=58.10u b=0                              ; loss Ro: load termination g3
-XC1I nI  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 1 of 2 (4.951 pF)
-XC2I nI  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 2 of 2
+XRKI xkI vbq vss rppd w=2u l=59.63u b=0                              ; R_IF3 = 7.719 kOhm, returns to VB_Q
+XLI  nI  vbi vss rppd w=2u l=116.13u b=0                              ; loss Ro: load termination g3
+XC1I nIc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 1 of 2 (4.806 pF)
+XC2I nIc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 2 of 2
+XRSI nI nIc vss rppd w=2u l=4.15u b=0                                ; R_S: integrator phase lead
 XSI  nI  vbi pre preb vdd vss pchsw                                  ; holds N3I at VB while pre
 Cw_nI  nI  vss 20f                                                   ; est. wire
 Cw_xI  xI  vss 10f                                                   ; est. wire
 Cw_xkI xkI vss 5f                                                    ; est. wire
 * ---- Q path
 XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=2 kw=1   ; main: G v2, 8 uA; k as MI; W out
-XRMQ xQ  vbq vss rppd w=1u l=58.10u b=0                              ; R_X = Ro
+XRMQ xQ  vbq vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0.5 ; coupler: +v3I/R_IF3 into N3Q, 14 uA
-XRKQ xkQ vbi vss rppd w=1u l=29.36u b=0                              ; R_IF3, returns to VB_I
-XLQ  nQ  vbq vss rppd w=1u l=58.10u b=0                              ; loss Ro
-XC1Q nQ  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 1 of 2
-XC2Q nQ  vss cap_cmim w=57.40u l=57.40u                              ; C3 unit 2 of 2
+XRKQ xkQ vbi vss rppd w=2u l=59.63u b=0                              ; R_IF3, returns to VB_I
+XLQ  nQ  vbq vss rppd w=2u l=116.13u b=0                              ; loss Ro
+XC1Q nQc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 1 of 2
+XC2Q nQc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 2 of 2
+XRSQ nQ nQc vss rppd w=2u l=4.15u b=0                                ; R_S: integrator phase lead
 XSQ  nQ  vbq pre preb vdd vss pchsw                                  ; holds N3Q at VB while pre
 Cw_nQ  nQ  vss 20f                                                   ; est. wire
 Cw_xQ  xQ  vss 10f                                                   ; est. wire

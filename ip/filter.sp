@@ -15,14 +15,14 @@ XS2 n1I n1Q x2I x2Q n2I n2Q w2I w2Q vbi vbq pre preb en enb vbn vbp vcn vcp vdd 
 XS3 n2I n2Q x3I x3Q n3I n3Q outI outQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss cint3
 * ---- I path feedback
 XF2I  n2I xf2I x1I wf2I en enb vbn vbp vcn vcp vdd vss cfoa k=1 kw=0.5  ; -G v2 into X of M1I, 8 uA peak
-XRF2I xf2I vbi vss rppd w=1u l=58.10u b=0                             ; Ro, returns to VB_I (reads N2I)
+XRF2I xf2I vbi vss rppd w=2u l=116.13u b=0                             ; Ro, returns to VB_I (reads N2I)
 XF3I  n3I xf3I x2I wf3I en enb vbn vbp vcn vcp vdd vss cfoa k=1 kw=0.5  ; -G v3 into X of M2I, 7 uA peak
-XRF3I xf3I vbi vss rppd w=1u l=58.10u b=0                             ; Ro
+XRF3I xf3I vbi vss rppd w=2u l=116.13u b=0                             ; Ro
 * ---- Q path feedback
 XF2Q  n2Q xf2Q x1Q wf2Q en enb vbn vbp vcn vcp vdd vss cfoa k=1 kw=0.5  ; -G v2 into X of M1Q
-XRF2Q xf2Q vbq vss rppd w=1u l=58.10u b=0                             ; Ro, returns to VB_Q
+XRF2Q xf2Q vbq vss rppd w=2u l=116.13u b=0                             ; Ro, returns to VB_Q
 XF3Q  n3Q xf3Q x2Q wf3Q en enb vbn vbp vcn vcp vdd vss cfoa k=1 kw=0.5  ; -G v3 into X of M2Q
-XRF3Q xf3Q vbq vss rppd w=1u l=58.10u b=0                             ; Ro
+XRF3Q xf3Q vbq vss rppd w=2u l=116.13u b=0                             ; Ro
 Cw_f2I xf2I vss 5f                                                    ; est. wire
 Cw_f3I xf3I vss 5f                                                    ; est. wire
 Cw_f2Q xf2Q vss 5f                                                    ; est. wire

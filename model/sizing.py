@@ -32,7 +32,8 @@ G_LADDER = (1.0, 2.0, 1.0)     # doubly terminated third-order Butterworth
 RPPD_RSH = 258.5
 RPPD_DW = 6e-9
 RPPD_RZ = 35e-6
-RPPD_W = 1.0e-6                # 1 um: twice the kit minimum, so width error and the 1.5 % sheet spread average
+RPPD_W = 2.0e-6                # 2 um: four times the kit minimum's area per ohm, so the 1.5 % sheet spread
+                               # averages to about 0.15 % for 15 kOhm (the image-rejection row holds over mismatch)
 # cap_cmim: 1.5 fF/um2 area, 40 aF/um sidewall (capacitors_mod.lib cmim_core)
 CMIM_CA = 1.5e-3               # F/m2
 CMIM_CP = 40e-12               # F/m
@@ -52,13 +53,18 @@ NODE_LOAD = {
     2: (3, 2),   # N2: Y of M3, F2 and the opposite K2; Z of M2 and (Q path) K2Q
     3: (3, 2),   # N3: Y of F3, the opposite K3 and M3's W buffer; Z of M3 and (Q path) K3Q
 }
-MIM_UNITS = (2, 4, 2)
-# Trim for the CFOAs as built: their Y-to-Z transconductance is 1 to 3 % below 1/R_X and r_X adds to each R_X,
-# which lowers w_c and w_IF alike. Measured with bench ac at tt (schematic): centre 1.78 MHz and -3 dB width
-# 1.71 MHz untrimmed; with these factors 1.91 and 1.87 MHz. C_TRIM scales the node totals (w_c and w_IF up),
-# RIF_TRIM the shift resistors (w_IF back down), so that both land in their tt windows.
-C_TRIM = 0.90
-RIF_TRIM = 1.026          # cap_cmim units per node: side under the kit's 75 um, I and Q interleavable
+MIM_UNITS = (2, 4, 2)          # cap_cmim units per node: side under the kit's 75 um, I and Q interleavable
+# Integrator phase lead: an rppd in series with each node's MIM puts a zero at 1/(R_S C) and leads the
+# integrator by atan(w R_S C). It cancels the CFOAs' excess phase lag (r_X rises with frequency and the mirror
+# poles lag), which otherwise raises the ladder's Q: untrimmed, bench ac at tt gave a passband peak of
+# +3.2 dB and a 1.76 MHz band with no lead, +0.36 dB and 1.66 MHz with 4 degrees at 2 MHz.
+LEAD_DEG = 4.0
+F_LEAD = 2.0e6
+# Trim for the CFOAs as built, with the lead above: C_TRIM scales the node totals (w_c and w_IF up), RIF_TRIM
+# the shift resistors (w_IF back down), so that the -3 dB width and the centre land in their tt windows.
+# bench ac at tt (schematic): 1.66 MHz wide at 1.76 MHz untrimmed; with these factors 1.86 at 1.93 MHz.
+C_TRIM = 0.874
+RIF_TRIM = 1.04
 
 
 def parasitic_f(node: int) -> float:
@@ -131,6 +137,11 @@ def mim_values(s: Sizing, c_trim: float = C_TRIM) -> tuple:
 def drawn_r_if(s: Sizing, rif_trim: float = RIF_TRIM) -> tuple:
     """The shift resistors to draw: R_IF,k with the trim."""
     return tuple(r * rif_trim for r in s.r_if)
+
+
+def lead_r(s: Sizing, lead_deg: float = LEAD_DEG, c_trim: float = C_TRIM) -> tuple:
+    """Series resistor of each node's MIM for a phase lead of lead_deg at F_LEAD: tan(lead) / (w C)."""
+    return tuple(math.tan(math.radians(lead_deg)) / (2 * math.pi * F_LEAD * c * c_trim) for c in s.c)
 
 
 def mim_units(s: "Sizing", c_trim: float = C_TRIM) -> tuple:
@@ -231,6 +242,9 @@ def main() -> None:
               f"side {side * 1e6:.2f} um); R_IF = {s.r_if[k] / 1e3:.3f} kOhm ideal, {rif[k] / 1e3:.3f} drawn "
               f"(rppd w {RPPD_W * 1e6:.1f} um, l {lr * 1e6:.2f} um)")
     print(f"Ro rppd: l {rppd_length(s.ro) * 1e6:.2f} um; R_in rppd: l {rppd_length(s.r_in) * 1e6:.2f} um")
+    for k, r in enumerate(lead_r(s)):
+        print(f"N{k + 1}: lead {LEAD_DEG} deg at {F_LEAD / 1e6:.0f} MHz: R_S = {r:.1f} ohm, rppd l "
+              f"{rppd_length(r) * 1e6:.2f} um")
     for k, v in sorted(peak_x_currents(s).items()):
         print(f"peak X current {k}: {v * 1e6:.1f} uA")
 

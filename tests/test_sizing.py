@@ -64,7 +64,7 @@ def test_rppd_round_trip():
     for r in (3.711e3, 7.5e3, 15e3):
         assert sizing.rppd_ohm(sizing.rppd_length(r)) == pytest.approx(r, rel=1e-12)
     # fitted to ngspice at tt: w 1 um, l 57.42 um gave 14.822 kOhm
-    assert sizing.rppd_ohm(57.42e-6) == pytest.approx(14.822e3, rel=2e-3)
+    assert sizing.rppd_ohm(57.42e-6, w=1e-6) == pytest.approx(14.822e3, rel=2e-3)
 
 
 def test_bad_inputs_fail():
@@ -73,7 +73,7 @@ def test_bad_inputs_fail():
     with pytest.raises(ValueError):
         sizing.r_if_for(-1e-12, 2e6)
     with pytest.raises(ValueError):
-        sizing.rppd_length(50.0)
+        sizing.rppd_length(30.0)
 
 
 def test_peak_currents_order():
@@ -92,6 +92,15 @@ def test_cint_netlist_matches_sizing():
     sides = sorted({round(side * 1e6, 2) for _, side, _ in sizing.mim_units(s)})
     got_sides = sorted({float(v) for v in re.findall(r"cap_cmim w=([0-9.]+)u", text)})
     assert got_sides == sides
-    want = {round(sizing.rppd_length(r) * 1e6, 2) for r in (s.r_in, s.ro, *sizing.drawn_r_if(s))}
-    got = {float(v) for v in re.findall(r"rppd w=1u l=([0-9.]+)u", text)}
+    want = {round(sizing.rppd_length(r) * 1e6, 2) for r in (s.r_in, s.ro, *sizing.drawn_r_if(s), *sizing.lead_r(s))}
+    got = {float(v) for v in re.findall(r"rppd w=2u l=([0-9.]+)u", text)}
     assert got == want
+
+
+def test_lead_resistor():
+    # tan(4 degrees) / (2 pi 2 MHz C_k): 570 ohm on the 9.76 pF nodes, half that on N2
+    s = sizing.size()
+    r = sizing.lead_r(s)
+    for rk, c in zip(r, s.c):
+        assert math.degrees(math.atan(2 * math.pi * 2e6 * rk * c * sizing.C_TRIM)) == pytest.approx(4.0)
+    assert r[0] == pytest.approx(2 * r[1])
