@@ -48,9 +48,8 @@ CL3I w3I 0 2p
 CL3Q w3Q 0 2p
 
 .control
-* operating point by a 4 us transient from the initial guess, without gmin or source stepping: the
-* stepping fails on some mismatch samples (rppd nodes run away), the transient settles every corner
-optran 1 1 1 10n 4u 0
+* operating point: iteration, gmin and source stepping, then (where those fail) a 30 us transient
+optran 1 1 1 10n 30u 0
 ac lin 1 2Meg 2Meg
 let gi1 = i(Vn1I)
 let gi2 = i(Vn2I)

@@ -2,7 +2,7 @@ godualiffilter supply current: enabled and ready, inputs at VB
 * The whole top level with its sequencer (d_cosim, Icarus). en rises at 0.2 us with a 5 ns edge; the 32 MHz
 * clock comes through 50 Ohm with 1 ns edges; count = 47. The inputs follow VB_I and VB_Q through 1 kOhm;
 * outputs carry 2 pF. The 10 uA bench reference comes from vdd and follows en, so it is counted.
-* The supply current is averaged over 3.5 to 4.0 us, after ready (about 1.8 us).
+* The supply current is averaged over 2.7 to 3.2 us, after ready (about 1.8 us).
 .include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint.sp
 .include $ROOT/ip/filter.sp
@@ -31,8 +31,8 @@ CLQ outQ 0 2p
 
 .control
 save i(vdd) v(ready)
-tran 2n 4u 0 5n
-meas tran iavg avg i(vdd) from=3.5u to=4u
+tran 2n 3.2u 0 5n
+meas tran iavg avg i(vdd) from=2.7u to=3.2u
 meas tran tready when v(ready)=0.6 rise=1
 if iavg >= 0
   echo "idd: no supply current measured"

@@ -33,9 +33,18 @@ CLI outI 0 2p
 CLQ outQ 0 2p
 
 .control
-* operating point by a 4 us transient from the initial guess, without gmin or source stepping: the
-* stepping fails on some mismatch samples (rppd nodes run away), the transient settles every corner
-optran 1 1 1 10n 4u 0
+* operating point: iteration, gmin and source stepping, then (where those fail, as on some mismatch
+* samples) a 30 us transient in 10 ns steps, long enough for the reference filter to settle
+optran 1 1 1 10n 30u 0
+op
+* the operating point must have VB's reference at VDD/2: a transient fallback that stopped short leaves the
+* reference's filter (several us) half charged, and every figure after it would be wrong
+let vref_op = v(xdut.ref)
+let vmid_op = v(vdd) / 2
+if abs(vref_op - vmid_op) > 5m
+  echo "operating point off: ref = $&vref_op V against $&vmid_op V"
+  quit 1
+end
 ac lin 41 1Meg 3Meg
 wrdata gain_i.txt mag(v(outI))
 wrdata gain_q.txt mag(v(outQ))

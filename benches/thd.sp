@@ -2,7 +2,7 @@ godualiffilter THD: 100 mV peak 2 MHz quadrature tone per path
 * The core as it runs after ready (en high, pre low, through kit cells). I and Q from 1 kOhm sources at VDD/2,
 * 100 mV peak at 2 MHz, Q lagging I by 90 degrees (the wanted band); outputs into 2 pF. The run starts from the
 * operating point, settles for 6 us (about 17 time constants of the slowest pole), then 8 whole periods
-* (4 us) are written on a 1 ns grid; measure/thd.py takes the FFT over exactly those periods.
+* (4 us) are written on a 1 ns grid; precharge is released at 20 ns; measure/thd.py takes the FFT over exactly those periods.
 .include $ROOT/ip/cint.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
@@ -16,7 +16,8 @@ Irf pdr 0 10u
 XPRD pdr pdr vddr vddr sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 XPRS ibias pdr vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
 Ven enl 0 {vdd}
-Vpre prel 0 0
+Vpre prel 0 pwl(0 {vdd} 20n {vdd} 25n 0)   ; precharge held for the operating point (reference filter
+*                                          bypassed, nodes at VB), released at 20 ns
 XBE en enl vdd 0 sg13g2_buf_2
 XIE enb enl vdd 0 sg13g2_inv_2
 XBP pre prel vdd 0 sg13g2_buf_2
@@ -30,9 +31,18 @@ CLI outI 0 2p
 CLQ outQ 0 2p
 
 .control
-* operating point by a 4 us transient from the initial guess, without gmin or source stepping: the
-* stepping fails on some mismatch samples (rppd nodes run away), the transient settles every corner
-optran 1 1 1 10n 4u 0
+* operating point: iteration, gmin and source stepping, then (where those fail, as on some mismatch
+* samples) a 30 us transient in 10 ns steps, long enough for the reference filter to settle
+optran 1 1 1 10n 30u 0
+op
+* the operating point must have VB's reference at VDD/2: a transient fallback that stopped short leaves the
+* reference's filter (several us) half charged, and every figure after it would be wrong
+let vref_op = v(xdut.ref)
+let vmid_op = v(vdd) / 2
+if abs(vref_op - vmid_op) > 5m
+  echo "operating point off: ref = $&vref_op V against $&vmid_op V"
+  quit 1
+end
 save v(outI) v(outQ)
 tran 1n 10u 0 2n
 linearize v(outI) v(outQ)

@@ -8,6 +8,8 @@ vb_loop: VB buffer loop gain (running and precharging), Z_out and noise at 2 MHz
 *  X4  vbbuf (the product cell, fb tied to vb), running load, precharge load through pchsw driven by
 *      the bench's pre; AC current into vb                            -> zout_2mhz_ohm, vb_noise_nv
 *  X6  vbbuf, running load: X4's twin on X4's own vbref (XR2), as VB_I and VB_Q share one in the filter
+*  X7  vbbuf on a vbref of its own (XR3), running load whose far ends swing 100 mV peak at 2 MHz, all in
+*      phase (1.07 mS x 100 mV = 107 uA peak, the worst case of the 110 uA row) -> vb_hd_dbc and its parts
 * The 1 k and 5 k cases bound the switch's R_on over the corners (architecture.md: 1 to 5 kOhm);
 * X5 is the switch itself. pm_pre_deg is the worst of X2, X3, X5; phase_margin_deg the worst of all.
 * Running load per buffer: the filter resistors that return to this VB, as rppd to a stiff vdd/2
@@ -23,6 +25,13 @@ vb_loop: VB buffer loop gain (running and precharging), Z_out and noise at 2 MHz
 * after en), worst of X2, X3, X4, X5; the wake-up row (1.0 us) is met before the release.
 * vb_release_step_mv, vb_release_ns (X4): the step that the kit switches' channel charge makes on VB
 * when pre falls, and the time until VB is back within 1 mV of its final value (4.2 us).
+* VB distortion (X7, wake-up transient, last two periods 3.2-4.2 us, 2.5 us after the release): DFT of
+* v(vb7) with the mean and a straight line taken out (ref's slow RC tail would leak into the bins); VB itself,
+* not VB - ref: the input pair's gate capacitance puts part of the ripple back on ref (a few hundred uV),
+* and the filter sees VB against vss:
+* vb_ripple_uv, the fundamental of VB's ripple (Z_out x 107 uA); vb_hd2_uv, vb_hd3_uv its harmonics;
+* vb_hd_dbc = 20 log10(sqrt(H2^2 + ... + H5^2) / 100 mV), referred to the 100 mV node signal, as it enters
+* the filter's nodes (VB reaches the outputs with gain 2 to 3).
 * vb_offset_mv = VB(X4) - vdd/2 at the end (the divider included). Loop-gain formula checked on a circuit with a known
 * return ratio (3.33 and a pole).
 
@@ -129,7 +138,13 @@ C53 c53 0 11.2p
 X6 ref2 vb6 en enb vbn vbp vdd 0 vbbuf
 XL6 vb6 mid 0 runload
 
-* precharge capacitors start discharged in the wake-up transient
+* ---- X7: product cell, running load driven at its far ends by a 2 MHz 100 mV tone (distortion) ----
+XR3 ref3 pre en vdd 0 vbref
+X7 ref3 vb7 en enb vbn vbp vdd 0 vbbuf
+Vs7 s7 0 dc {vdd/2} sin({vdd/2} 0.1 2Meg 0 0 0)
+XL7 vb7 s7 0 runload
+
+* precharge capacitors start discharged in the wake-up transient (its step is held to 2 ns for X7's DFT)
 .ic v(c21)=0 v(c22)=0 v(c23)=0 v(c31)=0 v(c32)=0 v(c33)=0 v(c41)=0 v(c42)=0 v(c43)=0 v(c51)=0 v(c52)=0 v(c53)=0
 
 .options method=gear reltol=1e-4
@@ -156,7 +171,7 @@ while k < nf - 1
   let k = k + 1
 end
 set noplot = $curplot
-save v(vb1) v(vb2) v(vb3) v(vb4) v(vb5) v(ref) v(vdd) i(Vi1) i(Vi2) i(Vi3) i(Vi5)
+save v(vb1) v(vb2) v(vb3) v(vb4) v(vb5) v(vb7) v(ref) v(vdd) i(Vi1) i(Vi2) i(Vi3) i(Vi5)
 let fail = 0
 * Each AC run has one source on, so that no injection reaches another loop through the shared ref
 * and bias lines (Tian's method needs the two runs of a loop to differ only by its own injection).
@@ -314,7 +329,7 @@ echo "vb_noise_max_nv = $&vb_noise_max_nv"
 alterparam en0=0
 alterparam pre0=1
 reset
-tran 1n 4.2u
+tran 1n 4.2u 0 2n
 let nt = length(time)
 let vf4 = v(vb4)[nt-1]
 let vdf = v(vdd)[nt-1]
@@ -400,5 +415,51 @@ echo "vb_settle_us = $&vb_settle_us"
 echo "vb_release_step_mv = $&vb_release_step_mv"
 echo "vb_release_ns = $&vb_release_ns"
 echo "vb_offset_mv = $&vb_offset_mv"
+* ---------------- VB distortion of X7: DFT over the last two periods on a 1 ns grid ----------------
+linearize v(vb7)
+let tl = time
+let nl = length(tl)
+let vb_ripple_uv = -1
+let vb_hd2_uv = -1
+let vb_hd3_uv = -1
+let vb_hd_dbc = 1
+if (nl > 2000) and (tl[nl-1] > 4.19u)
+  let k0 = nl - 1000
+  let tw = tl[k0,nl-1] - tl[k0]
+  let xw = v(vb7)[k0,nl-1]
+  let xw = xw - mean(xw)
+  let tc = tw - mean(tw)
+  let xw = xw - tc*mean(xw*tc)/mean(tc*tc)
+  let hs = 0
+  let h = 1
+  while h le 5
+    let c = 2*mean(xw*cos(2*pi*h*2e6*tw))
+    let s = 2*mean(xw*sin(2*pi*h*2e6*tw))
+    let a = sqrt(c*c + s*s)
+    if h = 1
+      let vb_ripple_uv = a*1e6
+    else
+      let hs = hs + a*a
+    end
+    if h = 2
+      let vb_hd2_uv = a*1e6
+    end
+    if h = 3
+      let vb_hd3_uv = a*1e6
+    end
+    let h = h + 1
+  end
+  let vb_hd_dbc = 10*log10(hs/0.01)
+end
+if vb_ripple_uv < 0
+  echo "ERROR: VB distortion record missing"
+  let vb_ripple_uv = 1e9
+  let vb_hd2_uv = 1e9
+  let vb_hd3_uv = 1e9
+end
+echo "vb_ripple_uv = $&vb_ripple_uv"
+echo "vb_hd2_uv = $&vb_hd2_uv"
+echo "vb_hd3_uv = $&vb_hd3_uv"
+echo "vb_hd_dbc = $&vb_hd_dbc"
 .endc
 .end

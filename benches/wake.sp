@@ -28,7 +28,7 @@ wake bench: wake-up of the whole filter with its sequencer, from en rising
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/godualiffilter.sp
 
-.param tend = 6.5u
+.param tend = 5u                  ; the row ends 4 us after en (0.2 us); the last 0.5 us gives the final value
 
 Vdd vdd 0 {vdd}
 

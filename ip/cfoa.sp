@@ -77,14 +77,16 @@ XDPB  vgp vgp dpa vdd sg13_lv_pmos w=24u ng=4 as=5.46p ad=5.46p ps=31.82u pd=31.
 * stack top, as the push: 1 fingers at 5 uA
 XDPA  dpa dpa vdd vdd sg13_lv_pmos w=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u l=0.5u
 
-* Miller capacitors Op-X and On-X: gate on XC, well and S/D on the gate node (depletion, nearly flat).
+* Miller capacitors Op-X and On-X: gate on XC, well and S/D on the gate node (depletion, nearly flat);
+* L = 4.5 um, the smallest that keeps 50 degrees at ss_cold: r_X, and the lag it adds to every
+* integrator, grows with Cc/(gm1 gm_out) (the passband peaked by 3.4 dB at ff_hot with L = 6 um).
 * Nulling resistor X-XC (rppd): moves the Miller right-half-plane zero (at gm_out/Cc, close to the
 * crossover at a low idle current) into the left half plane; width scales with np like gm_out.
 XRZ   x xc vss rppd w={0.5u*np} l=20u b=0
 * push-side Miller capacitor
-XCCP  op xc op op sg13_lv_pmos w={9u*nt} ng={nt} as={9u*(0.34u+(nt-1)*0.19u)} ad={9u*(0.34u+(nt-1)*0.19u)} ps={9u*(nt+1)+0.68u+(nt-1)*0.38u} pd={9u*(nt+1)+0.68u+(nt-1)*0.38u} l=6u
+XCCP  op xc op op sg13_lv_pmos w={9u*nt} ng={nt} as={9u*(0.34u+(nt-1)*0.19u)} ad={9u*(0.34u+(nt-1)*0.19u)} ps={9u*(nt+1)+0.68u+(nt-1)*0.38u} pd={9u*(nt+1)+0.68u+(nt-1)*0.38u} l=4.5u
 * pull-side Miller capacitor
-XCCN  on xc on on sg13_lv_pmos w={9u*nt} ng={nt} as={9u*(0.34u+(nt-1)*0.19u)} ad={9u*(0.34u+(nt-1)*0.19u)} ps={9u*(nt+1)+0.68u+(nt-1)*0.38u} pd={9u*(nt+1)+0.68u+(nt-1)*0.38u} l=6u
+XCCN  on xc on on sg13_lv_pmos w={9u*nt} ng={nt} as={9u*(0.34u+(nt-1)*0.19u)} ad={9u*(0.34u+(nt-1)*0.19u)} ps={9u*(nt+1)+0.68u+(nt-1)*0.38u} pd={9u*(nt+1)+0.68u+(nt-1)*0.38u} l=4.5u
 * power-down: short L (high threshold, low leakage) switches; push and pull gates to their off rails
 XMO1  on  enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMO2  f1  enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -11,10 +11,10 @@
 * I -> Q, Q -> -I and leaks no image (design review finding 1).
 *
 * Values from model/sizing.py (Ro 15 kOhm, prototype 0.95 MHz, IF 1.92 MHz, trimmed for the CFOAs: node
-* totals x0.874, R_IF x1.04), rppd w 2 um at 258.5 ohm/sq effective plus 35 ohm.um per head; cap_cmim
+* totals x0.874, R_IF x1.047), rppd w 2 um at 258.5 ohm/sq effective plus 35 ohm.um per head; cap_cmim
 * 1.5 fF/um2 + 40 aF/um, units square and under 75 um:
 *   R_X of M1 = Ro/2 = 7.5 kOhm  l 57.93 um    Ro = 15 kOhm        l 116.13 um
-*   R_IF1 = R_IF3 = 7.719 kOhm   l 59.63 um    R_IF2 = 3.859 kOhm  l 29.68 um
+*   R_IF1 = R_IF3 = 7.771 kOhm   l 60.03 um    R_IF2 = 3.885 kOhm  l 29.88 um
 *   C1 = C3 = 9.76 pF node total: MIM 2 units of 56.6 um; C2 = 19.52 pF: MIM 4 units of 56.8 um
 *   R_S, in series with each node's MIM (nodes N_k, MIM top plates N_kc): 570 ohm (l 4.15 um) on N1
 *   and N3, 285 ohm (l 1.94 um) on N2: a 4 degree integrator lead at 2 MHz, which
@@ -33,7 +33,7 @@
 XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; main: 2G vin - G v2 - v1Q/R_IF1, 34 uA peak
 XRMI xI  vbi vss rppd w=2u l=57.93u b=0                              ; R_X = Ro/2: input weight 2G, 0 dB gain
 XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0.5 ; coupler: v1Q/R_IF1 into X of MI, 21 uA
-XRKI xkI vbq vss rppd w=2u l=59.63u b=0                              ; R_IF1 = 7.719 kOhm, returns to VB_Q
+XRKI xkI vbq vss rppd w=2u l=60.03u b=0                              ; R_IF1 = 7.771 kOhm, returns to VB_Q
 XLI  nI  vbi vss rppd w=2u l=116.13u b=0                              ; loss Ro: source termination g1
 XC1I nIc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 1 of 2 (4.821 pF)
 XC2I nIc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 2 of 2
@@ -46,7 +46,7 @@ Cw_xkI xkI vss 5f                                                    ; est. wire
 XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; main: 2G vin - G v2, 16 uA; k as MI
 XRMQ xQ  vbq vss rppd w=2u l=57.93u b=0                              ; R_X = Ro/2
 XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=2.5 kw=0.5 ; coupler: +v1I/R_IF1 into N1Q, 21 uA
-XRKQ xkQ vbi vss rppd w=2u l=59.63u b=0                              ; R_IF1, returns to VB_I
+XRKQ xkQ vbi vss rppd w=2u l=60.03u b=0                              ; R_IF1, returns to VB_I
 XLQ  nQ  vbq vss rppd w=2u l=116.13u b=0                              ; loss Ro
 XC1Q nQc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 1 of 2
 XC2Q nQc vss cap_cmim w=56.64u l=56.64u                              ; C1 unit 2 of 2
@@ -62,7 +62,7 @@ Cw_xkQ xkQ vss 5f                                                    ; est. wire
 XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=4.5 kw=0.5 ; main: G v1 - G v3 - v2Q/R_IF2, 43 uA peak
 XRMI xI  vbi vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; coupler: v2Q/R_IF2 into X of MI, 31 uA
-XRKI xkI vbq vss rppd w=2u l=29.68u b=0                              ; R_IF2 = 3.859 kOhm, returns to VB_Q
+XRKI xkI vbq vss rppd w=2u l=29.88u b=0                              ; R_IF2 = 3.885 kOhm, returns to VB_Q
 XC1I nIc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 1 of 4 (4.843 pF)
 XC2I nIc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 2 of 4
 XC3I nIc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 3 of 4
@@ -76,7 +76,7 @@ Cw_xkI xkI vss 5f                                                    ; est. wire
 XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=4.5 kw=0.5 ; main: G v1 - G v3, 13 uA; k as MI
 XRMQ xQ  vbq vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=3.5 kw=0.5 ; coupler: +v2I/R_IF2 into N2Q, 31 uA
-XRKQ xkQ vbi vss rppd w=2u l=29.68u b=0                              ; R_IF2, returns to VB_I
+XRKQ xkQ vbi vss rppd w=2u l=29.88u b=0                              ; R_IF2, returns to VB_I
 XC1Q nQc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 1 of 4
 XC2Q nQc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 2 of 4
 XC3Q nQc vss cap_cmim w=56.77u l=56.77u                              ; C2 unit 3 of 4
@@ -93,7 +93,7 @@ Cw_xkQ xkQ vss 5f                                                    ; est. wire
 XMI  yI  xI  nI  wI  en enb vbn vbp vcn vcp vdd vss cfoa k=2 kw=1   ; main: G v2 - v3Q/R_IF3, 18 uA; W out
 XRMI xI  vbi vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKI  nQ  xkI xI  wkI en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0.5 ; coupler: v3Q/R_IF3 into X of MI, 14 uA
-XRKI xkI vbq vss rppd w=2u l=59.63u b=0                              ; R_IF3 = 7.719 kOhm, returns to VB_Q
+XRKI xkI vbq vss rppd w=2u l=60.03u b=0                              ; R_IF3 = 7.771 kOhm, returns to VB_Q
 XLI  nI  vbi vss rppd w=2u l=116.13u b=0                              ; loss Ro: load termination g3
 XC1I nIc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 1 of 2 (4.806 pF)
 XC2I nIc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 2 of 2
@@ -106,7 +106,7 @@ Cw_xkI xkI vss 5f                                                    ; est. wire
 XMQ  yQ  xQ  nQ  wQ  en enb vbn vbp vcn vcp vdd vss cfoa k=2 kw=1   ; main: G v2, 8 uA; k as MI; W out
 XRMQ xQ  vbq vss rppd w=2u l=116.13u b=0                              ; R_X = Ro
 XKQ  nI  xkQ nQ  wkQ en enb vbn vbp vcn vcp vdd vss cfoa k=1.5 kw=0.5 ; coupler: +v3I/R_IF3 into N3Q, 14 uA
-XRKQ xkQ vbi vss rppd w=2u l=59.63u b=0                              ; R_IF3, returns to VB_I
+XRKQ xkQ vbi vss rppd w=2u l=60.03u b=0                              ; R_IF3, returns to VB_I
 XLQ  nQ  vbq vss rppd w=2u l=116.13u b=0                              ; loss Ro
 XC1Q nQc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 1 of 2
 XC2Q nQc vss cap_cmim w=56.55u l=56.55u                              ; C3 unit 2 of 2

@@ -61,10 +61,11 @@ MIM_UNITS = (2, 4, 2)          # cap_cmim units per node: side under the kit's 7
 LEAD_DEG = 4.0
 F_LEAD = 2.0e6
 # Trim for the CFOAs as built, with the lead above: C_TRIM scales the node totals (w_c and w_IF up), RIF_TRIM
-# the shift resistors (w_IF back down), so that the -3 dB width and the centre land in their tt windows.
-# bench ac at tt (schematic): 1.66 MHz wide at 1.76 MHz untrimmed; with these factors 1.86 at 1.93 MHz.
+# the shift resistors (w_IF back down). bench ac, schematic: 1.66 MHz wide at 1.76 MHz at tt untrimmed; with
+# these factors 1.85 MHz wide at 1.89 MHz, the centre set a little below the 1.92 MHz plan so that the
+# corners split their margins (1.54 MHz at ss_cold, 2.46 MHz at ff_hot, against 1.5 to 2.5).
 C_TRIM = 0.874
-RIF_TRIM = 1.04
+RIF_TRIM = 1.047
 
 
 def parasitic_f(node: int) -> float:

@@ -117,3 +117,11 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
 - **Noise rose from 204 to 232 uVrms with one error-amplifier unit for every k.** Cause: the big-k mains
   lost their wider input pairs. Not fixed: a wider pair at one Miller unit moved the crossover five times
   higher and the loop went unstable (-18 degrees at tt). The row's limit (250) is met.
+- **THD -32 dBc at ss_cold, first blamed on the VB buffers.** Cause: the thd deck's operating point failed
+  and ngspice fell back to a short transient, which left the reference filter (0.5 MOhm, 8.4 pF) half
+  charged: ref ramped from 0.26 to 0.48 V through the record, the ramp leaked into the harmonic bins and the
+  low common mode cost the CFOAs headroom. The ideal-buffer comparison happened to solve its operating point
+  and so pointed at the wrong block (the buffer alone, 107 uA peak into its load at ss_cold: -59 dBc).
+  Fix: thd.sp holds precharge for the operating point (reference filter bypassed, nodes at VB) and releases
+  it at 20 ns; every AC-type deck falls back to a 30 us transient and stops with an error when the
+  reference is not within 5 mV of VDD/2 at the operating point. -41.9 dBc at ss_cold.
