@@ -27,7 +27,7 @@ setup:
 
 # The main job: the filter at typical, AC. Prints the figures and the rows, writes doc/response.png.
 sim: setup rtl
-	$(SIGNOFF) sim signoff/godualiffilter.toml ac --corner tt
+	$(SIGNOFF) sim signoff/godualiffilter.toml ac --corner tt --samples 0
 	$(PYTHON) -m measure.plot_response $(ACRUN) doc/response.png
 
 pytest: setup

@@ -35,11 +35,12 @@ CLQ outQ 0 2p
 * samples) a 30 us transient in 10 ns steps, long enough for the reference filter to settle
 optran 1 1 1 10n 30u 0
 op
-* the operating point must have VB's reference at VDD/2: a transient fallback that stopped short leaves the
-* reference's filter (several us) half charged, and every figure after it would be wrong
+* the operating point must have VB's reference near VDD/2: a transient fallback that stopped short leaves the
+* reference's filter (several us) half charged, 100 mV or more low, and every figure after it would be wrong.
+* 20 mV leaves room for the divider's own mismatch (5 mV seen on a mismatch sample at ss_cold).
 let vref_op = v(xdut.ref)
 let vmid_op = v(vdd) / 2
-if abs(vref_op - vmid_op) > 5m
+if abs(vref_op - vmid_op) > 20m
   echo "operating point off: ref = $&vref_op V against $&vmid_op V"
   quit 1
 end

@@ -21,7 +21,34 @@ complete it.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from `signoff run signoff/godualiffilter.toml` on 2026-12-22 (23:38 start), on the
+schematic with estimated wire loads (no drawn layout yet, no model yet), worst of the I and Q outputs. Only
+SIGNOFF PASS is signed off; this run ends SIGNOFF OPEN at best: the items in signoff/pending are open.
+
+| row (limit) | tt | ss_cold | ff_hot | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|
+| centre frequency, MHz (1.5 to 2.5) | 1.888 | 1.543 | 2.458 | 1.571 | 2.318 | met |
+| -3 dB bandwidth, MHz (1.8 to 2.2, tt) | 1.848 | | | | | met |
+| passband gain, dB (-3 to 3) | 0.03 | -0.39 | 1.95 | 0.25 | -0.07 | met |
+| image rejection, dB (>= 28) | 33.5 | 34.3 | 31.5 | 35.3 | 31.0 | met |
+| image rejection, 12 mismatch samples, worst, dB (>= 28) | 31.1 | 29.5 | 29.6 | 31.2 | 29.6 | met (ss_cold from `signoff sim ... ac --corner ss_cold`, after the operating-point guard was widened) |
+| attenuation at 7 MHz, dB (>= 30) | 39.9 | 44.8 | 35.9 | 45.3 | 32.0 | met |
+| THD, 100 mV peak 2 MHz, dBc (<= -40) | -41.1 | -42.5 | **-32.5** | -41.7 | **-39.3** | missed at ff_hot, ff_cold (pending) |
+| wake-up from en, us (<= 4) | 0.42 | 0.50 | 0.41 | 0.53 | 0.37 | met |
+| input-referred noise 1-3 MHz, uVrms (<= 250, tt) | 235 | | | | | met |
+| supply current, mA (<= 3.5, tt) | 1.73 | | | | | met |
+| VB buffer phase margin, deg (>= 60) | 71.4 | 76.1 | 66.1 | 71.2 | 65.2 | met |
+| CFOA phase margin, worst loop, deg (>= 45) | 57.1 | 50.2 | 77.0 | 59.4 | 56.9 | met |
+| power-down current at 85 C, uA (<= 2, stretch) | 0.96 | | 2.87 | 0.39 | | missed at ff_hot |
+| model's centre error; SFDR (model); sequencer bench, reset, flow | | | | | | not built (pending) |
+
+Beside the rows, from `signoff sim signoff/godualiffilter.toml BENCH --corner tt` (schematic): the cross
+terms of the three complex integrators at 2 MHz agree within 0.55 % and 1.2 degrees (bench cint); VB
+settles within 1 mV 0.43 us after en and ready rises 1.56 us after en (bench wake); VB Z_out at 2 MHz is
+17 ohm (bench vb_loop, 12 to 25 ohm over the corners). doc/response.png is the wanted and image response at
+tt (`make sim`):
+
+![wanted and image response at tt](doc/response.png)
 
 ## Use
 

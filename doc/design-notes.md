@@ -125,3 +125,19 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   Fix: thd.sp holds precharge for the operating point (reference filter bypassed, nodes at VB) and releases
   it at 20 ns; every AC-type deck falls back to a 30 us transient and stops with an error when the
   reference is not within 5 mV of VDD/2 at the operating point. -41.9 dBc at ss_cold.
+- **Passband peak of +3.4 dB and THD -31 dBc at ff_hot (full `signoff run`, 23:06 run).** Cause: the
+  CFOAs' excess lag grows at the hot, fast corner (cfoa_char: r_X 811 against 464 ohm at k = 1, Y-to-Z phase
+  -4.7 against -1.9 degrees at k = 3.5), beyond the fixed 4 degree lead. Fix, in part: Miller capacitors
+  shortened from 6 to 4.5 um (r_X down by a quarter; cfoa_loop worst 50 degrees at ss_cold) and the trims
+  retuned: +1.95 dB peak at ff_hot. More lead (6 degrees) was tried and dropped: it cut the peak at ff_hot
+  only by narrowing every corner's band, and the retrim then pushed ff_hot's centre past 2.5 MHz and
+  ff_cold's 7 MHz attenuation under 30 dB.
+
+## THD at the fast corners: three attempts (row thd, limit -40 dBc; still missed)
+1. Class-A X stage (first CFOA): -38.2 dBc at tt (I output).
+2. Class-AB X stage with a floating Monticelli control: -41.1 at tt, -41.9 at ss_cold, -31.3 at ff_hot.
+3. One Miller unit for every k, shorter Miller capacitors and a retrimmed integrator lead: -41.1 at tt,
+   -39.3 at ff_cold, -32.5 at ff_hot, all with output amplitudes of 94 to 123 mV (bench thd, `signoff sim`).
+   With ideal CFOAs the same ff_hot run gives -53 dBc, so the CFOAs' X stage (crossover of the class-AB
+   pair at 5 uA a finger of idle current, with weak-inversion gm falling at 85 C) sets it. Raising the idle
+   current trades directly against the input-noise row (235 of 250 uVrms at tt). Open.
