@@ -24,7 +24,7 @@ each, and prints the worst as the row cfoa_phase_margin.
 0 dB peak gain ignores that the wanted gain is 2.6 dB down at 1 MHz and 5 dB down at 3 MHz while noise
 entering at the inner nodes is not; the figure then reads about 10 % low.
 
-Answer: the figure is defined, in measure/noise.py and in the datasheet, as the square root of the
+Answer: the figure is defined, in measure/noise.py and in the README, as the square root of the
 integral over 1 to 3 MHz of 2 S_out(f)^2 / \|H_w(f)\|^2, the density divided by the wanted gain at each
 frequency. benches/noise.sp writes the output density and the wanted gain on the same grid;
 tests/test_measure.py checks the referral on a case whose gain varies with frequency, where the

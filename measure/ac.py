@@ -13,12 +13,11 @@ and the worse of the two outputs is printed under the row's name (worst.py).
 from __future__ import annotations
 
 import os
-import sys
 
 import numpy as np
 
 from measure.worst import worst_high, worst_low, worst_window
-from measure.wrdata import MeasureError, emit, read, run_dir
+from measure.wrdata import MeasureError, cli, emit, read
 
 F_IMAGE = 2.0e6
 F_STOP = 7.0e6
@@ -117,8 +116,4 @@ def main(folder: str) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else run_dir()))
-    except MeasureError as e:
-        print(f"measure.ac: {e}", file=sys.stderr)
-        sys.exit(1)
+    cli(main, "measure.ac")

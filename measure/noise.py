@@ -16,12 +16,11 @@ from __future__ import annotations
 
 import math
 import os
-import sys
 
 import numpy as np
 
 from measure.worst import worst_high
-from measure.wrdata import MeasureError, emit, read, run_dir
+from measure.wrdata import MeasureError, cli, emit, read
 
 F_LO, F_HI = 1.0e6, 3.0e6
 
@@ -147,8 +146,4 @@ def main(folder: str) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else run_dir()))
-    except MeasureError as e:
-        print(f"measure.noise: {e}", file=sys.stderr)
-        sys.exit(1)
+    cli(main, "measure.noise")

@@ -10,12 +10,11 @@ The worse (higher) of the two outputs is printed as thd_dbc.
 from __future__ import annotations
 
 import os
-import sys
 
 import numpy as np
 
 from measure.worst import worst_high
-from measure.wrdata import MeasureError, emit, read, run_dir
+from measure.wrdata import MeasureError, cli, emit, read
 
 F0 = 2.0e6
 PERIODS = 8
@@ -69,8 +68,4 @@ def main(folder: str) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else run_dir()))
-    except MeasureError as e:
-        print(f"measure.thd: {e}", file=sys.stderr)
-        sys.exit(1)
+    cli(main, "measure.thd")

@@ -53,3 +53,13 @@ def emit(name: str, value: float) -> None:
     if not np.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def cli(main, name: str) -> None:
+    """Run a bench's post script: main(run folder) from argv[1] or $SIGNOFF_DIR; a MeasureError exits 1."""
+    import sys
+    try:
+        sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else run_dir()))
+    except MeasureError as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        sys.exit(1)
