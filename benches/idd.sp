@@ -4,7 +4,9 @@ godualiffilter supply current: enabled and ready, inputs at VB
 * outputs carry 2 pF. The 10 uA bench reference comes from vdd and follows en, so it is counted.
 * The supply current is averaged over 2.7 to 3.2 us, after ready (about 1.8 us).
 .include $ROOT/ip/seq.sp
-.include $ROOT/ip/cint.sp
+.include $ROOT/ip/cint1.sp
+.include $ROOT/ip/cint2.sp
+.include $ROOT/ip/cint3.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/godualiffilter.sp

@@ -6,7 +6,9 @@ godualiffilter noise: input-referred noise from .noise, per path
 *   v_in = sqrt( integral 1..3 MHz of 2 S_out^2 / |H_w|^2 df )
 * and measure/noise_share.py prints each block's share from the per-device summary.
 * This is a .noise estimate of a continuous-time circuit: the clocked sequencer is static here.
-.include $ROOT/ip/cint.sp
+.include $ROOT/ip/cint1.sp
+.include $ROOT/ip/cint2.sp
+.include $ROOT/ip/cint3.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .options sparse

@@ -3,7 +3,9 @@ godualiffilter power-down current: enable low, bench reference off
 * runs; the sequencer holds pre high and ready low. Run at 85 C by the row's temperature; the supply current
 * is averaged over the last 1 us of 3 us.
 .include $ROOT/ip/seq.sp
-.include $ROOT/ip/cint.sp
+.include $ROOT/ip/cint1.sp
+.include $ROOT/ip/cint2.sp
+.include $ROOT/ip/cint3.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/godualiffilter.sp

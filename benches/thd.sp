@@ -3,7 +3,9 @@ godualiffilter THD: 100 mV peak 2 MHz quadrature tone per path
 * 100 mV peak at 2 MHz, Q lagging I by 90 degrees (the wanted band); outputs into 2 pF. The run starts from the
 * operating point, settles for 6 us (about 17 time constants of the slowest pole), then 8 whole periods
 * (4 us) are written on a 1 ns grid; precharge is released at 20 ns; measure/thd.py takes the FFT over exactly those periods.
-.include $ROOT/ip/cint.sp
+.include $ROOT/ip/cint1.sp
+.include $ROOT/ip/cint2.sp
+.include $ROOT/ip/cint3.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .options method=gear reltol=1e-4

@@ -23,7 +23,9 @@ wake bench: wake-up of the whole filter with its sequencer, from en rising
 * and leaves its figure out, so that the row fails rather than reading a stale number.
 
 .include $ROOT/ip/seq.sp
-.include $ROOT/ip/cint.sp
+.include $ROOT/ip/cint1.sp
+.include $ROOT/ip/cint2.sp
+.include $ROOT/ip/cint3.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/godualiffilter.sp

@@ -54,18 +54,14 @@ NODE_LOAD = {
     3: (3, 2),   # N3: Y of F3, the opposite K3 and M3's W buffer; Z of M3 and (Q path) K3Q
 }
 MIM_UNITS = (2, 4, 2)          # cap_cmim units per node: side under the kit's 75 um, I and Q interleavable
-# Integrator phase lead: an rppd in series with each node's MIM puts a zero at 1/(R_S C) and leads the
-# integrator by atan(w R_S C). It cancels the CFOAs' excess phase lag (r_X rises with frequency and the mirror
-# poles lag), which otherwise raises the ladder's Q: untrimmed, bench ac at tt gave a passband peak of
-# +3.2 dB and a 1.76 MHz band with no lead, +0.36 dB and 1.66 MHz with 4 degrees at 2 MHz.
-LEAD_DEG = 4.0
-F_LEAD = 2.0e6
-# Trim for the CFOAs as built, with the lead above: C_TRIM scales the node totals (w_c and w_IF up), RIF_TRIM
-# the shift resistors (w_IF back down). bench ac, schematic: 1.66 MHz wide at 1.76 MHz at tt untrimmed; with
-# these factors 1.85 MHz wide at 1.89 MHz, the centre set a little below the 1.92 MHz plan so that the
-# corners split their margins (1.54 MHz at ss_cold, 2.46 MHz at ff_hot, against 1.5 to 2.5).
-C_TRIM = 0.874
-RIF_TRIM = 1.047
+# Trim for the CCIIs as built: C_TRIM scales the node totals (w_c and w_IF up), RIF_TRIM the shift resistors
+# (w_IF back down). The mains lead by 0 to 2.8 degrees at 2 MHz (the X node's capacitance, Miller capacitors
+# included, is charged by the X stage and copied to Z) and the couplers lag by 0 to 2.6 (bench cint, five
+# corners), so no node has a lead resistor. Untrimmed (C_TRIM 0.874 and RIF_TRIM 1.047 of the earlier CFOA),
+# bench ac gave 2.11 MHz wide at 2.07 MHz at tt and 1.70 to 2.57 MHz over the corners; these factors place
+# the corners' centres about the middle of 1.5 to 2.5 MHz and the tt width near 1.95 MHz.
+C_TRIM = 0.946
+RIF_TRIM = 1.05
 
 
 def parasitic_f(node: int) -> float:
@@ -140,11 +136,6 @@ def drawn_r_if(s: Sizing, rif_trim: float = RIF_TRIM) -> tuple:
     return tuple(r * rif_trim for r in s.r_if)
 
 
-def lead_r(s: Sizing, lead_deg: float = LEAD_DEG, c_trim: float = C_TRIM) -> tuple:
-    """Series resistor of each node's MIM for a phase lead of lead_deg at F_LEAD: tan(lead) / (w C)."""
-    return tuple(math.tan(math.radians(lead_deg)) / (2 * math.pi * F_LEAD * c * c_trim) for c in s.c)
-
-
 def mim_units(s: "Sizing", c_trim: float = C_TRIM) -> tuple:
     """(units, square side in metres, capacitance of one unit) for each node's MIM."""
     out = []
@@ -193,20 +184,17 @@ def _solve3(a, b):
 def x_currents(s: Sizing, f: float, vin: float = 0.1) -> dict:
     """Peak X-stage current of every CFOA, amperes, for a wanted tone of vin peak per path at f.
 
-    The Q voltage phasor of a complex phasor V is -j V. A '-' term enters the main's X node, so the main's
-    X stage carries its own term less the injected ones (architecture section 2).
+    The Q voltage phasor of a complex phasor V is -j V. F2 and F3 enter the mains' X nodes, so the mains of N1
+    and N2 carry their own term less the feedback term; the couplers inject at the node and load no X stage.
     """
     g = 1.0 / s.ro
     gif = [1.0 / r for r in s.r_if]
     v1, v2, v3 = (vin * v for v in node_voltages(s, f))
     q = lambda v: -1j * v          # Q-path phasor of a complex node voltage
     cur = {
-        "M1I": 2 * g * vin - g * v2 - gif[0] * q(v1),
-        "M1Q": 2 * g * q(vin) - g * q(v2),
-        "M2I": g * v1 - g * v3 - gif[1] * q(v2),
-        "M2Q": g * q(v1) - g * q(v3),
-        "M3I": g * v2 - gif[2] * q(v3),
-        "M3Q": g * q(v2),
+        "M1": 2 * g * vin - g * v2,
+        "M2": g * v1 - g * v3,
+        "M3": g * v2,
         "F2": g * v2,
         "F3": g * v3,
         "K1": gif[0] * v1,
@@ -243,9 +231,6 @@ def main() -> None:
               f"side {side * 1e6:.2f} um); R_IF = {s.r_if[k] / 1e3:.3f} kOhm ideal, {rif[k] / 1e3:.3f} drawn "
               f"(rppd w {RPPD_W * 1e6:.1f} um, l {lr * 1e6:.2f} um)")
     print(f"Ro rppd: l {rppd_length(s.ro) * 1e6:.2f} um; R_in rppd: l {rppd_length(s.r_in) * 1e6:.2f} um")
-    for k, r in enumerate(lead_r(s)):
-        print(f"N{k + 1}: lead {LEAD_DEG} deg at {F_LEAD / 1e6:.0f} MHz: R_S = {r:.1f} ohm, rppd l "
-              f"{rppd_length(r) * 1e6:.2f} um")
     for k, v in sorted(peak_x_currents(s).items()):
         print(f"peak X current {k}: {v * 1e6:.1f} uA")
 

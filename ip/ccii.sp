@@ -1,0 +1,73 @@
+* ==================================================================================================
+* ccii.sp: second-generation current conveyor (CCII+), the mains and feedback
+* ==================================================================================================
+* i_Z+ = -i_Z- = (vY - VB)/R_X, with R_X (rppd, outside the cell) from X to VB.
+* Y-X buffer: NMOS pair in weak inversion, folded into PMOS cascodes; a floating class-AB control
+* (Monticelli) drives the push (op) and pull (on) gates of the X stage, and Z is a copy of the X stage.
+* op and on are pins, so that the dual-output cell (ip/doccii.sp) adds its Z- copy on the same gates.
+* The bias contract: NMOS unit 2u/1u and PMOS unit 6u/1u at 5 uA, with their cascode gates vcn, vcp.
+*
+* Subcircuits
+*   ccii_core  y x xf z op on ...  xf is the pair's feedback gate, apart from X (loop benches)
+*   ccii       y x z op on ...     the cell: xf tied to x
+*
+* Parameter k: X and Z current scale; np = ceil(k) push and pull fingers at 5 uA each idle, about
+* 10 uA of peak X current per unit of k. The error amplifier and the Miller capacitors are the same for
+* every k, so the loop's crossover (gm1/Cc) stays put.
+* Junction areas: the kit PCell's layout of ng fingers of width Wf,
+*   as = ad = Wf (0.34u + (ng-1) 0.19u),  ps = pd = Wf (ng+1) + 0.68u + (ng-1) 0.38u.
+
+* --------------------------------------------------------------------------------------------------
+* Y-X buffer, X stage and Z copy
+* --------------------------------------------------------------------------------------------------
+.subckt ccii_core y x xf z op on en enb vbn vbp vcn vcp vdd vss k=1
+.param np={ceil(k-0.001)}
+* ---- error amplifier: 10 uA, gm1 about 0.15 mS (the loop gain at 2 MHz is about 28)
+XMT   tl  vbn vss vss sg13_lv_nmos w=4u   ng=2 l=1u   as=1.06p ad=1.06p ps=7.06u  pd=7.06u  ; tail, 2 units
+XM1   p1  xf  tl  vss sg13_lv_nmos w=40u  ng=8 l=0.5u as=8.35p ad=8.35p ps=48.34u pd=48.34u ; pair, X side: weak inversion at 0.37 V
+XM2   p2  y   tl  vss sg13_lv_nmos w=40u  ng=8 l=0.5u as=8.35p ad=8.35p ps=48.34u pd=48.34u ; pair, Y side
+XMP1  p1  vbp vdd vdd sg13_lv_pmos w=12u  ng=2 l=1u   as=3.18p ad=3.18p ps=19.06u pd=19.06u ; fold source, 2 units
+XMP2  p2  vbp vdd vdd sg13_lv_pmos w=12u  ng=2 l=1u   as=3.18p ad=3.18p ps=19.06u pd=19.06u ; fold source, 2 units
+XMC1  f1  vcp p1  vdd sg13_lv_pmos w=6u   ng=2 l=0.3u as=1.59p ad=1.59p ps=10.06u pd=10.06u ; fold cascode: short, fast fold node
+XMC2  op  vcp p2  vdd sg13_lv_pmos w=6u   ng=2 l=0.3u as=1.59p ad=1.59p ps=10.06u pd=10.06u ; fold cascode, drives the push gate
+XMN1  f1  f1  vss vss sg13_lv_nmos w=2u   ng=2 l=0.5u as=0.53p ad=0.53p ps=4.06u  pd=4.06u  ; fold mirror diode
+XMN2  on  f1  vss vss sg13_lv_nmos w=2u   ng=2 l=0.5u as=0.53p ad=0.53p ps=4.06u  pd=4.06u  ; fold mirror, sinks from the pull gate
+* ---- floating class-AB control: VGS(pull) + VGS(MFN) = VGS(DNA) + VGS(DNB), and the PMOS image;
+*      matched densities set 5 uA a finger of idle in push and pull, and a floor when one side drives
+XMFN  op  vgn on  vss sg13_lv_nmos w=4u   ng=2 l=1u   as=1.06p ad=1.06p ps=7.06u  pd=7.06u  ; 1.25 uA a finger, as DNB
+XMFP  on  vgp op  vdd sg13_lv_pmos w=12u  ng=2 l=0.5u as=3.18p ad=3.18p ps=19.06u pd=19.06u ; 1.25 uA a finger, as DPB
+XBN   vgn vbp vdd vdd sg13_lv_pmos w=6u   ng=1 l=1u   as=2.04p ad=2.04p ps=12.68u pd=12.68u ; NMOS stack feed, 5 uA
+XDNB  vgn vgn dna vss sg13_lv_nmos w=8u   ng=4 l=1u   as=1.82p ad=1.82p ps=11.82u pd=11.82u ; stack top, as MFN
+XDNA  dna dna vss vss sg13_lv_nmos w=4u   ng=1 l=1u   as=1.36p ad=1.36p ps=8.68u  pd=8.68u  ; stack bottom, as one pull finger
+XBP   vgp vbn vss vss sg13_lv_nmos w=2u   ng=1 l=1u   as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; PMOS stack feed, 5 uA
+XDPB  vgp vgp dpa vdd sg13_lv_pmos w=24u  ng=4 l=0.5u as=5.46p ad=5.46p ps=31.82u pd=31.82u ; stack bottom, as MFP
+XDPA  dpa dpa vdd vdd sg13_lv_pmos w=6u   ng=1 l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; stack top, as one push finger
+* ---- Miller compensation: MIM, linear (a MOS capacitor near inversion made HD2 at the fast corners)
+XCCP  op  xc  cap_cmim w=7u l=7u                                                            ; about 75 fF, the kit's smallest
+XCCN  on  xc  cap_cmim w=7u l=7u                                                            ; about 75 fF
+XRZ   x   xc  vss rppd w={0.5u*np} l=80u b=0                                                ; nulling: Miller zero into the LHP
+* ---- power-down: short L, high threshold; push and pull gates to their off rails
+XMO1  on  enb vss vss sg13_lv_nmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMO2  f1  enb vss vss sg13_lv_nmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMO3  vgn enb vss vss sg13_lv_nmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMO4  op  en  vdd vdd sg13_lv_pmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMO5  vgp en  vdd vdd sg13_lv_pmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* ---- X stage: np fingers each, 5 uA a finger idle, up to about 20 uA
+XMPX  xp  op  vdd vdd sg13_lv_pmos w={6u*np}   ng={np}   l=0.5u as={6u*(0.34u+(np-1)*0.19u)}   ad={6u*(0.34u+(np-1)*0.19u)}   ps={6u*(np+1)+0.68u+(np-1)*0.38u}     pd={6u*(np+1)+0.68u+(np-1)*0.38u}     ; push
+XMPXC x   vcp xp  vdd sg13_lv_pmos w={12u*np}  ng={2*np} l=1u   as={6u*(0.34u+(2*np-1)*0.19u)} ad={6u*(0.34u+(2*np-1)*0.19u)} ps={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; push cascode, unit density at peak
+XMNX  xn  on  vss vss sg13_lv_nmos w={4u*np}   ng={np}   l=1u   as={4u*(0.34u+(np-1)*0.19u)}   ad={4u*(0.34u+(np-1)*0.19u)}   ps={4u*(np+1)+0.68u+(np-1)*0.38u}     pd={4u*(np+1)+0.68u+(np-1)*0.38u}     ; pull
+XMNXC x   vcn xn  vss sg13_lv_nmos w={4u*np}   ng={2*np} l=1u   as={2u*(0.34u+(2*np-1)*0.19u)} ad={2u*(0.34u+(2*np-1)*0.19u)} ps={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; pull cascode
+* ---- Z: the X stage copied
+XMPZ  zp  op  vdd vdd sg13_lv_pmos w={6u*np}   ng={np}   l=0.5u as={6u*(0.34u+(np-1)*0.19u)}   ad={6u*(0.34u+(np-1)*0.19u)}   ps={6u*(np+1)+0.68u+(np-1)*0.38u}     pd={6u*(np+1)+0.68u+(np-1)*0.38u}     ; push copy
+XMPZC z   vcp zp  vdd sg13_lv_pmos w={12u*np}  ng={2*np} l=1u   as={6u*(0.34u+(2*np-1)*0.19u)} ad={6u*(0.34u+(2*np-1)*0.19u)} ps={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; push cascode copy
+XMNZ  zn  on  vss vss sg13_lv_nmos w={4u*np}   ng={np}   l=1u   as={4u*(0.34u+(np-1)*0.19u)}   ad={4u*(0.34u+(np-1)*0.19u)}   ps={4u*(np+1)+0.68u+(np-1)*0.38u}     pd={4u*(np+1)+0.68u+(np-1)*0.38u}     ; pull copy
+XMNZC z   vcn zn  vss sg13_lv_nmos w={4u*np}   ng={2*np} l=1u   as={2u*(0.34u+(2*np-1)*0.19u)} ad={2u*(0.34u+(2*np-1)*0.19u)} ps={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; pull cascode copy
+* ---- lag of the Z copy, equal to the Z- mirrors' (ip/doccii.sp): both couplers' cross terms then lag
+*      alike (0.4 degree apart at 2 MHz without it); gate capacitors in inversion at the cascode sources
+XCDN  vdd zn  vdd vdd sg13_lv_pmos w={3u*np}   ng={np}   l=2u   as={3u*(0.34u+(np-1)*0.19u)}   ad={3u*(0.34u+(np-1)*0.19u)}   ps={3u*(np+1)+0.68u+(np-1)*0.38u}     pd={3u*(np+1)+0.68u+(np-1)*0.38u}     ; as the PMOS mirror's pole
+XCDP  vss zp  vss vss sg13_lv_nmos w={2u*np}   ng={np}   l=1.5u as={2u*(0.34u+(np-1)*0.19u)}   ad={2u*(0.34u+(np-1)*0.19u)}   ps={2u*(np+1)+0.68u+(np-1)*0.38u}     pd={2u*(np+1)+0.68u+(np-1)*0.38u}     ; as the NMOS mirror's pole
+.ends ccii_core
+
+.subckt ccii y x z op on en enb vbn vbp vcn vcp vdd vss k=1
+XC y x x z op on en enb vbn vbp vcn vcp vdd vss ccii_core k={k}
+.ends ccii

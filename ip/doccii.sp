@@ -1,0 +1,36 @@
+* ==================================================================================================
+* doccii.sp: dual-output CCII (Z+ and Z-), the couplers
+* ==================================================================================================
+* The CCII of ip/ccii.sp (Z+) with a Z- output on the same push and pull gates: i_Z- = -i_Z+. Both
+* couplers of a section are this cell, so that they match; the I-path one injects at its node by Z-,
+* the Q-path one by Z+, and each sends its unused output to its own path's VB.
+*
+* Subcircuits
+*   doccii_zn  op on z ...        the Z- output, on the CCII's gate lines
+*   doccii     y x zp zn ...      the cell
+
+* --------------------------------------------------------------------------------------------------
+* Z-: push copy into an NMOS mirror, pull copy into a PMOS mirror, both wide-swing cascode
+* --------------------------------------------------------------------------------------------------
+.subckt doccii_zn op on z vcn vcp vdd vss k=1
+.param np={ceil(k-0.001)}
+* ---- push copy -> NMOS mirror: Z- sinks the push current
+XMPC  pc  op  vdd vdd sg13_lv_pmos w={6u*np}   ng={np}   l=0.5u as={6u*(0.34u+(np-1)*0.19u)}   ad={6u*(0.34u+(np-1)*0.19u)}   ps={6u*(np+1)+0.68u+(np-1)*0.38u}     pd={6u*(np+1)+0.68u+(np-1)*0.38u}     ; push copy
+XMPCC nd  vcp pc  vdd sg13_lv_pmos w={12u*np}  ng={2*np} l=1u   as={6u*(0.34u+(2*np-1)*0.19u)} ad={6u*(0.34u+(2*np-1)*0.19u)} ps={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; its cascode
+XMNDC nd  vcn nds vss sg13_lv_nmos w={2u*4*np} ng={4*np} l=1u   as={2u*(0.34u+(4*np-1)*0.19u)} ad={2u*(0.34u+(4*np-1)*0.19u)} ps={2u*(4*np+1)+0.68u+(4*np-1)*0.38u} pd={2u*(4*np+1)+0.68u+(4*np-1)*0.38u}     ; mirror input cascode: 4 units a finger, for VDS of the mirror (at ff_hot, 0.12 V, the edge of saturation, gave a 3 % error)
+XMND  nds nd  vss vss sg13_lv_nmos w={2u*np}   ng={np}   l=0.5u as={2u*(0.34u+(np-1)*0.19u)}   ad={2u*(0.34u+(np-1)*0.19u)}   ps={2u*(np+1)+0.68u+(np-1)*0.38u}     pd={2u*(np+1)+0.68u+(np-1)*0.38u}     ; mirror input: short L, pole far above 2 MHz
+XMNO  nos nd  vss vss sg13_lv_nmos w={2u*np}   ng={np}   l=0.5u as={2u*(0.34u+(np-1)*0.19u)}   ad={2u*(0.34u+(np-1)*0.19u)}   ps={2u*(np+1)+0.68u+(np-1)*0.38u}     pd={2u*(np+1)+0.68u+(np-1)*0.38u}     ; mirror output
+XMNOC z   vcn nos vss sg13_lv_nmos w={2u*4*np} ng={4*np} l=1u   as={2u*(0.34u+(4*np-1)*0.19u)} ad={2u*(0.34u+(4*np-1)*0.19u)} ps={2u*(4*np+1)+0.68u+(4*np-1)*0.38u} pd={2u*(4*np+1)+0.68u+(4*np-1)*0.38u}     ; output cascode
+* ---- pull copy -> PMOS mirror: Z- sources the pull current
+XMNC  nc  on  vss vss sg13_lv_nmos w={4u*np}   ng={np}   l=1u   as={4u*(0.34u+(np-1)*0.19u)}   ad={4u*(0.34u+(np-1)*0.19u)}   ps={4u*(np+1)+0.68u+(np-1)*0.38u}     pd={4u*(np+1)+0.68u+(np-1)*0.38u}     ; pull copy
+XMNCC pd  vcn nc  vss sg13_lv_nmos w={4u*np}   ng={2*np} l=1u   as={2u*(0.34u+(2*np-1)*0.19u)} ad={2u*(0.34u+(2*np-1)*0.19u)} ps={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; its cascode
+XMPDC pd  vcp pds vdd sg13_lv_pmos w={6u*2*np} ng={2*np} l=1u   as={6u*(0.34u+(2*np-1)*0.19u)} ad={6u*(0.34u+(2*np-1)*0.19u)} ps={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={6u*(2*np+1)+0.68u+(2*np-1)*0.38u}     ; mirror input cascode
+XMPD  pds pd  vdd vdd sg13_lv_pmos w={6u*np}   ng={np}   l=0.5u as={6u*(0.34u+(np-1)*0.19u)}   ad={6u*(0.34u+(np-1)*0.19u)}   ps={6u*(np+1)+0.68u+(np-1)*0.38u}     pd={6u*(np+1)+0.68u+(np-1)*0.38u}     ; mirror input: short L
+XMPO  pos pd  vdd vdd sg13_lv_pmos w={6u*np}   ng={np}   l=0.5u as={6u*(0.34u+(np-1)*0.19u)}   ad={6u*(0.34u+(np-1)*0.19u)}   ps={6u*(np+1)+0.68u+(np-1)*0.38u}     pd={6u*(np+1)+0.68u+(np-1)*0.38u}     ; mirror output
+XMPOC z   vcp pos vdd sg13_lv_pmos w={6u*2*np} ng={2*np} l=1u   as={6u*(0.34u+(2*np-1)*0.19u)} ad={6u*(0.34u+(2*np-1)*0.19u)} ps={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={6u*(2*np+1)+0.68u+(2*np-1)*0.38u}     ; output cascode
+.ends doccii_zn
+
+.subckt doccii y x zp zn en enb vbn vbp vcn vcp vdd vss k=1
+XC  y x zp op on en enb vbn vbp vcn vcp vdd vss ccii k={k}
+XZN op on zn vcn vcp vdd vss doccii_zn k={k}
+.ends doccii
