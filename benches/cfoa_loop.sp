@@ -1,368 +1,406 @@
-cfoa_loop: CFOA X-Y loop gain at every distinct X load, and the W loop on 2 pF (Tian double injection)
-* Each loop is broken at the buffer's feedback gate (cfoa_core pins xf, wf) by a 0 V source, so the DC
-* operating point is kept. Two copies of each case run in the same AC analysis: one with a 1 V series
-* injection (Tv = -v(out)/v(fb)), one with a 1 A shunt injection into the output node (Ti = -i_ret/i_fb).
-* T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, as Tian et al. use it).
-* Crossover: the first fall of |T| through 1; phase margin = 180 + phase(T) there. A loop with no
-* crossover fails its meas, which voids the run (no figure is printed for it).
-* X loads: the instance's R_X (rppd) to VB and the Z outputs of the real neighbouring CFOAs that join
-* at its X node (architecture section 2); each Z drives its filter node (MIM and wire as ideal C here).
-* Figures: pm_<case>_deg and the crossover fc_<case>_mhz for each case, pm_w_deg (W on 2 pF),
-* pm_wopen_deg (an unused W, kw = 0.5), and the worst of all as phase_margin_deg.
+cfoa_loop: CCII X-Y loop gain at every distinct X load and the W loop on 2 pF, at VB and at both ends of the swing
+* Each loop is broken at its feedback gate (ccii_core pin xf, cfoa_w pin wf) by a 0 V source Vi, so the
+* DC point is kept. Each case and bias point runs as two copies in one AC analysis: one with a series
+* voltage injection in Vi (1 V), one with a shunt current injection into the loop's output node (1 mA,
+* Ii; the currents stay of the voltage copies' order):
+*   Tv = -v(out) / v(fb)          Ti = i_inj / i(Vi) - 1   (i(Vi): the injected current that goes to the gate side)
+*   T  = (Tv Ti - 1) / (Tv + Ti + 2)
+* (Middlebrook's double injection, as Tian et al. use it). Crossover: the first fall of |T| through 1,
+* interpolated in log f; pm = 180 + arg T there, arg T unwrapped from 10 kHz. A loop with no crossover,
+* or whose phase at 10 kHz is not within 90 degrees of 0 (positive feedback), stops the run (quit 1).
+* A later rise of |T| above 1 is echoed as a note, and so is each loop's shape: |T| at 10 kHz, its 3 dB
+* frequency (the dominant pole), the frequencies of -135 degrees (about the second pole) and -180 degrees,
+* and the gain margin there.
+* Checked: the formula and the sign conventions of Vi and Ii on a circuit with a known return ratio
+* (XCHK, two transconductance stages; T = gm1 gm2 Z1 (Zo || Zin), with Zo/Zin = 0.5 so that Tv alone
+* reads 3.5 dB high and Ti alone 9.5 dB high at low frequency): the deck compares the measured T with
+* that expression at every frequency and stops the run if they differ by more than 0.01 dB or 0.1 degree
+* (at tt they agree within 1e-10 dB and 1e-11 degree). The copies do not talk: m1 and f2 run alone
+* gave the same margins within 0.01 degree. A loop that this bench read at -22 degrees (F2 at lo, tt, on a
+* ccii with 75 fF Miller capacitors), closed and kicked in a transient, rang up to a 200 mV peak-to-peak
+* oscillation at 138 MHz, where the bench put its -180 degrees (139 MHz).
+*
+* Bias points: Y at VB + dy, with dy = 0 and +- the peak swing of the node that the instance's Y reads,
+* R_X returning to VB, so that the X stage carries its peak current each way. Peak swings for a 100 mV
+* input: the largest |V_k| of model/sizing.py node_voltages over 0.5 to 4 MHz, wanted and image (3501
+* points a side), times 0.1 V:
+*   input 100.0 mV (M1)   N1 158.4 mV (wanted, 2.90 MHz: M2, K1)   N2 115.5 mV (wanted, 1.25 MHz: M3, F2,
+*   K2)   N3 100.0 mV (wanted, 1.92 MHz: F3, K3, and W, whose input is N3)
+* Cases (architecture.md section 2; ip/cint1.sp to ip/cint3.sp, ip/filter.sp), the same in both paths
+* now that the couplers inject at the node:
+*   m1  ccii k=3.5, R_X 7.5 kOhm; X also takes Z of F2 (ccii k=1, Y at VB, R_X 15 kOhm); Z into N1;
+*       Y from the input's 1 kOhm source
+*   m2  ccii k=4.5, R_X 15 kOhm; X also takes Z of F3 (ccii k=1, Y at VB, R_X 15 kOhm); Z into N2
+*   m3  the ccii of the cfoa k=2, R_X 15 kOhm; Z into N3, which W (wf tied to w, 2 pF) reads
+*   f2  ccii k=1, R_X 15 kOhm; Z into X of M1 (ccii k=3.5, Y at VB, R_X 7.5 kOhm)
+*   f3  ccii k=1, R_X 15 kOhm; Z into X of M2 (ccii k=4.5, Y at VB, R_X 15 kOhm)
+*   k1  doccii k=2.5, R_IF1 (l 60.20u); Z- into N1, Z+ into VB (as K1I; K1Q swaps them)
+*   k2  doccii k=3.5, R_IF2 (l 29.97u); Z- into N2, Z+ into VB
+*   k3  doccii k=1.5, R_IF3 (l 60.20u); Z- into N3, Z+ into VB
+*   w   W of the cfoa k=2 on 2 pF (and the output pin's 30 fF of wire); its input, the Z node N3, held at
+*       VB + dy; the ccii part closed, Y at VB
+* Nodes: N1 and N3 10.5 pF with the loss Ro (rppd, 15 kOhm) to VB, N2 21 pF (ideal capacitors for the MIMs
+* and what else hangs on the node). A 1 kH inductor holds each Z node's DC at VB: an integrator's node
+* crosses VB when its current peaks (the current leads the voltage by about 90 degrees); over the sweep
+* it is open (63 MOhm at 10 kHz). X nodes carry their estimated wire (10 fF at a main's X, 5 fF at another's).
+* Bias: each copy has its own bias block (ip/bias.sp), fed by its own kit PMOS mirror whose gate is the
+* include's reference diode pdr (10 uA, as XPRS there), so that the copies do not talk through shared
+* bias lines; VB is one stiff bench source.
+* Figures: pm_<case>_<point>_deg and fc_<case>_<point>_mhz, point q (VB), hi (+dy), lo (-dy); the worst
+* of all as phase_margin_deg (row cfoa_phase_margin), its case echoed beside it.
 
-.options method=gear reltol=1e-4
+.include $ROOT/benches/bench.inc
+* ip/cfoa.sp and ip/doccii.sp for cfoa_w and doccii_zn: the copies use those parts of the cells, and signoff
+* brings a listed cell's file only for an instance of the cell itself (it drops the files' cfoa and doccii)
+.include $ROOT/ip/cfoa.sp
+.include $ROOT/ip/doccii.sp
+.csparam opguard = 0
+Venl enl 0 {vdd}
+Vprel prel 0 0
+Vvb vb 0 {vdd/2}
 
-Vsup vdd 0 {vdd}
-Vvb  vb  0 {vdd/2}
-Ven  en  0 {vdd}
-Venb enb 0 0
+.param s_in = 0.1000 s_n1 = 0.1584 s_n2 = 0.1155 s_n3 = 0.1000
+.param ainj = 1m
+* (the .control lines write ainj as 1e-3)
 
-* ---- bias lines: the project's bias block (ip/bias.sp) fed from an ideal 10 uA bench reference ----
-* One per DUT (or loop copy), so that the DUTs do not talk through shared bias lines.
-.subckt biasstub vbn vbp vcn vcp vdd
-Iref vdd ib 10u
-Ven  en  0 {vdd}
-Xbias ib en 0 vbn vbp vcn vcp vdd 0 bias
-.ends biasstub
+* ---- each copy's bias: a kit PMOS mirror of the bench reference (gate pdr, as XPRS) into a bias block ----
+.subckt lpbias pdr vbn vbp vcn vcp en enb vdd
+XPM  ib pdr vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 10 uA, as XPRS
+XB   ib en enb vbn vbp vcn vcp vdd 0 bias
+.ends lpbias
 
-* ---- M1I: k = 3.5, R_X = 7.5 k, X also takes Z of F2I (k 1), Z of K1I (k 2.5); Z drives N1I: 11.2 pF, 15 k ----
-.subckt lp_m1i vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Ry vb y 1k
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=3.5 kw=0.5
-XRx x vb 0 rppd w=0.5u l=14.63u b=0
-Cz z 0 11.2p
-XRz z vb 0 rppd w=0.5u l=29.26u b=0
-Xf2i vb xf2i x wf2i en enb vbn vbp vcn vcp vdd 0 cfoa k=1 kw=0.5
-XRf2i xf2i vb 0 rppd w=0.5u l=29.26u b=0
-Xk1i vb xk1i x wk1i en enb vbn vbp vcn vcp vdd 0 cfoa k=2.5 kw=0.5
-XRk1i xk1i vb 0 rppd w=0.5u l=14.48u b=0
-.ends lp_m1i
-Xm1iv vdd vb en enb lp_m1i av=1 ai=0
-Xm1ii vdd vb en enb lp_m1i av=0 ai=1
+* ---- m1: M1, k = 3.5, R_X 7.5 kOhm; F2's Z on X; Z into N1; Y from the input's 1 kOhm ----
+.subckt lp_m1 pdr vb en enb vdd dy=0 av=0 ai=0
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Vy   ys vb dc {dy}
+Ry   ys y 1k                                                    ; the bench's input source
+Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=3.5
+XRx  x vb 0 rppd w=2u l=57.93u b=0                              ; R_X = Ro/2
+Cwx  x 0 10f                                                    ; est. wire
+XF   vb xf2 x opf onf en enb vbn vbp vcn vcp vdd 0 ccii k=1     ; F2, Y at VB
+XRf  xf2 vb 0 rppd w=2u l=116.13u b=0                           ; its Ro
+Cwf  xf2 0 5f                                                   ; est. wire
+Cn   z 0 10.5p                                                  ; N1
+XRo  z vb 0 rppd w=2u l=116.13u b=0                             ; loss Ro
+Lh   z vb 1k                                                    ; DC hold at VB
+.ends lp_m1
 
-* ---- M1Q: k = 3.5 (as M1I), R_X = 7.5 k, X also takes Z of F2Q (k 1); Z drives N1Q: 11.2 pF, 15 k ----
-.subckt lp_m1q vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Ry vb y 1k
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=3.5 kw=0.5
-XRx x vb 0 rppd w=0.5u l=14.63u b=0
-Cz z 0 11.2p
-XRz z vb 0 rppd w=0.5u l=29.26u b=0
-Xf2q vb xf2q x wf2q en enb vbn vbp vcn vcp vdd 0 cfoa k=1 kw=0.5
-XRf2q xf2q vb 0 rppd w=0.5u l=29.26u b=0
-.ends lp_m1q
-Xm1qv vdd vb en enb lp_m1q av=1 ai=0
-Xm1qi vdd vb en enb lp_m1q av=0 ai=1
+* ---- m2: M2, k = 4.5, R_X 15 kOhm; F3's Z on X; Z into N2 ----
+.subckt lp_m2 pdr vb en enb vdd dy=0 av=0 ai=0
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Vy   y vb dc {dy}
+Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=4.5
+XRx  x vb 0 rppd w=2u l=116.13u b=0                             ; R_X = Ro
+Cwx  x 0 10f
+XF   vb xf3 x opf onf en enb vbn vbp vcn vcp vdd 0 ccii k=1     ; F3, Y at VB
+XRf  xf3 vb 0 rppd w=2u l=116.13u b=0
+Cwf  xf3 0 5f
+Cn   z 0 21p                                                    ; N2 (lossless)
+Lh   z vb 1k
+.ends lp_m2
 
-* ---- M2I: k = 4.5, R_X = 15 k, X also takes Z of F3I (k 1), Z of K2I (k 3.5); Z drives N2I: 22.3 pF ----
-.subckt lp_m2i vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=4.5 kw=0.5
-XRx x vb 0 rppd w=0.5u l=29.26u b=0
-Cz z 0 22.3p
-Xf3i vb xf3i x wf3i en enb vbn vbp vcn vcp vdd 0 cfoa k=1 kw=0.5
-XRf3i xf3i vb 0 rppd w=0.5u l=29.26u b=0
-Xk2i vb xk2i x wk2i en enb vbn vbp vcn vcp vdd 0 cfoa k=3.5 kw=0.5
-XRk2i xk2i vb 0 rppd w=0.5u l=7.24u b=0
-.ends lp_m2i
-Xm2iv vdd vb en enb lp_m2i av=1 ai=0
-Xm2ii vdd vb en enb lp_m2i av=0 ai=1
+* ---- m3: the ccii of the output cfoa, k = 2, R_X 15 kOhm; Z into N3, which W reads; W on 2 pF ----
+.subckt lp_m3 pdr vb en enb vdd dy=0 av=0 ai=0
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Vy   y vb dc {dy}
+Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=2
+XW   z w w en enb vbn vbp vcn vcp vdd 0 cfoa_w                  ; W, its loop closed
+XRx  x vb 0 rppd w=2u l=116.13u b=0
+Cwx  x 0 10f
+Cn   z 0 10.5p                                                  ; N3
+XRo  z vb 0 rppd w=2u l=116.13u b=0
+Lh   z vb 1k
+Cl   w 0 2.03p                                                  ; next stage 2 pF + pin wire
+.ends lp_m3
 
-* ---- M2Q: k = 4.5 (as M2I), R_X = 15 k, X also takes Z of F3Q (k 1); Z drives N2Q: 22.3 pF ----
-.subckt lp_m2q vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=4.5 kw=0.5
-XRx x vb 0 rppd w=0.5u l=29.26u b=0
-Cz z 0 22.3p
-Xf3q vb xf3q x wf3q en enb vbn vbp vcn vcp vdd 0 cfoa k=1 kw=0.5
-XRf3q xf3q vb 0 rppd w=0.5u l=29.26u b=0
-.ends lp_m2q
-Xm2qv vdd vb en enb lp_m2q av=1 ai=0
-Xm2qi vdd vb en enb lp_m2q av=0 ai=1
-
-* ---- M3I: k = 2, R_X = 15 k, X also takes Z of K3I (k 1.5); Z drives N3I: 11.2 pF, 15 k ----
-.subckt lp_m3i vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=2 kw=1
-Cwl w 0 2p
-XRx x vb 0 rppd w=0.5u l=29.26u b=0
-Cz z 0 11.2p
-XRz z vb 0 rppd w=0.5u l=29.26u b=0
-Xk3i vb xk3i x wk3i en enb vbn vbp vcn vcp vdd 0 cfoa k=1.5 kw=0.5
-XRk3i xk3i vb 0 rppd w=0.5u l=14.48u b=0
-.ends lp_m3i
-Xm3iv vdd vb en enb lp_m3i av=1 ai=0
-Xm3ii vdd vb en enb lp_m3i av=0 ai=1
-
-* ---- M3Q: k = 2 (as M3I), R_X = 15 k, X also takes nothing; Z drives N3Q: 11.2 pF, 15 k ----
-.subckt lp_m3q vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=2 kw=1
-Cwl w 0 2p
-XRx x vb 0 rppd w=0.5u l=29.26u b=0
-Cz z 0 11.2p
-XRz z vb 0 rppd w=0.5u l=29.26u b=0
-.ends lp_m3q
-Xm3qv vdd vb en enb lp_m3q av=1 ai=0
-Xm3qi vdd vb en enb lp_m3q av=0 ai=1
-
-* ---- F2: k = 1, R_X = 15 k, X also takes nothing; Z drives X of M1 ----
-.subckt lp_f2 vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=1 kw=0.5
-XRx x vb 0 rppd w=0.5u l=29.26u b=0
-Vz z vb 0
+* ---- f2, f3: F, k = 1, R_X 15 kOhm; Z into the X of a main (its Y at VB, its Z into VB) ----
+.subckt lp_f2 pdr vb en enb vdd dy=0 av=0 ai=0
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Vy   y vb dc {dy}
+Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=1
+XRx  x vb 0 rppd w=2u l=116.13u b=0
+Cwx  x 0 5f
+XM   vb z vb opm onm en enb vbn vbp vcn vcp vdd 0 ccii k=3.5    ; M1
+XRm  z vb 0 rppd w=2u l=57.93u b=0
+Cwm  z 0 10f
 .ends lp_f2
-Xf2v vdd vb en enb lp_f2 av=1 ai=0
-Xf2i vdd vb en enb lp_f2 av=0 ai=1
 
-* ---- F3: k = 1, R_X = 15 k, X also takes nothing; Z drives X of M2 ----
-.subckt lp_f3 vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=1 kw=0.5
-XRx x vb 0 rppd w=0.5u l=29.26u b=0
-Vz z vb 0
+.subckt lp_f3 pdr vb en enb vdd dy=0 av=0 ai=0
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Vy   y vb dc {dy}
+Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=1
+XRx  x vb 0 rppd w=2u l=116.13u b=0
+Cwx  x 0 5f
+XM   vb z vb opm onm en enb vbn vbp vcn vcp vdd 0 ccii k=4.5    ; M2
+XRm  z vb 0 rppd w=2u l=116.13u b=0
+Cwm  z 0 10f
 .ends lp_f3
-Xf3v vdd vb en enb lp_f3 av=1 ai=0
-Xf3i vdd vb en enb lp_f3 av=0 ai=1
 
-* ---- K1: k = 2.5, R_X = 7.42 k, X also takes nothing; Z drives X of M1I / N1Q ----
-.subckt lp_k1 vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=2.5 kw=0.5
-XRx x vb 0 rppd w=0.5u l=14.48u b=0
-Vz z vb 0
-.ends lp_k1
-Xk1v vdd vb en enb lp_k1 av=1 ai=0
-Xk1i vdd vb en enb lp_k1 av=0 ai=1
+* ---- k1, k3: the coupler doccii, R_IF,k; Z- into N_k (with its loss Ro), Z+ into VB ----
+.subckt lp_kl pdr vb en enb vdd dy=0 av=0 ai=0 k=1
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Vy   y vb dc {dy}
+Xd   y x xf vb op on en enb vbn vbp vcn vcp vdd 0 ccii_core k={k}   ; Z+ into VB
+XZN  op on z vcn vcp vdd 0 doccii_zn k={k}                         ; Z- into N_k
+XRx  x vb 0 rppd w=2u l=60.20u b=0                                 ; R_IF1 = R_IF3
+Cwx  x 0 5f
+Cn   z 0 10.5p                                                     ; N1 or N3
+XRo  z vb 0 rppd w=2u l=116.13u b=0                                ; loss Ro
+Lh   z vb 1k
+.ends lp_kl
 
-* ---- K2: k = 3.5, R_X = 3.71 k, X also takes nothing; Z drives X of M2I / N2Q ----
-.subckt lp_k2 vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=3.5 kw=0.5
-XRx x vb 0 rppd w=0.5u l=7.24u b=0
-Vz z vb 0
+* ---- k2: the coupler doccii k = 3.5, R_IF2; Z- into N2, Z+ into VB ----
+.subckt lp_k2 pdr vb en enb vdd dy=0 av=0 ai=0
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Vy   y vb dc {dy}
+Xd   y x xf vb op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=3.5   ; Z+ into VB
+XZN  op on z vcn vcp vdd 0 doccii_zn k=3.5                         ; Z- into N2
+XRx  x vb 0 rppd w=2u l=29.97u b=0                                 ; R_IF2
+Cwx  x 0 5f
+Cn   z 0 21p                                                       ; N2
+Lh   z vb 1k
 .ends lp_k2
-Xk2v vdd vb en enb lp_k2 av=1 ai=0
-Xk2i vdd vb en enb lp_k2 av=0 ai=1
 
-* ---- K3: k = 1.5, R_X = 7.42 k, X also takes nothing; Z drives X of M3I / N3Q ----
-.subckt lp_k3 vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y x xf z w w en enb vbn vbp vcn vcp vdd 0 cfoa_core k=1.5 kw=0.5
-XRx x vb 0 rppd w=0.5u l=14.48u b=0
-Vz z vb 0
-.ends lp_k3
-Xk3v vdd vb en enb lp_k3 av=1 ai=0
-Xk3i vdd vb en enb lp_k3 av=0 ai=1
-
-* ---- W: the W buffer of an M3-type CFOA (k = 1, kw = 1) on 2 pF; Z on N3: 11.2 pF, 15 k ----
-.subckt lp_w vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y xx xx z x xf en enb vbn vbp vcn vcp vdd 0 cfoa_core k=1 kw=1
-Cwl x 0 2p
-XRx xx vb 0 rppd w=0.5u l=29.26u b=0
-Cz z 0 11.2p
-XRz z vb 0 rppd w=0.5u l=29.26u b=0
+* ---- w: W of the cfoa k = 2 on 2 pF. Here y is W's input (the ccii's Z, node N3), held at VB + dy;
+*      x is W's output and xf its feedback gate, so that every copy is probed alike ----
+.subckt lp_w pdr vb en enb vdd dy=0 av=0 ai=0
+Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Xd   vb xc y op on en enb vbn vbp vcn vcp vdd 0 ccii k=2           ; the ccii of the cfoa, Y at VB
+XRx  xc vb 0 rppd w=2u l=116.13u b=0
+Cwx  xc 0 10f
+XW   y x xf en enb vbn vbp vcn vcp vdd 0 cfoa_w
+Cn   y 0 10.5p                                                     ; N3
+XRo  y vb 0 rppd w=2u l=116.13u b=0
+Vh   yh vb dc {dy}
+Lh   y yh 1k                                                       ; W's input at VB + dy
+Cl   x 0 2.03p                                                     ; next stage 2 pF + pin wire
 .ends lp_w
-Xwv vdd vb en enb lp_w av=1 ai=0
-Xwi vdd vb en enb lp_w av=0 ai=1
 
-* ---- W open (kw = 0.5, as on the fourteen CFOAs whose W is unused): only its own MIM loads it ----
-.subckt lp_wopen vdd vb en enb av=0 ai=0
-Xb vbn vbp vcn vcp vdd biasstub
-Vi x xf dc 0 ac {av}
-Ii 0 x dc 0 ac {ai}
-Vy y vb 0
-Xd y xx xx z x xf en enb vbn vbp vcn vcp vdd 0 cfoa_core k=1 kw=0.5
-XRx xx vb 0 rppd w=0.5u l=29.26u b=0
-Vz z vb 0
-.ends lp_wopen
-Xwopenv vdd vb en enb lp_wopen av=1 ai=0
-Xwopeni vdd vb en enb lp_wopen av=0 ai=1
+* ---- the known return ratio: two transconductance stages, T = gm1 Z1 gm2 (Zo || Zin) ----
+.subckt lp_chk av=0 ai=0
+Vi   x xf dc 0 ac {av}
+Ii   0 x dc 0 ac {ai}
+Rin  xf 0 20k
+Cin  xf 0 1p
+G1   m 0 xf 0 1m                                                   ; v(m) = -gm1 Z1 v(xf)
+R1   m 0 100k
+C1   m 0 100p
+G2   0 x m 0 1m                                                    ; into x: v(x) = gm2 (Zo || load) v(m)
+Ro   x 0 10k
+Co   x 0 0.5p
+.ends lp_chk
+
+* ---- the copies: case, bias point, injection (v: voltage, i: current) ----
+Xm1_q_v pdr vb en enb vdd lp_m1 dy=0 av=1 ai=0
+Xm1_q_i pdr vb en enb vdd lp_m1 dy=0 av=0 ai={ainj}
+Xm1_hi_v pdr vb en enb vdd lp_m1 dy={s_in} av=1 ai=0
+Xm1_hi_i pdr vb en enb vdd lp_m1 dy={s_in} av=0 ai={ainj}
+Xm1_lo_v pdr vb en enb vdd lp_m1 dy={-s_in} av=1 ai=0
+Xm1_lo_i pdr vb en enb vdd lp_m1 dy={-s_in} av=0 ai={ainj}
+
+Xm2_q_v pdr vb en enb vdd lp_m2 dy=0 av=1 ai=0
+Xm2_q_i pdr vb en enb vdd lp_m2 dy=0 av=0 ai={ainj}
+Xm2_hi_v pdr vb en enb vdd lp_m2 dy={s_n1} av=1 ai=0
+Xm2_hi_i pdr vb en enb vdd lp_m2 dy={s_n1} av=0 ai={ainj}
+Xm2_lo_v pdr vb en enb vdd lp_m2 dy={-s_n1} av=1 ai=0
+Xm2_lo_i pdr vb en enb vdd lp_m2 dy={-s_n1} av=0 ai={ainj}
+
+Xm3_q_v pdr vb en enb vdd lp_m3 dy=0 av=1 ai=0
+Xm3_q_i pdr vb en enb vdd lp_m3 dy=0 av=0 ai={ainj}
+Xm3_hi_v pdr vb en enb vdd lp_m3 dy={s_n2} av=1 ai=0
+Xm3_hi_i pdr vb en enb vdd lp_m3 dy={s_n2} av=0 ai={ainj}
+Xm3_lo_v pdr vb en enb vdd lp_m3 dy={-s_n2} av=1 ai=0
+Xm3_lo_i pdr vb en enb vdd lp_m3 dy={-s_n2} av=0 ai={ainj}
+
+Xf2_q_v pdr vb en enb vdd lp_f2 dy=0 av=1 ai=0
+Xf2_q_i pdr vb en enb vdd lp_f2 dy=0 av=0 ai={ainj}
+Xf2_hi_v pdr vb en enb vdd lp_f2 dy={s_n2} av=1 ai=0
+Xf2_hi_i pdr vb en enb vdd lp_f2 dy={s_n2} av=0 ai={ainj}
+Xf2_lo_v pdr vb en enb vdd lp_f2 dy={-s_n2} av=1 ai=0
+Xf2_lo_i pdr vb en enb vdd lp_f2 dy={-s_n2} av=0 ai={ainj}
+
+Xf3_q_v pdr vb en enb vdd lp_f3 dy=0 av=1 ai=0
+Xf3_q_i pdr vb en enb vdd lp_f3 dy=0 av=0 ai={ainj}
+Xf3_hi_v pdr vb en enb vdd lp_f3 dy={s_n3} av=1 ai=0
+Xf3_hi_i pdr vb en enb vdd lp_f3 dy={s_n3} av=0 ai={ainj}
+Xf3_lo_v pdr vb en enb vdd lp_f3 dy={-s_n3} av=1 ai=0
+Xf3_lo_i pdr vb en enb vdd lp_f3 dy={-s_n3} av=0 ai={ainj}
+
+Xk1_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=2.5
+Xk1_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=2.5
+Xk1_hi_v pdr vb en enb vdd lp_kl dy={s_n1} av=1 ai=0 k=2.5
+Xk1_hi_i pdr vb en enb vdd lp_kl dy={s_n1} av=0 ai={ainj} k=2.5
+Xk1_lo_v pdr vb en enb vdd lp_kl dy={-s_n1} av=1 ai=0 k=2.5
+Xk1_lo_i pdr vb en enb vdd lp_kl dy={-s_n1} av=0 ai={ainj} k=2.5
+
+Xk2_q_v pdr vb en enb vdd lp_k2 dy=0 av=1 ai=0
+Xk2_q_i pdr vb en enb vdd lp_k2 dy=0 av=0 ai={ainj}
+Xk2_hi_v pdr vb en enb vdd lp_k2 dy={s_n2} av=1 ai=0
+Xk2_hi_i pdr vb en enb vdd lp_k2 dy={s_n2} av=0 ai={ainj}
+Xk2_lo_v pdr vb en enb vdd lp_k2 dy={-s_n2} av=1 ai=0
+Xk2_lo_i pdr vb en enb vdd lp_k2 dy={-s_n2} av=0 ai={ainj}
+
+Xk3_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=1.5
+Xk3_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=1.5
+Xk3_hi_v pdr vb en enb vdd lp_kl dy={s_n3} av=1 ai=0 k=1.5
+Xk3_hi_i pdr vb en enb vdd lp_kl dy={s_n3} av=0 ai={ainj} k=1.5
+Xk3_lo_v pdr vb en enb vdd lp_kl dy={-s_n3} av=1 ai=0 k=1.5
+Xk3_lo_i pdr vb en enb vdd lp_kl dy={-s_n3} av=0 ai={ainj} k=1.5
+
+Xw_q_v pdr vb en enb vdd lp_w dy=0 av=1 ai=0
+Xw_q_i pdr vb en enb vdd lp_w dy=0 av=0 ai={ainj}
+Xw_hi_v pdr vb en enb vdd lp_w dy={s_n3} av=1 ai=0
+Xw_hi_i pdr vb en enb vdd lp_w dy={s_n3} av=0 ai={ainj}
+Xw_lo_v pdr vb en enb vdd lp_w dy={-s_n3} av=1 ai=0
+Xw_lo_i pdr vb en enb vdd lp_w dy={-s_n3} av=0 ai={ainj}
+
+Xchk_v lp_chk av=1 ai=0
+Xchk_i lp_chk av=0 ai={ainj}
 
 .control
+set cases = ( m1_q m1_hi m1_lo m2_q m2_hi m2_lo m3_q m3_hi m3_lo f2_q f2_hi f2_lo f3_q f3_hi f3_lo k1_q k1_hi k1_lo k2_q k2_hi k2_lo k3_q k3_hi k3_lo w_q w_hi w_lo )
+* ---- the DC point: each buffer follows its input (a stage out of its range would not)
+let dcw = 0
+foreach c $cases
+  let dce = abs(v(x{$c}_v.x) - v(x{$c}_v.y))
+  if dce > dcw
+    let dcw = dce
+  end
+  if dce > 0.05
+    echo "cfoa_loop: $c does not follow its input at DC: x - y = $&dce V"
+    quit 1
+  end
+end
+let dcw_mv = 1000 * dcw
+echo "largest X-Y offset at the operating points: $&dcw_mv mV"
+
 ac dec 50 10k 3g
-let tv_m1i = -v(xm1iv.x)/v(xm1iv.xf)
-let ti_m1i = 1/i(v.xm1ii.vi) - 1
-let t_m1i = (tv_m1i*ti_m1i - 1)/(tv_m1i + ti_m1i + 2)
-let tm_m1i = mag(t_m1i)
-let tp_m1i = 180/pi*cph(t_m1i)
-meas ac fc_m1i when tm_m1i=1 fall=1
-meas ac ph_m1i find tp_m1i at=fc_m1i
-let pm_m1i_deg = 180 + ph_m1i
-let fc_m1i_mhz = fc_m1i/1e6
-echo "pm_m1i_deg = $&pm_m1i_deg"
-echo "fc_m1i_mhz = $&fc_m1i_mhz"
-let tv_m1q = -v(xm1qv.x)/v(xm1qv.xf)
-let ti_m1q = 1/i(v.xm1qi.vi) - 1
-let t_m1q = (tv_m1q*ti_m1q - 1)/(tv_m1q + ti_m1q + 2)
-let tm_m1q = mag(t_m1q)
-let tp_m1q = 180/pi*cph(t_m1q)
-meas ac fc_m1q when tm_m1q=1 fall=1
-meas ac ph_m1q find tp_m1q at=fc_m1q
-let pm_m1q_deg = 180 + ph_m1q
-let fc_m1q_mhz = fc_m1q/1e6
-echo "pm_m1q_deg = $&pm_m1q_deg"
-echo "fc_m1q_mhz = $&fc_m1q_mhz"
-let tv_m2i = -v(xm2iv.x)/v(xm2iv.xf)
-let ti_m2i = 1/i(v.xm2ii.vi) - 1
-let t_m2i = (tv_m2i*ti_m2i - 1)/(tv_m2i + ti_m2i + 2)
-let tm_m2i = mag(t_m2i)
-let tp_m2i = 180/pi*cph(t_m2i)
-meas ac fc_m2i when tm_m2i=1 fall=1
-meas ac ph_m2i find tp_m2i at=fc_m2i
-let pm_m2i_deg = 180 + ph_m2i
-let fc_m2i_mhz = fc_m2i/1e6
-echo "pm_m2i_deg = $&pm_m2i_deg"
-echo "fc_m2i_mhz = $&fc_m2i_mhz"
-let tv_m2q = -v(xm2qv.x)/v(xm2qv.xf)
-let ti_m2q = 1/i(v.xm2qi.vi) - 1
-let t_m2q = (tv_m2q*ti_m2q - 1)/(tv_m2q + ti_m2q + 2)
-let tm_m2q = mag(t_m2q)
-let tp_m2q = 180/pi*cph(t_m2q)
-meas ac fc_m2q when tm_m2q=1 fall=1
-meas ac ph_m2q find tp_m2q at=fc_m2q
-let pm_m2q_deg = 180 + ph_m2q
-let fc_m2q_mhz = fc_m2q/1e6
-echo "pm_m2q_deg = $&pm_m2q_deg"
-echo "fc_m2q_mhz = $&fc_m2q_mhz"
-let tv_m3i = -v(xm3iv.x)/v(xm3iv.xf)
-let ti_m3i = 1/i(v.xm3ii.vi) - 1
-let t_m3i = (tv_m3i*ti_m3i - 1)/(tv_m3i + ti_m3i + 2)
-let tm_m3i = mag(t_m3i)
-let tp_m3i = 180/pi*cph(t_m3i)
-meas ac fc_m3i when tm_m3i=1 fall=1
-meas ac ph_m3i find tp_m3i at=fc_m3i
-let pm_m3i_deg = 180 + ph_m3i
-let fc_m3i_mhz = fc_m3i/1e6
-echo "pm_m3i_deg = $&pm_m3i_deg"
-echo "fc_m3i_mhz = $&fc_m3i_mhz"
-let tv_m3q = -v(xm3qv.x)/v(xm3qv.xf)
-let ti_m3q = 1/i(v.xm3qi.vi) - 1
-let t_m3q = (tv_m3q*ti_m3q - 1)/(tv_m3q + ti_m3q + 2)
-let tm_m3q = mag(t_m3q)
-let tp_m3q = 180/pi*cph(t_m3q)
-meas ac fc_m3q when tm_m3q=1 fall=1
-meas ac ph_m3q find tp_m3q at=fc_m3q
-let pm_m3q_deg = 180 + ph_m3q
-let fc_m3q_mhz = fc_m3q/1e6
-echo "pm_m3q_deg = $&pm_m3q_deg"
-echo "fc_m3q_mhz = $&fc_m3q_mhz"
-let tv_f2 = -v(xf2v.x)/v(xf2v.xf)
-let ti_f2 = 1/i(v.xf2i.vi) - 1
-let t_f2 = (tv_f2*ti_f2 - 1)/(tv_f2 + ti_f2 + 2)
-let tm_f2 = mag(t_f2)
-let tp_f2 = 180/pi*cph(t_f2)
-meas ac fc_f2 when tm_f2=1 fall=1
-meas ac ph_f2 find tp_f2 at=fc_f2
-let pm_f2_deg = 180 + ph_f2
-let fc_f2_mhz = fc_f2/1e6
-echo "pm_f2_deg = $&pm_f2_deg"
-echo "fc_f2_mhz = $&fc_f2_mhz"
-let tv_f3 = -v(xf3v.x)/v(xf3v.xf)
-let ti_f3 = 1/i(v.xf3i.vi) - 1
-let t_f3 = (tv_f3*ti_f3 - 1)/(tv_f3 + ti_f3 + 2)
-let tm_f3 = mag(t_f3)
-let tp_f3 = 180/pi*cph(t_f3)
-meas ac fc_f3 when tm_f3=1 fall=1
-meas ac ph_f3 find tp_f3 at=fc_f3
-let pm_f3_deg = 180 + ph_f3
-let fc_f3_mhz = fc_f3/1e6
-echo "pm_f3_deg = $&pm_f3_deg"
-echo "fc_f3_mhz = $&fc_f3_mhz"
-let tv_k1 = -v(xk1v.x)/v(xk1v.xf)
-let ti_k1 = 1/i(v.xk1i.vi) - 1
-let t_k1 = (tv_k1*ti_k1 - 1)/(tv_k1 + ti_k1 + 2)
-let tm_k1 = mag(t_k1)
-let tp_k1 = 180/pi*cph(t_k1)
-meas ac fc_k1 when tm_k1=1 fall=1
-meas ac ph_k1 find tp_k1 at=fc_k1
-let pm_k1_deg = 180 + ph_k1
-let fc_k1_mhz = fc_k1/1e6
-echo "pm_k1_deg = $&pm_k1_deg"
-echo "fc_k1_mhz = $&fc_k1_mhz"
-let tv_k2 = -v(xk2v.x)/v(xk2v.xf)
-let ti_k2 = 1/i(v.xk2i.vi) - 1
-let t_k2 = (tv_k2*ti_k2 - 1)/(tv_k2 + ti_k2 + 2)
-let tm_k2 = mag(t_k2)
-let tp_k2 = 180/pi*cph(t_k2)
-meas ac fc_k2 when tm_k2=1 fall=1
-meas ac ph_k2 find tp_k2 at=fc_k2
-let pm_k2_deg = 180 + ph_k2
-let fc_k2_mhz = fc_k2/1e6
-echo "pm_k2_deg = $&pm_k2_deg"
-echo "fc_k2_mhz = $&fc_k2_mhz"
-let tv_k3 = -v(xk3v.x)/v(xk3v.xf)
-let ti_k3 = 1/i(v.xk3i.vi) - 1
-let t_k3 = (tv_k3*ti_k3 - 1)/(tv_k3 + ti_k3 + 2)
-let tm_k3 = mag(t_k3)
-let tp_k3 = 180/pi*cph(t_k3)
-meas ac fc_k3 when tm_k3=1 fall=1
-meas ac ph_k3 find tp_k3 at=fc_k3
-let pm_k3_deg = 180 + ph_k3
-let fc_k3_mhz = fc_k3/1e6
-echo "pm_k3_deg = $&pm_k3_deg"
-echo "fc_k3_mhz = $&fc_k3_mhz"
-let tv_w = -v(xwv.x)/v(xwv.xf)
-let ti_w = 1/i(v.xwi.vi) - 1
-let t_w = (tv_w*ti_w - 1)/(tv_w + ti_w + 2)
-let tm_w = mag(t_w)
-let tp_w = 180/pi*cph(t_w)
-meas ac fc_w when tm_w=1 fall=1
-meas ac ph_w find tp_w at=fc_w
-let pm_w_deg = 180 + ph_w
-let fc_w_mhz = fc_w/1e6
-echo "pm_w_deg = $&pm_w_deg"
-echo "fc_w_mhz = $&fc_w_mhz"
-let tv_wopen = -v(xwopenv.x)/v(xwopenv.xf)
-let ti_wopen = 1/i(v.xwopeni.vi) - 1
-let t_wopen = (tv_wopen*ti_wopen - 1)/(tv_wopen + ti_wopen + 2)
-let tm_wopen = mag(t_wopen)
-let tp_wopen = 180/pi*cph(t_wopen)
-meas ac fc_wopen when tm_wopen=1 fall=1
-meas ac ph_wopen find tp_wopen at=fc_wopen
-let pm_wopen_deg = 180 + ph_wopen
-let fc_wopen_mhz = fc_wopen/1e6
-echo "pm_wopen_deg = $&pm_wopen_deg"
-echo "fc_wopen_mhz = $&fc_wopen_mhz"
-compose allpm values pm_m1i_deg pm_m1q_deg pm_m2i_deg pm_m2q_deg pm_m3i_deg pm_m3q_deg pm_f2_deg pm_f3_deg pm_k1_deg pm_k2_deg pm_k3_deg pm_w_deg pm_wopen_deg
-let phase_margin_deg = vecmin(allpm)
+let npt = length(frequency)
+let lf = ln(real(frequency))
+
+* ---- the formula on the known return ratio
+let tv = -v(xchk_v.x) / v(xchk_v.xf)
+let ti = 1e-3 / i(v.xchk_i.vi) - 1
+let t = (tv * ti - 1) / (tv + ti + 2)
+let s = j(2 * pi * real(frequency))
+let z1 = 100e3 / (1 + s * 100e3 * 100e-12)
+let zo = 10e3 / (1 + s * 10e3 * 0.5e-12)
+let zin = 20e3 / (1 + s * 20e3 * 1e-12)
+let tk = 1e-3 * z1 * 1e-3 * zo * zin / (zo + zin)
+let chk_db = vecmax(abs(db(t) - db(tk)))
+let chk_deg = vecmax(abs(cph(t) - cph(tk))) * 180 / pi
+let chkv_db = db(tv[0]) - db(tk[0])
+let chki_db = db(ti[0]) - db(tk[0])
+echo "formula check, known return ratio: largest error $&chk_db dB, $&chk_deg degrees (Tv alone $&chkv_db dB, Ti alone $&chki_db dB off at 10 kHz)"
+if chk_db > 0.01
+  echo "cfoa_loop: the loop-gain formula fails its check"
+  quit 1
+end
+if chk_deg > 0.1
+  echo "cfoa_loop: the loop-gain formula fails its check"
+  quit 1
+end
+
+* ---- every case and bias point
+let worst = 1000
+set worstcase = none
+foreach c $cases
+  let tv = -v(x{$c}_v.x) / v(x{$c}_v.xf)
+  let ti = 1e-3 / i(v.x{$c}_i.vi) - 1
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tm = mag(t)
+  let tp = cph(t) * 180 / pi
+  let tm0 = tm[0]
+  let tp0 = tp[0]
+  if tm0 < 1
+    echo "cfoa_loop: $c has no loop gain at 10 kHz: $&tm0"
+    quit 1
+  end
+  if abs(tp0) > 90
+    echo "cfoa_loop: $c starts at $&tp0 degrees: not a negative-feedback loop"
+    quit 1
+  end
+  let ix = 1
+  let fc = -1
+  let f3 = -1
+  let f135 = -1
+  let f180 = -1
+  let gmar = 0
+  let frise = -1
+  while ix < npt
+    let ia = ix - 1
+    if f3 < 0
+      if tm[ix] < tm0 / sqrt(2)
+        let f3 = exp(lf[ix])
+      end
+    end
+    if f135 < 0
+      if tp[ix] < -135
+        let a = (tp[ia] + 135) / (tp[ia] - tp[ix])
+        let f135 = exp(lf[ia] + a * (lf[ix] - lf[ia]))
+      end
+    end
+    if f180 < 0
+      if tp[ix] < -180
+        let a = (tp[ia] + 180) / (tp[ia] - tp[ix])
+        let f180 = exp(lf[ia] + a * (lf[ix] - lf[ia]))
+        let gmar = -20 * (ln(tm[ia]) + a * (ln(tm[ix]) - ln(tm[ia]))) / ln(10)
+      end
+    end
+    if fc < 0
+      if tm[ix] < 1
+        let a = ln(tm[ia]) / (ln(tm[ia]) - ln(tm[ix]))
+        let fc = exp(lf[ia] + a * (lf[ix] - lf[ia]))
+        let ph = tp[ia] + a * (tp[ix] - tp[ia])
+      end
+    else
+      if frise < 0
+        if tm[ix] >= 1
+          let frise = real(frequency[ix]) / 1e6
+        end
+      end
+    end
+    let ix = ix + 1
+  end
+  if fc < 0
+    echo "cfoa_loop: $c has no crossover below 3 GHz"
+    quit 1
+  end
+  if frise > 0
+    echo "note: the loop gain of $c rises above 1 again at $&frise MHz"
+  end
+  let t0db = 20 * ln(tm0) / ln(10)
+  let f3m = f3 / 1e6
+  let f135m = f135 / 1e6
+  let f180m = f180 / 1e6
+  echo "loop $c: |T| $&t0db dB at 10 kHz, 3 dB down at $&f3m MHz, -135 degrees at $&f135m MHz, -180 degrees at $&f180m MHz (gain margin $&gmar dB; a frequency of -1e-06 MHz and a margin of 0: never reached)"
+  let pm = 180 + ph
+  let fcm = fc / 1e6
+  echo "pm_{$c}_deg = $&pm"
+  echo "fc_{$c}_mhz = $&fcm"
+  if pm < worst
+    let worst = pm
+    set worstcase = $c
+  end
+end
+let phase_margin_deg = worst
 echo "phase_margin_deg = $&phase_margin_deg"
+echo "worst case: $worstcase"
 .endc
 .end

@@ -22,10 +22,10 @@
 * --------------------------------------------------------------------------------------------------
 .subckt ccii_core y x xf z op on en enb vbn vbp vcn vcp vdd vss k=1
 .param np={ceil(k-0.001)}
-* ---- error amplifier: 10 uA, gm1 about 0.15 mS (the loop gain at 2 MHz is about 28)
-XMT   tl  vbn vss vss sg13_lv_nmos w=4u   ng=2 l=1u   as=1.06p ad=1.06p ps=7.06u  pd=7.06u  ; tail, 2 units
-XM1   p1  xf  tl  vss sg13_lv_nmos w=40u  ng=8 l=0.5u as=8.35p ad=8.35p ps=48.34u pd=48.34u ; pair, X side: weak inversion at 0.37 V
-XM2   p2  y   tl  vss sg13_lv_nmos w=40u  ng=8 l=0.5u as=8.35p ad=8.35p ps=48.34u pd=48.34u ; pair, Y side
+* ---- error amplifier: 10 uA, gm1 about 0.15 mS: crossover gm1/Cc of 26 to 85 MHz with the cells' X loads
+XMT   tl  vbn vss vss sg13_lv_nmos w=6u   ng=3 l=2u   as=1.44p ad=1.44p ps=9.44u  pd=9.44u  ; tail, 10.6 to 11.3 uA: long for output resistance (HD2 at ss)
+XM1   p1  xf  tl  vss sg13_lv_nmos w=20u  ng=4 l=0.5u as=4.55p ad=4.55p ps=26.82u pd=26.82u ; pair, X side: weak inversion at 0.37 V; its gate loads X
+XM2   p2  y   tl  vss sg13_lv_nmos w=20u  ng=4 l=0.5u as=4.55p ad=4.55p ps=26.82u pd=26.82u ; pair, Y side
 XMP1  p1  vbp vdd vdd sg13_lv_pmos w=12u  ng=2 l=1u   as=3.18p ad=3.18p ps=19.06u pd=19.06u ; fold source, 2 units
 XMP2  p2  vbp vdd vdd sg13_lv_pmos w=12u  ng=2 l=1u   as=3.18p ad=3.18p ps=19.06u pd=19.06u ; fold source, 2 units
 XMC1  f1  vcp p1  vdd sg13_lv_pmos w=6u   ng=2 l=0.3u as=1.59p ad=1.59p ps=10.06u pd=10.06u ; fold cascode: short, fast fold node
@@ -43,9 +43,9 @@ XBP   vgp vbn vss vss sg13_lv_nmos w=2u   ng=1 l=1u   as=0.68p ad=0.68p ps=4.68u
 XDPB  vgp vgp dpa vdd sg13_lv_pmos w=24u  ng=4 l=0.5u as=5.46p ad=5.46p ps=31.82u pd=31.82u ; stack bottom, as MFP
 XDPA  dpa dpa vdd vdd sg13_lv_pmos w=6u   ng=1 l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; stack top, as one push finger
 * ---- Miller compensation: MIM, linear (a MOS capacitor near inversion made HD2 at the fast corners)
-XCCP  op  xc  cap_cmim w=7u l=7u                                                            ; about 75 fF, the kit's smallest
-XCCN  on  xc  cap_cmim w=7u l=7u                                                            ; about 75 fF
-XRZ   x   xc  vss rppd w={0.5u*np} l=80u b=0                                                ; nulling: Miller zero into the LHP
+XCCP  op  xc  cap_cmim w=10u l=10u                                                          ; 152 fF: 50 degrees at the weakest X load (np 5, 15 kOhm)
+XCCN  on  xc  cap_cmim w=10u l=10u                                                          ; 152 fF
+XRZ   x   xc  vss rppd w={0.5u*np} l=15u b=0                                              ; nulling, 7.8 kOhm / np: past 1/gm_out, the zero in the LHP
 * ---- power-down: short L, high threshold; push and pull gates to their off rails
 XMO1  on  enb vss vss sg13_lv_nmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMO2  f1  enb vss vss sg13_lv_nmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
