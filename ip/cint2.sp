@@ -13,10 +13,10 @@ XMI  yI  xI  nI opMI onMI en enb vbn vbp vcn vcp vdd vss ccii   k=4.5 ; main: G 
 XRMI xI  vbi vss rppd w=2u l=116.13u b=0                        ; R_X = Ro
 XKI  nQ  xkI vbi nI  en enb vbn vbp vcn vcp vdd vss doccii k=3.5 ; coupler: -v2Q/R_IF2 by Z-, 31 uA peak
 XRKI xkI vbq vss rppd w=2u l=29.97u b=0                         ; R_IF2, returns to VB_Q
-XC1I nI  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 1 of 4
-XC2I nI  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 2 of 4
-XC3I nI  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 3 of 4
-XC4I nI  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 4 of 4
+XC1I nI  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 1 of 4
+XC2I nI  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 2 of 4
+XC3I nI  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 3 of 4
+XC4I nI  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 4 of 4
 XSI  nI  vbi pre preb vdd vss pchsw                             ; holds N2I at VB while pre
 Cw_nI  nI  vss 30f                                              ; est. wire: node ring round four MIMs
 Cw_xI  xI  vss 10f                                              ; est. wire: X node, two CCIIs
@@ -26,10 +26,10 @@ XMQ  yQ  xQ  nQ opMQ onMQ en enb vbn vbp vcn vcp vdd vss ccii   k=4.5 ; main: as
 XRMQ xQ  vbq vss rppd w=2u l=116.13u b=0                        ; R_X
 XKQ  nI  xkQ nQ  vbq en enb vbn vbp vcn vcp vdd vss doccii k=3.5 ; coupler: +v2I/R_IF2 by Z+
 XRKQ xkQ vbi vss rppd w=2u l=29.97u b=0                         ; R_IF2, returns to VB_I
-XC1Q nQ  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 1 of 4
-XC2Q nQ  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 2 of 4
-XC3Q nQ  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 3 of 4
-XC4Q nQ  vss cap_cmim w=59.08u l=59.08u                         ; C2, unit 4 of 4
+XC1Q nQ  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 1 of 4
+XC2Q nQ  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 2 of 4
+XC3Q nQ  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 3 of 4
+XC4Q nQ  vss cap_cmim w=59.07u l=59.07u                         ; C2, unit 4 of 4
 XSQ  nQ  vbq pre preb vdd vss pchsw                             ; holds N2Q at VB while pre
 Cw_nQ  nQ  vss 30f                                              ; est. wire
 Cw_xQ  xQ  vss 10f                                              ; est. wire

@@ -93,7 +93,7 @@ PLACE_P = ["MO4", "MO5", "BN", "DPA", "DPB", "MFP", "MP1", "MC1", "MC2", "MP2", 
 R_X = (2.0, 57.93, 2)                        # X of the main to its VB
 R_IF1 = (2.0, 60.20, 2)                      # X of the coupler to the other path's VB
 R_O = (2.0, 116.13, 4)                       # loss, node to VB
-C1_UNIT = 58.95                              # cap_cmim side; two units a path (node to vss)
+C1_UNIT = 58.59                              # cap_cmim side; two units a path (node to vss)
 SW_MOS = [("n", 5.0, 1, 1.0), ("p", 5.0, 1, 1.0)]   # pchsw (ip/pchsw.sp): type, wf, ng, L; a-pre/preb-b
 DUMMY_R = 1                                  # dummy stripes (as an R_X part, shorted to vss) at each end
 
@@ -496,7 +496,7 @@ def section(ly):
         if net in lx:
             right.append((net, lo, ry))
     # C1: TL (I) TR (Q) over BL (Q) BR (I); bottom plates on one Metal5 sheet (vss)
-    U, GX, GY, EX = C1_UNIT, 4.0, 4.0, 6.0        # gaps; the right column's exits run EX over and under
+    U, GX, GY, EX = C1_UNIT, 4.4, 4.4, 6.0        # gaps (TM1.b from the cross to a top plate inset 0.3 um); exits EX over and under
     qb = g(ytop + len(tops) * TRACK + EX + 2.0)
     qt = g(qb + 2 * U + GY)
     units = {"BL": (xq, qb, "nQ"), "BR": (xq + U + GX, qb, "nI"),

@@ -46,7 +46,9 @@ CMIM_MAX_SIDE = 75e-6          # kit range 7 to 75 um
 C_SWITCH = 10e-15
 C_YGATE = 30e-15
 C_ZOUT = 15e-15
-C_WIRE = 20e-15
+# Wire on each node: N1 from the drawn section's extraction (layout/cint1.py, `signoff extract`: 124 and
+# 131 fF on nI and nQ, and 20 fF to section 2: filter.sp's Cw_n1), N2 and N3 estimated (the schematics' Cw_n loads).
+C_WIRE = (150e-15, 30e-15, 20e-15)
 # node: (Y inputs that read it, Z outputs that drive it), taking the larger of the two paths:
 NODE_LOAD = {
     1: (2, 2),   # N1: Y of M2 and of the opposite path's K1; Z of M1 and (Q path) K1Q
@@ -67,7 +69,7 @@ RIF_TRIM = 1.05
 def parasitic_f(node: int) -> float:
     """Estimated parasitic capacitance on integrating node N_node, farads."""
     ny, nz = NODE_LOAD[node]
-    return C_SWITCH + ny * C_YGATE + nz * C_ZOUT + C_WIRE
+    return C_SWITCH + ny * C_YGATE + nz * C_ZOUT + C_WIRE[node - 1]
 
 
 @dataclass

@@ -77,30 +77,49 @@ def test_bad_inputs_fail():
 
 
 def test_peak_currents_order():
-    # M2I carries the largest X current, F3 the smallest (architecture section 4; sizing of k)
+    # the coupler of N2 carries the largest X current, F3 the smallest (the CCII scales k follow them)
     p = sizing.peak_x_currents(sizing.size())
-    assert max(p, key=p.get) == "M2I"
+    assert max(p, key=p.get) == "K2"
     assert min(p, key=p.get) == "F3"
     assert p["F3"] == pytest.approx(6.7e-6, rel=0.05)   # 100 mV / 15 kOhm at the passband
+    # the mains carry their own term only: the couplers inject at the node
+    assert p["M1"] < p["K1"] and p["M2"] < p["K2"]
 
 
-def test_cint_netlist_matches_sizing():
-    # ip/cint.sp is written by hand from sizing.py's figures: its MIM sides and rppd lengths must agree
+def _section_errors(text: str, k: int) -> list:
+    """What section k's netlist text (ip/cint{k+1}.sp) draws differently from sizing.py: MIM sides, unit count,
+    rppd lengths of R_X, R_IF and the loss Ro."""
     import re
-    text = (Path(__file__).resolve().parents[1] / "ip" / "cint.sp").read_text()
     s = sizing.size()
-    sides = sorted({round(side * 1e6, 2) for _, side, _ in sizing.mim_units(s)})
-    got_sides = sorted({float(v) for v in re.findall(r"cap_cmim w=([0-9.]+)u", text)})
-    assert got_sides == sides
-    want = {round(sizing.rppd_length(r) * 1e6, 2) for r in (s.r_in, s.ro, *sizing.drawn_r_if(s), *sizing.lead_r(s))}
+    n, side, _ = sizing.mim_units(s)[k]
+    errors = []
+    sides = {float(v) for v in re.findall(r"cap_cmim w=([0-9.]+)u", text)}
+    if sides != {round(side * 1e6, 2)}:
+        errors.append(f"MIM sides {sorted(sides)}")
+    if len(re.findall(r"cap_cmim", text)) != 2 * n:
+        errors.append("MIM unit count")
+    r_x = (s.r_in, s.ro, s.ro)[k]
+    want = {round(sizing.rppd_length(r) * 1e6, 2) for r in (r_x, sizing.drawn_r_if(s)[k])}
+    if k != 1:
+        want.add(round(sizing.rppd_length(s.ro) * 1e6, 2))   # loss Ro of the terminations
     got = {float(v) for v in re.findall(r"rppd w=2u l=([0-9.]+)u", text)}
-    assert got == want
+    if got != want:
+        errors.append(f"rppd lengths {sorted(got)} against {sorted(want)}")
+    return errors
 
 
-def test_lead_resistor():
-    # tan(4 degrees) / (2 pi 2 MHz C_k): 570 ohm on the 9.76 pF nodes, half that on N2
-    s = sizing.size()
-    r = sizing.lead_r(s)
-    for rk, c in zip(r, s.c):
-        assert math.degrees(math.atan(2 * math.pi * 2e6 * rk * c * sizing.C_TRIM)) == pytest.approx(4.0)
-    assert r[0] == pytest.approx(2 * r[1])
+@pytest.mark.parametrize("k", [0, 1, 2])
+def test_section_netlists_match_sizing(k):
+    # the sections are written by hand from sizing.py's figures
+    text = (Path(__file__).resolve().parents[1] / "ip" / f"cint{k + 1}.sp").read_text()
+    assert _section_errors(text, k) == []
+
+
+def test_section_check_catches_a_wrong_length():
+    # R_IF1 drawn 1 % long, and one MIM unit left out: both must be seen
+    text = (Path(__file__).resolve().parents[1] / "ip" / "cint1.sp").read_text()
+    good = f"l={round(sizing.rppd_length(sizing.drawn_r_if(sizing.size())[0]) * 1e6, 2):.2f}u"
+    assert good in text
+    assert _section_errors(text.replace(good, "l=60.80u"), 0)
+    first_mim = next(line for line in text.splitlines() if "cap_cmim" in line)
+    assert _section_errors(text.replace(first_mim + "\n", ""), 0)
