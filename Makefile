@@ -13,6 +13,18 @@ $(BUILD)/seq.vvp: rtl/seq.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# The drawn core, complex integrator section 1: layout/cint1.py places the kit's PCells and wires them.
+# build/layout/cint1.gds is what signoff/cint1.toml checks; it is rebuilt, never committed.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+
+.PHONY: layout
+layout: $(BUILD)/layout/cint1.gds
+
+$(BUILD)/layout/cint1.gds: layout/cint1.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/cint1.py $@
+
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
@@ -26,7 +38,7 @@ setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # The main job: the filter at typical, AC. Prints the figures and the rows, writes doc/response.png.
-sim: setup rtl
+sim: setup rtl layout
 	$(SIGNOFF) sim signoff/godualiffilter.toml ac --corner tt --samples 0
 	$(PYTHON) -m measure.plot_response $(ACRUN) doc/response.png
 
@@ -35,8 +47,35 @@ pytest: setup
 
 # The project's tests: pytest, then `signoff run` on each configuration in signoff/. Only SIGNOFF PASS
 # is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending.
-signoff: setup rtl
+signoff: setup rtl layout
 	@cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 test: pytest signoff
+
+# The crossings, outside CI: each block's shortest bench at the corners of crossings/godualiffilter.toml
+# beyond the locked five (fast and hot at 1.08 V; passives against transistors). One `signoff sim` per
+# bench and corner, each log in build/crossings/BENCH.CORNER.log; build/crossings/summary.txt lists every
+# run as ok, missed (a row missed: signoff sim also judges the rows held at tt alone) or failed (no value,
+# an error), with its row lines. Every run is made; the target fails at the end unless all were ok.
+CROSS_CONFIG  := crossings/godualiffilter.toml
+CROSS_CORNERS := ff_hot_lowv ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSS_BENCHES := cfoa_loop vb_loop bias_char pchsw cint section ac thd
+CROSS_DIR     := $(BUILD)/crossings
+
+.PHONY: crossings
+crossings: setup layout
+	@mkdir -p $(CROSS_DIR)
+	@: > $(CROSS_DIR)/summary.txt
+	@fail=0; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
+	  echo "== $$b at $$c"; \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 --out $(CROSS_DIR)/$$b.$$c \
+	    > $(CROSS_DIR)/$$b.$$c.log 2>&1; st=$$?; \
+	  if [ $$st -eq 0 ]; then res=ok; \
+	  elif [ $$st -eq 1 ] && grep -q '^row .*, missed' $(CROSS_DIR)/$$b.$$c.log \
+	    && ! grep -q 'not measured\|gave no value' $(CROSS_DIR)/$$b.$$c.log; then res=missed; fail=1; \
+	  else res=failed; fail=1; fi; \
+	  cat $(CROSS_DIR)/$$b.$$c.log; \
+	  echo "$$b $$c $$res (exit $$st)" >> $(CROSS_DIR)/summary.txt; \
+	  grep '^row ' $(CROSS_DIR)/$$b.$$c.log | sed 's/^/    /' >> $(CROSS_DIR)/summary.txt; \
+	done; done; cat $(CROSS_DIR)/summary.txt; exit $$fail

@@ -12,6 +12,7 @@ ac: wanted and image responses of the analog core
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .csparam opguard = 1
+.csparam oppoint = 1
 
 Venl enl 0 {vdd}                           ; enabled
 Vprel prel 0 0                             ; precharge released

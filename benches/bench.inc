@@ -3,8 +3,10 @@
 * ==================================================================================================
 * Supply, the logic levels of en and pre through kit cells, the 10 uA reference into ibias and the
 * operating point with its guard. The deck gives:
-*   enl, prel        logic sources, 0 or {vdd} (pwl for a wake-up); kit cells make en, enb, pre, preb
-*   .csparam opguard = 1 where the analog core is instance xdut (its VB reference is checked), else 0
+*   enl, prel              logic sources, 0 or {vdd} (pwl for a wake-up); kit cells make en, enb, pre, preb
+*   .csparam oppoint = 1   the operating point is solved here, before the deck's analyses; 0 in decks that
+*                          run the sequencer (d_cosim's Icarus engine serves one analysis per process)
+*   .csparam opguard = 1   where the analog core is instance xdut: its VB references are checked, else 0
 * The reference: 10 uA out of vdd into ibias through a kit PMOS mirror, with real compliance; its diode
 * side runs from a bench supply, so that only the 10 uA is counted in vdd's current. A kit PMOS in series
 * opens it while en is low: the reference follows en, as the radio's does.
@@ -24,11 +26,13 @@ XPRE ibias enb ibr  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 
 .control
 * ---- operating point: iteration, then (where it fails, as on some mismatch samples) a 30 us transient
-*      in 10 ns steps with the stepping skipped, long enough for the reference's filter to settle
-optran 1 1 1 10n 30u 0
-op
-* A transient fallback that stopped short leaves the reference's filter (several us) half charged and
-* every figure after it wrong: the reference must be within 20 mV of VDD/2 (5 mV of divider mismatch
+*      in 10 ns steps with the stepping skipped, long enough for the references' filters to settle
+if oppoint = 1
+  optran 1 1 1 10n 30u 0
+  op
+end
+* A transient fallback that stopped short leaves a reference's filter (several us) half charged and
+* every figure after it wrong: each reference must be within 20 mV of VDD/2 (5 mV of divider mismatch
 * was seen on a sample at ss_cold).
 if opguard = 1
   let vmid_op = v(vdd) / 2

@@ -1,41 +1,35 @@
 bias_char: bias lines, unit currents under the gate load, supply and power-down current
-* The bias block with its full gate load: on each line the 16 CFOAs and 2 VB buffers put about
+* The bias block with its full gate load: on each line the 14 CCIIs, 2 CFOAs and 2 VB buffers put about
 * 16 x 4 unit gates; here 63 units sit on each line as load banks in operation (NMOS and PMOS unit
 * banks with their cascode banks, drains held at vdd/2 by bench sources on their own supplies, so their
 * 5 uA each is not counted as IP current), plus one cascoded probe unit per polarity (its current is
 * the 64th) and one plain probe unit per polarity at |VDS| = 0.25 V, the contract's condition.
-* The 10 uA reference is a bench-only current source from vdd that follows en. en enters through 1 kOhm
-* with 5 ns edges and the kit's buffer; enb comes from the kit's inverter.
+* The 10 uA reference, the supply and the logic levels come from benches/bench.inc: enl steps at 1 us with
+* a 5 ns edge into the kit buffer (en) and inverter (enb), and the reference's kit PMOS mirror from vdd
+* follows en, so its 10 uA (and, with en low, its leakage) is counted in vdd's current.
 *
 * Printed: vbn_v, vbp_v (as vdd - vbp), vcn_v, vcp_v (as vdd - vcp); in_casc_ua, ip_casc_ua (cascoded
 * probe units), vds_n_casc_v, vds_p_casc_v (their unit's |VDS|), in_025_ua, ip_025_ua (plain probe units
-* at |VDS| = 0.25 V); idd_ua (supply current
-* of bias, vbref and two vbbuf, incl. the 10 uA, transient average, enabled) and ipd_85c_ua (the same
-* blocks with en low at 85 C, bench reference off).
+* at |VDS| = 0.25 V); idd_ua (supply current of bias, two vbref and two vbbuf, incl. the 10 uA, transient
+* average, enabled) and ipd_85c_ua (the same blocks with en low at 85 C, reference off).
+.include $ROOT/benches/bench.inc
+.csparam opguard = 0
+.csparam oppoint = 1
+Vddl vddl 0 {vdd}                 ; bench supply of the gate-load banks
+Vmid mid 0 {vdd/2}                ; drains of the load banks and far ends of the VB loads
 
-Vdd vdd 0 {vdd}
-Vddl vddl 0 {vdd}
-Vmid mid 0 {vdd/2}
-
-* enable: low until 1 us, 5 ns edge, through 1 kOhm and the kit's cells
-Ven ens 0 PWL(0 0 1u 0 1.005u {vdd})
-Ren ens ens1 1k
-Xbuf en ens1 vdd 0 sg13g2_buf_2
-Xinv enb en vdd 0 sg13g2_inv_1
-
-* bench reference: 10 uA from vdd into ibias, follows en (5 ns edge)
-Iref vdd ibias PWL(0 0 1u 0 1.005u 10u)
+* enable: low until 1 us, 5 ns edge; precharge: high until 2.5 us (the references' filters bypassed)
+Venl enl 0 PWL(0 0 1u 0 1.005u {vdd})
+Vprel prel 0 PWL(0 {vdd} 2.5u {vdd} 2.505u 0)
 
 XDUT ibias en enb vbn vbp vcn vcp vdd 0 bias
-* the blocks that share the supply row: reference (its filter bypassed for 1.5 us after en, then
-* released) and both VB buffers, each with a 1 kOhm rppd standing in for the filter resistors, far end
-* at a stiff vdd/2 (no DC current)
-Vpre pres 0 PWL(0 {vdd} 2.5u {vdd} 2.505u 0)
-Rpre pres pres1 1k
-Xbp pre pres1 vdd 0 sg13g2_buf_2
-XR ref pre en vdd 0 vbref
-XVI ref vbi en enb vbn vbp vdd 0 vbbuf
-XVQ ref vbq en enb vbn vbp vdd 0 vbbuf
+* the blocks that share the supply row, as in ip/core.sp: two references (filters bypassed until 1.5 us
+* after en, then released) and two VB buffers, each on its own reference and with a 1 kOhm rppd standing
+* in for the filter resistors, far end at a stiff vdd/2 (no DC current)
+XRI refi pre en vdd 0 vbref
+XRQ refq pre en vdd 0 vbref
+XVI refi vbi en enb vbn vbp vdd 0 vbbuf
+XVQ refq vbq en enb vbn vbp vdd 0 vbbuf
 XRLI vbi mid 0 rppd w=1u l=3.8u b=0
 XRLQ vbq mid 0 rppd w=1u l=3.8u b=0
 
@@ -59,7 +53,7 @@ XQP25 p25 vbp vddl vddl sg13_lv_pmos w=6u l=1u ng=1 as=1.8p ad=1.8p ps=12.6u pd=
 
 .options method=gear reltol=1e-4
 .control
-save v(vbn) v(vbp) v(vcn) v(vcp) v(qns) v(qps) v(vdd) i(Vdd) i(Vqn) i(Vqp) i(Vn25) i(Vp25)
+save v(vbn) v(vbp) v(vcn) v(vcp) v(qns) v(qps) v(vdd) i(vdd) i(Vqn) i(Vqp) i(Vn25) i(Vp25)
 tran 2n 4u
 let ok = 1
 meas tran vbn_m avg v(vbn) from=3.5u to=4u
@@ -72,7 +66,7 @@ meas tran iqn avg i(Vqn) from=3.5u to=4u
 meas tran iqp avg i(Vqp) from=3.5u to=4u
 meas tran in25 avg i(Vn25) from=3.5u to=4u
 meas tran ip25 avg i(Vp25) from=3.5u to=4u
-meas tran idd avg i(Vdd) from=3.5u to=4u
+meas tran idd avg i(vdd) from=3.5u to=4u
 meas tran vddm avg v(vdd) from=3.5u to=4u
 * a failed measure leaves no vector: mark the run failed rather than print a stale value
 if (length(vbn_m) < 1) or (length(idd) < 1) or (length(iqn) < 1) or (length(iqp) < 1)
@@ -108,7 +102,7 @@ end
 * power-down at 85 C: the same transient, averaged while en is still low
 option temp=85
 tran 2n 1u
-meas tran ipd avg i(Vdd) from=0.5u to=0.95u
+meas tran ipd avg i(vdd) from=0.5u to=0.95u
 if length(ipd) < 1
   echo "ERROR: bias_char power-down transient failed"
   echo "ipd_85c_ua = 1e9"

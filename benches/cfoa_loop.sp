@@ -55,6 +55,7 @@ cfoa_loop: CCII X-Y loop gain at every distinct X load and the W loop on 2 pF, a
 .include $ROOT/ip/cfoa.sp
 .include $ROOT/ip/doccii.sp
 .csparam opguard = 0
+.csparam oppoint = 1
 Venl enl 0 {vdd}
 Vprel prel 0 0
 Vvb vb 0 {vdd/2}

@@ -19,6 +19,7 @@ cint: transconductances of the three complex integrators at 2 MHz, mains and cro
 .include $ROOT/ip/cint3.sp
 
 .csparam opguard = 0
+.csparam oppoint = 1
 Venl enl 0 {vdd}
 Vprel prel 0 0
 XBIAS ibias en enb vbn vbp vcn vcp vdd 0 bias

@@ -1,8 +1,12 @@
 godualiffilter supply current: enabled and ready, inputs at VB
-* The whole top level with its sequencer (d_cosim, Icarus). en rises at 0.2 us with a 5 ns edge; the 32 MHz
-* clock comes through 50 Ohm with 1 ns edges; count = 47. The inputs follow VB_I and VB_Q through 1 kOhm;
-* outputs carry 2 pF. The 10 uA bench reference comes from vdd and follows en, so it is counted.
-* The supply current is averaged over 2.7 to 3.2 us, after ready (about 1.8 us).
+* The whole top level with its sequencer (d_cosim, Icarus). enl rises at 0.2 us with a 5 ns edge and the
+* include's kit buffer drives the en pin; the 32 MHz clock comes through 50 Ohm with 1 ns edges;
+* count = 47. The inputs follow VB_I and VB_Q through 1 kOhm; outputs carry 2 pF. The 10 uA reference
+* (benches/bench.inc) comes from vdd and follows en, so it is counted.
+* The supply current is averaged over 2.7 to 3.2 us, after ready (about 1.8 us after en).
+* opguard = 0: the core sits inside the top level (xdut.xcore) and is off at the operating point (en low).
+
+.include $ROOT/benches/bench.inc
 .include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint1.sp
 .include $ROOT/ip/cint2.sp
@@ -10,11 +14,15 @@ godualiffilter supply current: enabled and ready, inputs at VB
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/godualiffilter.sp
-.options method=gear reltol=1e-4
+.csparam opguard = 0
+.csparam oppoint = 0
+* rshunt: 1 TOhm from every node to ground (pd moved by 0.1 nA at tt, 85 C). Without it the op with en
+* low fails at ss_cold once the include's kit buffer drives the en pin (gmin, source and transient
+* stepping all stop); with en through 1 kOhm from a source it converged.
+.options method=gear reltol=1e-4 rshunt=1e12
 
-vdd vdd 0 {vdd}
-Ven en 0 pulse(0 {vdd} 0.2u 5n 5n 1 2)            ; enable
-Bref vdd ibias i = 10u*min(max(v(en)/{vdd}, 0), 1) ; bench reference, 10 uA from vdd, following en
+Venl enl 0 pwl(0 0 0.2u 0 0.205u {vdd})          ; enable, 5 ns edge at 0.2 us
+Vprel prel 0 0                                    ; unused: the sequencer makes pre
 Vrst rst_n 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n) ; 32 MHz
 Rclk clks clk 50                                  ; clock source impedance
@@ -32,15 +40,23 @@ CLI outI 0 2p
 CLQ outQ 0 2p
 
 .control
-save i(vdd) v(ready)
+save i(vdd) v(vdd) v(ready)
 tran 2n 3.2u 0 5n
+let iavg = 1
 meas tran iavg avg i(vdd) from=2.7u to=3.2u
-meas tran tready when v(ready)=0.6 rise=1
+let vh = v(vdd)[0] / 2
+let tready = -1
+meas tran tready when v(ready)=$&vh rise=1
+if (tready < 0.2u) or (tready > 2.7u)
+  echo "ERROR: idd: ready did not rise before the average's window"
+  quit 1
+end
 if iavg >= 0
-  echo "idd: no supply current measured"
+  echo "ERROR: idd: no supply current measured"
   quit 1
 end
 let idd = -iavg * 1e3
 echo "idd_ma = $&idd"
 .endc
+
 .end

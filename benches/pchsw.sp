@@ -6,35 +6,37 @@ pchsw bench: on-resistance, off leakage and added capacitance of the precharge s
 *  X4 open, AC on a; X5 open, AC on b: cadd_ff = worst of C(a), C(b) at 1 MHz, from Im(I) / (2 pi f)
 * Also printed for information: ron_lo_kohm and ron_hi_kohm with both ends at vdd/2 -/+ 170 mV, and
 * the supply vdd_v that the corner set.
-* Gate levels pre/preb are static rails here (the switch is characterised, not the driver).
-
-Vdd vdd 0 {vdd}
+* Gate levels: pre and preb from the include's kit cells (benches/bench.inc), prel high. A closed copy
+* takes (pre, preb); an open copy takes them crossed, (preb, pre), so that its pre input is low.
+.include $ROOT/benches/bench.inc
+.csparam opguard = 0
+.csparam oppoint = 1
+Venl enl 0 {vdd}
+Vprel prel 0 {vdd}                ; pre high, preb low
 Vvb vb 0 {vdd/2}
-Von on 0 {vdd}
-Voff off 0 0
 
 * closed, at vdd/2
 Va1 a1 0 {vdd/2+1m}
-X1 a1 vb on off vdd 0 pchsw
+X1 a1 vb pre preb vdd 0 pchsw
 * closed, both ends at vdd/2 - 170 mV and vdd/2 + 170 mV
 Vbl bl 0 {vdd/2-0.17}
 Val al 0 {vdd/2-0.17+1m}
-X6 al bl on off vdd 0 pchsw
+X6 al bl pre preb vdd 0 pchsw
 Vbh bh 0 {vdd/2+0.17}
 Vah ah 0 {vdd/2+0.17+1m}
-X7 ah bh on off vdd 0 pchsw
+X7 ah bh pre preb vdd 0 pchsw
 * open, +-170 mV across
 Va2 a2 0 {vdd/2+0.17}
-X2 a2 vb off on vdd 0 pchsw
+X2 a2 vb preb pre vdd 0 pchsw
 Va3 a3 0 {vdd/2-0.17}
-X3 a3 vb off on vdd 0 pchsw
+X3 a3 vb preb pre vdd 0 pchsw
 * open, capacitance of each side
 Va4 a4 0 dc {vdd/2} ac 1
 Vb4 b4 0 dc {vdd/2}
-X4 a4 b4 off on vdd 0 pchsw
+X4 a4 b4 preb pre vdd 0 pchsw
 Va5 a5 0 dc {vdd/2}
 Vb5 b5 0 dc {vdd/2} ac 1
-X5 a5 b5 off on vdd 0 pchsw
+X5 a5 b5 preb pre vdd 0 pchsw
 
 .control
 op

@@ -1,7 +1,11 @@
-godualiffilter power-down current: enable low, bench reference off
-* The whole top level with en low throughout and the 10 uA bench reference off (it follows en). The clock
-* runs; the sequencer holds pre high and ready low. Run at 85 C by the row's temperature; the supply current
-* is averaged over the last 1 us of 3 us.
+godualiffilter power-down current: enable low, reference off
+* The whole top level with enl low throughout: the include's kit buffer holds the en pin low and the 10 uA
+* reference (benches/bench.inc), which follows en, is off; its open mirror's leakage from vdd is counted.
+* The clock runs; the sequencer holds pre high and ready low. Run at 85 C by the row's temperature; the
+* supply current is averaged over the last 1 us of 3 us.
+* opguard = 0: the core sits inside the top level (xdut.xcore) and is off by design.
+
+.include $ROOT/benches/bench.inc
 .include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint1.sp
 .include $ROOT/ip/cint2.sp
@@ -9,11 +13,15 @@ godualiffilter power-down current: enable low, bench reference off
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/godualiffilter.sp
-.options method=gear reltol=1e-4
+.csparam opguard = 0
+.csparam oppoint = 0
+* rshunt: 1 TOhm from every node to ground (pd moved by 0.1 nA at tt, 85 C). Without it the op with en
+* low fails at ss_cold once the include's kit buffer drives the en pin (gmin, source and transient
+* stepping all stop); with en through 1 kOhm from a source it converged.
+.options method=gear reltol=1e-4 rshunt=1e12
 
-vdd vdd 0 {vdd}
-Ven en 0 0                                        ; enable low
-Iref vdd ibias 0                                  ; bench reference off, following en
+Venl enl 0 0                                      ; enable low
+Vprel prel 0 0                                    ; unused: the sequencer makes pre
 Vrst rst_n 0 {vdd}
 Vclk clks 0 pulse(0 {vdd} 0 1n 1n 14.625n 31.25n) ; 32 MHz
 Rclk clks clk 50
@@ -33,8 +41,14 @@ CLQ outQ 0 2p
 .control
 save i(vdd)
 tran 5n 3u 0 10n
+let iavg = 1
 meas tran iavg avg i(vdd) from=2u to=3u
+if iavg >= 0
+  echo "ERROR: pd: no supply current measured"
+  quit 1
+end
 let ipd = -iavg * 1e6
 echo "ipd_ua = $&ipd"
 .endc
+
 .end

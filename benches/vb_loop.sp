@@ -7,7 +7,7 @@ vb_loop: VB buffer loop gain (running and precharging), Z_out and noise at 2 MHz
 *      high for the AC runs of X5 by its own logic line), Tian                      -> pm_pchsw_deg
 *  X4  vbbuf (the product cell, fb tied to vb), running load, precharge load through pchsw driven by
 *      the bench's pre; AC current into vb                            -> zout_2mhz_ohm, vb_noise_nv
-*  X6  vbbuf, running load: X4's twin on X4's own vbref (XR2), as VB_I and VB_Q share one in the filter
+*  X6  vbbuf, running load: the other product buffer on a vbref of its own (XR4), as VB_Q in the filter
 *  X7  vbbuf on a vbref of its own (XR3), running load whose far ends swing 100 mV peak at 2 MHz, all in
 *      phase (1.07 mS x 100 mV = 107 uA peak, the worst case of the 110 uA row) -> vb_hd_dbc and its parts
 * The 1 k and 5 k cases bound the switch's R_on over the corners (architecture.md: 1 to 5 kOhm);
@@ -35,35 +35,31 @@ vb_loop: VB buffer loop gain (running and precharging), Z_out and noise at 2 MHz
 * vb_offset_mv = VB(X4) - vdd/2 at the end (the divider included). Loop-gain formula checked on a circuit with a known
 * return ratio (3.33 and a pole).
 
+.include $ROOT/benches/bench.inc
+.csparam opguard = 0
+.csparam oppoint = 1
 .param en0=1 pre0=0
-Vdd vdd 0 {vdd}
-Vddl vddl 0 {vdd}
-Vmid mid 0 {vdd/2}
+Vddl vddl 0 {vdd}                 ; bench supply of the gate-load banks
+Vmid mid 0 {vdd/2}                ; far ends of the running loads
 
-* ---- logic inputs: 1 kOhm sources, 5 ns edges, through the kit's cells ----
-Ven ens 0 PWL(0 {en0*vdd} 0.2u {en0*vdd} 0.205u {vdd})
-Ren ens ens1 1k
-Xbe en ens1 vdd 0 sg13g2_buf_2
-Xie enb en vdd 0 sg13g2_inv_1
-Vpre pres 0 PWL(0 {pre0*vdd} 1.7u {pre0*vdd} 1.705u 0)
-Rpre pres pres1 1k
-Xbp pre pres1 vdd 0 sg13g2_buf_2
-Xip preb pre vdd 0 sg13g2_inv_1
-* X5's switch line: closed (pre5 high) in the AC runs, the bench's pre in the transient
+* ---- logic: enl and prel into the include's kit cells (en, enb, pre, preb), 5 ns edges; the include's
+*      10 uA reference follows en ----
+Venl enl 0 PWL(0 {en0*vdd} 0.2u {en0*vdd} 0.205u {vdd})
+Vprel prel 0 PWL(0 {pre0*vdd} 1.7u {pre0*vdd} 1.705u 0)
+* X5's switch line: closed (pre5 high) in the AC runs, the bench's pre in the transient; a line of its
+* own through the same kit cells
 Vpre5 pres5 0 PWL(0 {vdd} 1.7u {vdd} 1.705u 0)
-Rpre5 pres5 pres51 1k
-Xbp5 pre5 pres51 vdd 0 sg13g2_buf_2
-Xip5 preb5 pre5 vdd 0 sg13g2_inv_1
-* bench reference 10 uA from vdd, follows en
-Iref vdd ibias PWL(0 {en0*10u} 0.2u {en0*10u} 0.205u 10u)
+Xbp5 pre5 pres5 vdd 0 sg13g2_buf_2
+Xip5 preb5 pres5 vdd 0 sg13g2_inv_2
 
-* ---- bias and reference ----
+* ---- bias (from the include's 10 uA reference) and references ----
 XB ibias en enb vbn vbp vcn vcp vdd 0 bias
 XR ref pre en vdd 0 vbref
-* the product pair VB_I (X4) and VB_Q (X6) on a reference of their own, as in the filter: two buffers
-* on one vbref, so that the noise that the buffers' inputs put back on ref is counted as it will be
+* the product buffers VB_I (X4) and VB_Q (X6), each on a reference of its own, as in the filter
+* (ip/core.sp), so that X4's noise counts its own reference and what its input puts back on it
 XR2 ref2 pre en vdd 0 vbref
-* gate load of the CFOAs on the bias lines: 63 units a line, in operation, on their own supply
+XR4 ref4 pre en vdd 0 vbref
+* gate load of the CCIIs and CFOAs on the bias lines: 63 units a line, in operation, on their own supply
 XLN  lns  vbn 0   0    sg13_lv_nmos w=126u l=1u ng=63 as=37.8p ad=37.8p ps=378u pd=378u
 XLNC mid  vcn lns 0    sg13_lv_nmos w=126u l=1u ng=63 as=37.8p ad=37.8p ps=378u pd=378u
 XLP  lps  vbp vddl vddl sg13_lv_pmos w=378u l=1u ng=63 as=113p ad=113p ps=882u pd=882u
@@ -134,8 +130,8 @@ C51 c51 0 11.2p
 C52 c52 0 22.3p
 C53 c53 0 11.2p
 
-* ---- X6: the other product buffer on ref2, running load ----
-X6 ref2 vb6 en enb vbn vbp vdd 0 vbbuf
+* ---- X6: the other product buffer on its own reference, running load ----
+X6 ref4 vb6 en enb vbn vbp vdd 0 vbbuf
 XL6 vb6 mid 0 runload
 
 * ---- X7: product cell, running load driven at its far ends by a 2 MHz 100 mV tone (distortion) ----
@@ -154,7 +150,8 @@ XL7 vb7 s7 0 runload
 * ---------------- noise at VB of X4 (all devices; Iz only names an input);
 * run before the save list, which would drop the noise vectors ----------------
 noise v(vb4) Iz dec 40 100k 10meg
-setplot noise1
+* the spectrum plot comes before the integrated one
+setplot previous
 let nd = onoise_spectrum
 let fr = frequency
 let nf = length(fr)

@@ -10,9 +10,11 @@ wake bench: wake-up of the whole filter with its sequencer, from en rising
 *  - clk: 32 MHz from a 50 Ohm source with 1 ns edges;
 *  - rst_n rises at 50 ns (1 kOhm, 5 ns edge), before en;
 *  - count5..count0 strapped to 47 = 101111 (precharge of 48 clock periods, 1.5 us);
-*  - en rises at 200 ns with a 5 ns edge through 1 kOhm; t_en is taken where it crosses vdd/2;
-*  - the 10 uA reference: a bench current source from vdd into ibias, switched on with en (a bench
-*    stand-in for the radio's reference, which follows en).
+*  - enl rises at 200 ns with a 5 ns edge and the include's kit buffer (benches/bench.inc) drives the
+*    en pin; t_en is taken where en crosses vdd/2;
+*  - the 10 uA reference: the include's kit PMOS mirror from vdd into ibias, which follows en, as the
+*    radio's reference does;
+*  - opguard = 0: the core sits inside the top level (xdut.xcore) and is off at the operating point.
 * Figures (each from en rising, in us):
 *  settle_us     both outputs stay within 10 mV of their final value (final: average over the run's last
 *                0.5 us; the last crossing of the 10 mV band; the worse of outI and outQ)
@@ -22,6 +24,7 @@ wake bench: wake-up of the whole filter with its sequencer, from en rising
 * A measure that fails, or an output still outside its band at the end of the run, prints an ERROR line
 * and leaves its figure out, so that the row fails rather than reading a stale number.
 
+.include $ROOT/benches/bench.inc
 .include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint1.sp
 .include $ROOT/ip/cint2.sp
@@ -30,9 +33,9 @@ wake bench: wake-up of the whole filter with its sequencer, from en rising
 .include $ROOT/ip/core.sp
 .include $ROOT/ip/godualiffilter.sp
 
+.csparam opguard = 0
+.csparam oppoint = 0
 .param tend = 5u                  ; the row ends 4 us after en (0.2 us); the last 0.5 us gives the final value
-
-Vdd vdd 0 {vdd}
 
 * inputs at VB through 1 kOhm
 Rini vbi inI 1k
@@ -49,16 +52,17 @@ Rclk clk_s clk 50
 * reset released before en
 Vrst rst_s 0 pwl(0 0 50n 0 55n {vdd})
 Rrst rst_s rst_n 1k
-* enable: 5 ns edge at 200 ns
-Ven en_s 0 pwl(0 0 200n 0 205n {vdd})
-Ren en_s en 1k
-* bench reference: 10 uA from vdd into ibias, following en (bench stand-in for the radio's reference)
-Iref vdd ibias pwl(0 0 200n 0 205n 10u)
+* enable: 5 ns edge at 200 ns into the include's kit buffer; precharge comes from the sequencer
+Venl enl 0 pwl(0 0 200n 0 205n {vdd})
+Vprel prel 0 0                    ; unused: the sequencer makes pre
 
 * count = 47 = 101111, strapped at the pins
-X1 vdd 0 inI inQ outI outQ vbi vbq ibias en clk rst_n vdd 0 vdd vdd vdd vdd ready godualiffilter
+XDUT vdd 0 inI inQ outI outQ vbi vbq ibias en clk rst_n vdd 0 vdd vdd vdd vdd ready godualiffilter
 
-.options method=gear reltol=1e-4
+* rshunt: 1 TOhm from every node to ground (pd moved by 0.1 nA at tt, 85 C). Without it the op with en
+* low fails at ss_cold once the include's kit buffer drives the en pin (gmin, source and transient
+* stepping all stop); with en through 1 kOhm from a source it converged.
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(outI) v(outQ) v(vbi) v(vbq) v(en) v(ready)
 .tran 2n {tend}
 
@@ -180,6 +184,8 @@ if fail eq 0
   echo "vb_release_mv = $&vb_release_mv"
 else
   echo "ERROR: wake bench failed; no figures"
+  quit 1
 end
 .endc
+
 .end

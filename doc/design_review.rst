@@ -1,31 +1,198 @@
-Second review of the plan: cases
-================================
+Design review table
+===================
 
-Cases found by reading the plan and the specification, each checked here by the shortest run that shows
-it. Each case that held for the plan is kept, in the project's own words, with what answers it.
+One table per review round: the failing case, its severity (S serious, M minor), the fix or the reason
+for none, and the test or run that covers it. "Bench X" is a bench of ``signoff run
+signoff/godualiffilter.toml`` (the figures it printed stand in the README's table with the run that made
+them); "cint1" is ``signoff run signoff/cint1.toml``. Benches that carry no row (cint, ccii_char,
+bias_char, pchsw) are run with ``signoff sim signoff/godualiffilter.toml BENCH --corner CORNER``.
 
-1. The CFOA stability bench left out the lowest-current X-Y loops
------------------------------------------------------------------
+Round 1: the plan
+-----------------
 
-The plan broke the X-Y loop of K2, M1I, M2I and M3I only, whose peak X currents are 19 to 43 uA. The
-scale k follows each instance's peak X current (model/sizing.py: F3 7 uA, F2 and M3Q 8 uA), so F2, F3,
-K1, K3 and the Q-path mains get smaller X stages, while the loop's compensation and the gate load on X do
-not shrink in proportion: their output pole can sit lower and their margin below the mains'. A row that
-printed the mains' worst could pass with one of these below 45 degrees.
+Readings of the whole plan, numbering of the plan's review kept.
 
-Answer: benches/cfoa_loop.sp breaks the X-Y loop of every distinct combination of k, R_X and Z outputs
-attached to X (eleven loops, F2, F3, K1, K3 and M1Q to M3Q among them) and the W loop on 2 pF, prints
-each, and prints the worst as the row cfoa_phase_margin.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
 
-2. Input noise divided by the peak gain under-reads the 1 to 3 MHz figure
--------------------------------------------------------------------------
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - 1 S
+     - one shared VB turns its ripple into an image
+     - two VB buffers, each resistor returned to the VB of the path it reads; since the revision also a
+       reference of its own for each buffer (round 3, repair 5)
+     - bench ac (image_rejection, five corners, and image_rejection_mismatch); bench vb_loop
+       (zout_2mhz_ohm)
+   * - 2 S
+     - VB noise reaches the outputs with gain 2 to 3
+     - filtered references, bypassed while pre
+     - bench noise prints each block's share (share_uvrms_vb_buffers, share_uvrms_vb_reference); shares
+       from a schematic run (round 3, M7)
+   * - 3 S
+     - noise referral undefined, budget lines wrong
+     - per path, sqrt of the integral of 2 S_out^2 / \|H_w(f)\|^2 over 1 to 3 MHz (measure/noise.py)
+     - tests/test_measure.py (flat and frequency-dependent gain); bench noise (row input_noise)
+   * - 4 S
+     - rppd's TC moves the R*C extremes to ss_hot and ff_cold
+     - five locked corners; w_IF 1.92 MHz (model/sizing.py)
+     - bench ac (centre, image rejection, 7 MHz) at five corners
+   * - 5 S
+     - a source-follower W clips at ss_cold
+     - W is a unity-feedback buffer (ip/cfoa.sp, cfoa_w)
+     - bench thd at ss_cold; bench cfoa_loop (case w on 2 pF)
+   * - 6 S
+     - the CFOA loop was checked at the benign load only
+     - every distinct X load broken
+     - bench cfoa_loop (row cfoa_phase_margin); since the revision at both swing ends too (round 3,
+       repair 2)
+   * - 7 S
+     - the I-path cross terms lag the Q-path ones
+     - both couplers at the node, one dual-output cell (round 3, repair 5)
+     - bench cint (xgain_err_pct_k, xphase_err_deg_k); bench ac (image_rejection_db_i and _q)
+   * - 8 S
+     - power-down leakage and floating gates
+     - en/enb pull-offs in every block; the bench reference follows en (benches/bench.inc)
+     - bench pd at 85 C (stretch row powerdown_current)
+   * - 9 S
+     - the scope overruns the issues
+     - one CCII cell per role, arrays of MIM and rppd units
+     - CI wall time in each closing note
+   * - 10
+     - synchronous bias enable
+     - bias follows en directly (ip/seq.sp enq, enqb)
+     - the clock-stopped case of the sequencer's bench (not built yet: signoff/pending, seq_bench)
+   * - 11
+     - VB settling ended at release
+     - VB within 1 mV 1.0 us after en, release at 1.5 us
+     - bench wake (vb_settle_us beside settle_us)
+   * - 12
+     - Y gate-bulk capacitance is not bootstrapped
+     - node totals less each node's Y gates, switch, Z outputs and wire (model/sizing.py)
+     - tests/test_sizing.py; bench ac centre
+   * - 13
+     - ideal image rejection at ff_cold too low
+     - prototype 0.95 MHz
+     - tests/test_sizing.py (36.9 dB ideal at tt); bench ac at ff_cold
+   * - 14
+     - VB loaded by the precharge capacitors while pre
+     - buffer checked in both states
+     - bench vb_loop (row vb_phase_margin)
 
-"Output noise / wanted gain" did not say where to divide. Dividing the integrated output noise by the
-0 dB peak gain ignores that the wanted gain is 2.6 dB down at 1 MHz and 5 dB down at 3 MHz while noise
-entering at the inner nodes is not; the figure then reads about 10 % low.
+Round 2: cases found after the first landing
+--------------------------------------------
 
-Answer: the figure is defined, in measure/noise.py and in the README, as the square root of the
-integral over 1 to 3 MHz of 2 S_out(f)^2 / \|H_w(f)\|^2, the density divided by the wanted gain at each
-frequency. benches/noise.sp writes the output density and the wanted gain on the same grid;
-tests/test_measure.py checks the referral on a case whose gain varies with frequency, where the
-peak-gain division gives a figure more than 10 % lower.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - 1 S
+     - the loop bench left out the lowest-current X-Y loops (F2, F3, K1, K3, the Q mains)
+     - every distinct combination of k, R_X and Z outputs on X broken, the worst printed
+     - bench cfoa_loop (row cfoa_phase_margin)
+   * - 2 S
+     - input noise divided by the peak gain reads about 10 % low
+     - the density divided by the wanted gain at each frequency, then integrated
+     - tests/test_measure.py (a gain varying with frequency, where the peak-gain division reads more than
+       10 % low); bench noise
+
+Round 3: the revision before drawing section 1
+----------------------------------------------
+
+The repairs asked of this revision and the findings R1 to R5 and M1 to M8 of the plan's second review.
+Figures: schematic of ip/ccii.sp, ip/doccii.sp, ip/cfoa.sp with section 1 extracted (layout/cint1.py),
+from the run named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - repair 1 (S)
+     - THD -32.5 dBc at ff_hot and -39.3 at ff_cold (limit -40)
+     - the levers weighed in a table (doc/design-notes.md, fourth attempt); MIM Miller capacitors (the MOS
+       ones moved with X and made HD2 at the fast corners), error amplifier doubled, couplers at the node
+     - bench thd at five corners (row thd): -41.9 to -47.5 dBc (`signoff sim`, schematic)
+   * - repair 2 (S)
+     - CCII stability shown at the quiescent point only
+     - each loop also with Y and X moved together to both ends of the swing its instance sees at 100 mV
+     - bench cfoa_loop (row cfoa_phase_margin): 47.8 degrees worst, M2 at VB + 158 mV, ff_cold
+   * - repair 3 (M)
+     - fourteen W stages unused, 15 uA and 0.3 pF each
+     - ip/ccii.sp (Y, X, Z), ip/doccii.sp (Z+ and Z-), ip/cfoa.sp (ccii and W) for the two output mains
+     - bench ccii_char; bench idd (row supply_current)
+   * - repair 4 (M)
+     - three decks repeated the reference, the logic levels and the operating-point guard; three decks fed
+       ibias from ideal sources
+     - benches/bench.inc: the kit-PMOS reference that follows en, the logic levels, the guard; every deck
+       includes it; the explicit op stays where the guard reads it
+     - every bench
+   * - repair 5 (S)
+     - the I and Q outputs' image rejection 8.5 dB apart (ff_hot): the I coupler passed the main's X-to-Z
+     - both couplers inject at the node, the I one by Z- and the Q one by Z+, the unused output into the
+       coupler's own path VB; the Z copy given the Z- mirrors' lag; a reference for each VB buffer;
+       low-impedance bias lines
+     - bench cint (cross terms within 0.54 % and 0.15 degree); bench ac (image_rejection_db_i and _q)
+   * - repair 6, R1, R2 (S)
+     - R_S and the trims compensated the old lag; section 1 alone is not centred on w_IF
+     - R_S dropped (residual lag of the mains -2.8 to +0.5 degrees); C_TRIM 0.946, RIF_TRIM 1.05
+       re-derived; section 1's node wire taken from its extraction
+     - bench cint (lag_i_deg_k) at five corners; bench ac (row centre_frequency); cint1, bench section
+       (row section_centre_frequency)
+   * - R3 (S)
+     - halving r_X by idle current alone costs noise over the row
+     - r_X lowered by the loop (error amplifier, linear Miller capacitors), not by idle current
+     - table in doc/design-notes.md; bench noise (row input_noise); bench thd
+   * - R4 (S)
+     - a model written as the ideal leapfrog misses the transistors
+     - comes with the model: integrators as built, with gain and phase of each CCII per corner
+     - model bench (not built yet: signoff/pending, model)
+   * - R5 (S)
+     - one CCII cell cannot be both main and coupler; couplers drawn differently do not match
+     - two cells drawn, the main (ccii k=3.5) and the coupler (doccii k=2.5), each placed once per path,
+       the four in one column sharing a centroid by pairs
+     - cint1 (lvs); bench section; bench cint
+   * - M1
+     - estimated wire capacitors inside cint1 fail LVS
+     - ip/cint1.sp holds none; the extraction gives them
+     - cint1 (lvs)
+   * - M2
+     - a first circuit fault aimed at cfoa_loop may meet a row near its limit
+     - aimed at vb_loop: the VB buffer's nulling resistor a decimal place short
+       (tests/faults/vb_nulling_resistor.patch)
+     - [[fault]] vb_nulling_resistor (row vb_phase_margin)
+   * - M3
+     - dropping the explicit op removes what the guard reads
+     - kept in benches/bench.inc
+     - every AC-type bench
+   * - M4
+     - listing unclear once cint1 is drawn
+     - cint1 a listed cell with its layout in signoff/godualiffilter.toml; ccii, doccii, cfoa, pchsw listed
+       as schematics for cint2 and cint3
+     - signoff/godualiffilter.toml
+   * - M5
+     - mismatch draws differ after extraction
+     - target 30 dB on the extracted section, limit 28 unchanged
+     - bench ac (row image_rejection_mismatch, twelve seeds, five corners)
+   * - M6
+     - the sequencer bench lacked en or rst_n dropped after ready with the clock stopped
+     - comes with the sequencer's bench
+     - not built yet (signoff/pending, seq_bench)
+   * - M7
+     - noise shares by instance name vanish in the flat extracted section
+     - shares from a schematic run of the same bench, the row from the extracted one
+     - bench noise (``signoff sim signoff/godualiffilter.toml noise --corner tt --schematic`` for the
+       shares)
+   * - M8
+     - CI time grows
+     - faults on short benches
+     - closing notes

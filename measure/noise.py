@@ -16,6 +16,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 
 import numpy as np
 
@@ -83,44 +84,136 @@ def read_summary(path: str) -> dict:
     return gens
 
 
-# the instance names of ip/cint.sp, ip/filter.sp, ip/core.sp and the benches, by the block they are in
-def block_of(gen: str) -> str:
-    segs = gen.split(" ")[0].split(".")
-    if "xdut" not in segs:
-        return "bench"            # source resistors and the kit cells that give the logic levels
-    i = segs.index("xdut")
-    top = segs[i + 1] if i + 1 < len(segs) else ""
-    if top in ("xvbi", "xvbq"):
-        return "vb_buffers"
-    if top == "xref":
-        return "vb_reference"
-    if top == "xbias":
-        return "bias"
-    if top != "xflt":
-        return "other"
-    rest = segs[i + 2:]
-    if rest and rest[0] in ("xs1", "xs2", "xs3"):
-        rest = rest[1:]
-    inst = rest[0] if rest else ""
-    if inst.startswith(("xm", "xk", "xf")):
-        return "cfoas"
-    if inst.startswith(("xr", "xl")):
+# Instance names of ip/core.sp, ip/filter.sp and ip/cint1.sp to ip/cint3.sp, by the block they are in:
+#   core     XBIAS (bias), XREFI XREFQ (VB references), XVBI XVBQ (VB buffers), XFLT (the filter)
+#   filter   XS1 XS2 XS3 (sections), XF2I XF2Q XF3I XF3Q (feedback CCIIs), XRF2I ... (their Ro)
+#   section  XMI XMQ (mains: CCIIs, CFOAs in section 3), XKI XKQ (couplers), XRMI XRMQ (R_X), XRKI XRKQ
+#            (R_IF), XLI XLQ (loss Ro), XC1I ... (MIM units), XSI XSQ (precharge switches)
+# Anything outside the core (the bench's sources and the kit cells that make its logic levels and
+# reference) is "bench"; a name inside the core that none of these patterns knows is "other".
+CORE_BLOCKS = {
+    "xbias": "bias",
+    "xrefi": "vb_reference",
+    "xrefq": "vb_reference",
+    "xvbi": "vb_buffers",
+    "xvbq": "vb_buffers",
+}
+FILTER_BLOCKS = (
+    (re.compile(r"xf[23][iq]$"), "feedback"),
+    (re.compile(r"xrf[23][iq]$"), "resistors"),
+)
+SECTION_BLOCKS = (
+    (re.compile(r"xm[iq]$"), "mains"),
+    (re.compile(r"xk[iq]$"), "couplers"),
+    (re.compile(r"x(rm|rk|l)[iq]$"), "resistors"),
+    (re.compile(r"xc\d+[iq]$"), "capacitors"),
+    (re.compile(r"xs[iq]$"), "switches"),
+)
+# the amplifiers' shares together (the CCIIs and the output CFOAs)
+CONVEYORS = ("mains", "couplers", "feedback")
+
+# A drawn section is simulated from its extraction (the run folder's cells.spice), whose devices are renumbered
+# (X0, X1, ...) while its nets keep the schematic's hierarchy (xmi_xc_xp: net xp of the ccii in XMI). Such a
+# device goes to the block of the first inner net it touches; failing that, an rppd is a resistor (a segment
+# of R_X, R_IF or Ro), a MIM a capacitor, a MOS gated by pre or preb a switch, one on the mains' own gate
+# nets (opMI, onMI, ...) a main.
+SECTION_CELLS = {"xs1": "cint1", "xs2": "cint2", "xs3": "cint3"}
+NET_PREFIX = {"xmi": "mains", "xmq": "mains", "xki": "couplers", "xkq": "couplers",
+              "xsi": "switches", "xsq": "switches"}
+MAIN_NETS = ("opmi", "onmi", "opmq", "onmq")
+
+
+def _device_block(nets: list, model: str) -> str:
+    for n in nets:
+        head, sep, _ = n.partition("_")
+        if sep and head in NET_PREFIX:
+            return NET_PREFIX[head]
+    if any(n in MAIN_NETS for n in nets):
+        return "mains"
+    if model == "rppd":
         return "resistors"
-    if inst.startswith("xs"):
-        return "switches"
-    if inst.startswith("xc"):
+    if model == "cap_cmim":
         return "capacitors"
+    if model.startswith("sg13_lv_") and len(nets) == 4 and nets[1] in ("pre", "preb"):
+        return "switches"
     return "other"
 
 
-def shares(gens: dict) -> dict:
+def extracted_blocks(path: str) -> dict:
+    """{section instance: {device: block}} for each section whose subcircuit in path (the run's cells.spice)
+    is an extraction; {} where there is no such file or section."""
+    if not os.path.isfile(path):
+        return {}
+    cells = {v: k for k, v in SECTION_CELLS.items()}
+    out: dict = {}
+    with open(path) as fh:
+        lines = []
+        for raw in fh:
+            line = raw.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    inst = None
+    for line in lines:
+        tok = line.lower().split()
+        if not tok:
+            continue
+        if tok[0] == ".subckt":
+            inst = cells.get(tok[1]) if len(tok) > 1 else None
+            if inst:
+                out[inst] = {}
+            continue
+        if tok[0].startswith(".ends"):
+            inst = None
+            continue
+        if inst is None or not tok[0].startswith("x"):
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        if len(pos) < 2:
+            continue
+        out[inst][tok[0]] = _device_block(pos[:-1], pos[-1])
+    # a schematic copy names its devices as the schematic does: only numbered devices mark an extraction
+    return {k: v for k, v in out.items() if any(re.match(r"x\d+$", d) for d in v)}
+
+
+def _match(table, inst: str) -> str:
+    for rx, block in table:
+        if rx.match(inst):
+            return block
+    return "other"
+
+
+def block_of(gen: str, extracted: dict | None = None) -> str:
+    """The block of one noise generator, from its name (element letter first, then the instance path);
+    extracted (from extracted_blocks) places the renumbered devices of a drawn section."""
+    segs = gen.split(" ")[0].split(".")
+    if "xdut" not in segs:
+        return "bench"
+    i = segs.index("xdut")
+    top = segs[i + 1] if i + 1 < len(segs) else ""
+    if top in CORE_BLOCKS:
+        return CORE_BLOCKS[top]
+    if top != "xflt":
+        return "other"
+    inst = segs[i + 2] if i + 2 < len(segs) else ""
+    if re.match(r"xs[123]$", inst):
+        sub = segs[i + 3] if i + 3 < len(segs) else ""
+        block = _match(SECTION_BLOCKS, sub)
+        if block == "other" and extracted:
+            block = extracted.get(inst, {}).get(sub, "other")
+        return block
+    return _match(FILTER_BLOCKS, inst)
+
+
+def shares(gens: dict, extracted: dict | None = None) -> dict:
     """Share of the integrated output noise power of each block, as a fraction."""
     tot = sum(v * v for v in gens.values())
     if tot <= 0:
         raise MeasureError("no noise in the summary")
     out: dict = {}
     for k, v in gens.items():
-        b = block_of(k)
+        b = block_of(k, extracted)
         out[b] = out.get(b, 0.0) + v * v / tot
     return out
 
@@ -139,8 +232,11 @@ def main(folder: str) -> int:
     tag = "iq"[per.index(worst)]
     # each block's share of the worse path, printed as its part of the referred figure (power shares of the
     # integrated output noise; the referral's weighting by 1/|H|^2 is taken as common to all blocks)
-    for b, frac in sorted(shares(read_summary(os.path.join(folder, f"shares_{tag}.txt"))).items()):
+    extracted = extracted_blocks(os.path.join(folder, "cells.spice"))
+    sh = shares(read_summary(os.path.join(folder, f"shares_{tag}.txt")), extracted)
+    for b, frac in sorted(sh.items()):
         emit(f"share_uvrms_{b}", worst * math.sqrt(frac))
+    emit("share_uvrms_conveyors", worst * math.sqrt(sum(sh.get(b, 0.0) for b in CONVEYORS)))
     emit("in_noise_uvrms", worst)
     return 0
 

@@ -209,11 +209,58 @@ def test_noise_worst_both_orders(tmp_path, capsys):
 def test_noise_shares_case():
     g = noise.read_summary(str(CASES / "noise_summary.txt"))
     sh = noise.shares(g)
-    # the case: resistor 3e-6, CFOA transistor 4e-6 (two generators), VB buffer 12e-6 of a 13.34e-6 total
+    # the case: resistor 3e-6, main's transistor 4e-6 (two generators), VB buffer 12e-6 of a 13.34e-6 total
     assert sh["vb_buffers"] == pytest.approx(144 / 178, rel=1e-6)
     assert sh["resistors"] == pytest.approx(9 / 178, rel=1e-6)
-    assert sh["cfoas"] == pytest.approx(25 / 178, rel=1e-6)
+    assert sh["mains"] == pytest.approx(25 / 178, rel=1e-6)
     assert sum(sh.values()) == pytest.approx(1.0)
+
+
+def test_noise_block_names():
+    # the instance names of ip/core.sp, ip/filter.sp and ip/cint1.sp to ip/cint3.sp, as ngspice prints them
+    known = {
+        "n.xdut.xflt.xs1.xmi.xc.xm1.nsg13_lv_nmos_idid": "mains",
+        "n.xdut.xflt.xs3.xmq.xw.xw1.nsg13_lv_nmos_idid": "mains",
+        "n.xdut.xflt.xs2.xki.xzn.xmnd.nsg13_lv_nmos_idid": "couplers",
+        "n.xdut.xflt.xs1.xkq.xc.xc.xm2.nsg13_lv_nmos_idid": "couplers",
+        "n.xdut.xflt.xf2i.xc.xm1.nsg13_lv_nmos_idid": "feedback",
+        "n.xdut.xflt.xf3q.xc.xm2.nsg13_lv_nmos_idid": "feedback",
+        "n.xdut.xflt.xrf2i.nr1_body thermal": "resistors",
+        "n.xdut.xflt.xs1.xrmi.nr1_body thermal": "resistors",
+        "n.xdut.xflt.xs2.xrkq.nr1_body thermal": "resistors",
+        "n.xdut.xflt.xs3.xli.nr1_body thermal": "resistors",
+        "r.xdut.xflt.xs2.xc4q.r1_thermal": "capacitors",
+        "n.xdut.xflt.xs1.xsi.xn.nsg13_lv_nmos_idid": "switches",
+        "n.xdut.xrefi.xrf1.nr1_body thermal": "vb_reference",
+        "n.xdut.xrefq.xbn.nsg13_lv_nmos_idid": "vb_reference",
+        "n.xdut.xvbi.xc.xma1.nsg13_lv_nmos_idid": "vb_buffers",
+        "n.xdut.xvbq.xc.xmp2.nsg13_lv_pmos_idid": "vb_buffers",
+        "n.xdut.xbias.xmn0.nsg13_lv_nmos_idid": "bias",
+        "n.xprs.nsg13_lv_pmos_idid": "bench",
+        "rsi_thermal": "bench",
+        "n.xdut.xref.xrf1.nr1_body thermal": "other",          # the single reference before the split
+        "n.xdut.xflt.xs1.xq.xm1.nsg13_lv_nmos_idid": "other",
+    }
+    for gen, block in known.items():
+        assert noise.block_of(gen) == block, gen
+
+
+def test_noise_conveyors_printed(tmp_path, capsys):
+    f = np.linspace(1e6, 3e6, 21)
+    # two equal generators: a main and a feedback CCII; the conveyors' share is the whole figure
+    summary = ("onoise_total = 5.0e-06\n"
+               "onoise_total_n.xdut.xflt.xs1.xmi.xc.xm1.nsg13_lv_nmos_idid = 4.0e-06\n"
+               "onoise_total_n.xdut.xflt.xf2i.xc.xm1.nsg13_lv_nmos_idid = 3.0e-06\n")
+    for p in "iq":
+        np.savetxt(tmp_path / f"noise_{p}.txt", np.column_stack([f, f * 0 + 10e-9]))
+        np.savetxt(tmp_path / f"gain_{p}.txt", np.column_stack([f, f * 0 + 1]))
+        (tmp_path / f"shares_{p}.txt").write_text(summary)
+    assert noise.main(str(tmp_path)) == 0
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.strip().splitlines())
+    total = float(out["in_noise_uvrms"])
+    assert float(out["share_uvrms_mains"]) == pytest.approx(total * 0.8, rel=1e-5)
+    assert float(out["share_uvrms_feedback"]) == pytest.approx(total * 0.6, rel=1e-5)
+    assert float(out["share_uvrms_conveyors"]) == pytest.approx(total, rel=1e-5)
 
 
 def test_noise_summary_garbled(tmp_path):
@@ -226,3 +273,43 @@ def test_noise_summary_garbled(tmp_path):
         noise.read_summary(str(p))
     with pytest.raises(MeasureError):
         noise.read_summary(str(tmp_path / "none.txt"))
+
+
+EXTRACTED = """* cint1, extracted
+.subckt cint1 yI yQ xI xQ nI nQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss
+X0 xmi_xc_xn vcn xI vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u
+X1 xkq_xzn_nos vcn vbq vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u
+X2 onmq xmq_xc_f1 vss vss sg13_lv_nmos w=1u l=0.5u
+X3 onmi enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+X4 nI pre vbi vss sg13_lv_nmos w=5u l=1u
+X5 nI preb vbi vdd sg13_lv_pmos w=5u
++ l=1u
+X54 net_212_47 net_203_47 vss rppd l=29.035u w=2u b=0
+X91 opmi xmi_xc_xc cap_cmim l=10u w=10u
+X279 nQ vss cap_cmim l=58.59u w=58.59u
+X283 xmi_xc_xc xI vss rppd l=15u w=2u b=0
+X7 en enb vss vss sg13_lv_nmos w=1u l=1u
+Rfloat0 net_0_7 0 1e15
+Cw0 en enb 1.3e-13
+.ends cint1
+.subckt cint2 yI yQ xI xQ nI nQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss
+XMI yI xI nI opMI onMI en enb vbn vbp vcn vcp vdd vss ccii k=4.5
+.ends cint2
+"""
+
+
+def test_noise_extracted_section(tmp_path):
+    p = tmp_path / "cells.spice"
+    p.write_text(EXTRACTED)
+    ex = noise.extracted_blocks(str(p))
+    assert set(ex) == {"xs1"}                 # cint2 is a schematic copy: its devices keep their names
+    want = {"x0": "mains", "x1": "couplers", "x2": "mains", "x3": "mains", "x4": "switches",
+            "x5": "switches", "x54": "resistors", "x91": "mains", "x279": "capacitors", "x283": "mains",
+            "x7": "other"}
+    assert ex["xs1"] == want
+    assert noise.block_of("n.xdut.xflt.xs1.x1.nsg13_lv_nmos_idid", ex) == "couplers"
+    assert noise.block_of("n.xdut.xflt.xs1.x54.nr1_body thermal", ex) == "resistors"
+    assert noise.block_of("r.xdut.xflt.xs1.rfloat0_thermal", ex) == "other"
+    assert noise.block_of("n.xdut.xflt.xs1.x1.nsg13_lv_nmos_idid") == "other"     # no map: not guessed
+    assert noise.block_of("n.xdut.xflt.xs2.xki.xzn.xmnd.nsg13_lv_nmos_idid", ex) == "couplers"
+    assert noise.extracted_blocks(str(tmp_path / "none.spice")) == {}

@@ -141,3 +141,90 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
    With ideal CFOAs the same ff_hot run gives -53 dBc, so the CFOAs' X stage (crossover of the class-AB
    pair at 5 uA a finger of idle current, with weak-inversion gm falling at 85 C) sets it. Raising the idle
    current trades directly against the input-noise row (235 of 250 uVrms at tt). Open.
+
+## THD at the fast corners: the fourth attempt (CCII revision)
+Before the cell was changed, the levers were weighed on one coupler K2 (k = 3.5, R_IF2 3.9 kOhm, the
+largest X current, 31 uA peak) in a single-cell bench (2 MHz, 120 mV at Y; Z noise with R_X noiseless;
+`ngspice` on the kit models, schematic), then in the filter (bench thd and noise, `signoff sim`):
+
+| lever | r_X at 2 MHz, tt / ff_hot | Z noise, pA/rtHz, tt | cell current, tt | K2's Z THD, tt / ff_hot | filter, expected |
+|---|---|---|---|---|---|
+| landed CFOA (MOS Miller capacitors, 5 uA tail) | 174 / 255 ohm | 9.8 | 85 uA (W incl.) | -54 / -36 dBc (HD2) | -32.5 dBc at ff_hot (measured) |
+| couplers at the node (repair 5) | the I mains' X peak 34 to 16 uA | I mains may drop k | none | unchanged for K | mains' share falls; ideal mains gave -47 dBc at ff_hot |
+| higher class-AB floor (idle x2), estimated | x0.5 | x1.4 | +0.9 mA (44 output fingers, X and Z) | HD3 -6 dB | noise about 290 uVrms: over the row |
+| Ro = 10 kOhm, C x1.5, estimated | as landed, against 2/3 of R | resistor noise -20 % | +50 % signal current, VB sink 165 of 300 uA | r_X/R x1.5 | no THD gain; not taken |
+| MIM Miller capacitors (linear) | 159 / 180 ohm | 9.8 | 85 uA | -52 / -51 dBc | HD2 of the fast corners gone |
+| MIM + error amplifier x2 (10 uA) | 90 / 101 ohm | 8.1 | 96 uA | -55 / -53 dBc | unstable at np = 1 (below) |
+| taken: MIM 152 fF, 4-finger pair, 10.6 to 11.3 uA tail, Rz 7.8 kOhm/np | 116 / 141 ohm | 8.1 | 77 uA (no W) | -52 / -53 dBc | measured below |
+
+The MOS Miller capacitors were the cause at the fast corners: the pull-side one (a PMOS whose well sits on
+the pull gate, 0.26 to 0.32 V, its gate on X at 0.66 V) is in accumulation and the push-side one near
+inversion, so the compensation moved with X: HD2 of -36 dBc at ff_hot in one cell, where tt gave -62.
+Result (bench thd, `signoff sim`, schematic with section 1 extracted at tt and ff_cold only where said):
+-44.9 dBc at tt, -42.6 at ss_cold, -46.5 at ff_hot, -41.9 at ss_hot, -47.5 at ff_cold; the row (-40) is met
+at every corner, the -42 target at all but ss_hot (by 0.1 dB). What is left is HD2 of the mains at the slow
+corners (ideal mains: -53 dBc at ss_cold): the Y-X buffer's error voltage (7 mV at 170 mV, ss_cold)
+carries HD2 as the tail's current follows the common mode, and the X stage's cascodes run near the edge of
+saturation at the swing's ends at 1.08 V. A 15 uA tail gave -43.2 at ss_hot but 40 degrees of loop margin
+for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
+
+## CCII (ip/ccii.sp, ip/doccii.sp, ip/cfoa.sp)
+- **Every X-Y loop of k = 1 and of M2 rang at 120 to 190 MHz in the filter (VB 50 to 120 mV peak to peak at
+  128 MHz at tt; bench thd's spectrum had spurs at H4 to H7).** Cause: the MIM Miller capacitors (75 fF,
+  against 200 to 400 fF of the MOS ones) with the error amplifier doubled put gm1/Cc at 160 MHz, and the
+  nulling resistor, 42 kOhm at np = 1 (l 80 um), flattened the loop gain at gm1 Rz = 6 above 25 MHz.
+  Fix: Miller MIMs of 152 fF (10 um), the pair at 4 fingers (its gate is on X), Rz = 7.8 kOhm / np (l 15 um):
+  47.8 degrees worst (M2 at VB + 158 mV, ff_cold; bench cfoa_loop at five corners).
+- **The Z- output read 2.9 % above Z+ at ff_hot (0.5 % at tt).** Cause: its NMOS mirror sat at 0.12 V of
+  VDS, the edge of saturation at 85 C, and the two sides differed by 11 mV (DIBL of the 0.5 um cascodes).
+  Fix: mirror cascodes of four units a finger (L 1 um): 0.08 to 0.54 % over the corners.
+- **The I output's image rejection 2 to 3.5 dB below the Q output's (bench ac).** Three causes, each
+  found by making one part ideal in a copy of the ac run at ss_hot:
+  the Z- mirrors lag Z+ by 0.40 degree at 2 MHz (NMOS mirror 0.11, PMOS mirror 0.28): fix, gate capacitors
+  at the Z copy's cascode sources (PMOS 3u x 2u on the pull side, NMOS 2u x 1.5u on the push side, per
+  finger) that give Z+ the same lag, within 0.1 degree at five corners;
+  one reference node under both VB buffers: each buffer's ripple came back onto the other through the input
+  pair's gate capacitance (ideal buffers on the shared reference: 39.0 and 39.3 dB; decoupled bias lines
+  with a shared reference: 42.8 and 37.2 dB). Fix: a vbref for each buffer;
+  the bias lines, 22 kOhm on vcn: the cascode gates of every CCII take current from the swinging X and Z
+  nodes and the lines' ripple reaches both paths. Fix: the bias block's lines from 80 uA branches (0.4 kOhm
+  on vbn and vbp, 2.8 kOhm on vcn and vcp). With all three: 0.3 to 1.3 dB apart at the five corners.
+- **The mains lead the couplers at 2 MHz (bench cint: mains -2.8 to +0.5 degrees, couplers +0.2 to
+  +2.6).** The X stage also charges the X node's capacitance, the Miller capacitors included, and Z copies
+  it: a lead of w C_X R_X, 4.7 degrees for 300 fF at 15 kOhm. No fix needed: with the lead resistors R_S
+  gone the centre and band sit where the trims put them; the lead lowers the mains' Q as R_S did.
+
+## Layout of section 1 (layout/cint1.py, signoff/cint1.toml)
+- **The kit's MOS PCells leave the gates uncontacted** and give 0.16 um source and drain strips. The script
+  draws a contacted poly bar over the fingers' upper ends and runs the strips down on Metal1 to Via1 and two
+  Metal2 bars. The first one-finger 0.13 um gate (power-down switches) failed M1.d: its Metal1 head,
+  0.30 by 0.26 um, is under 0.09 um2. Fix: gate heads at least 0.40 um long.
+- **I-Q coupling and node wiring (first full extraction, `signoff extract`): 59 fF from nI to nQ and
+  316 fF of wiring on each node**, against 6.95 pF of C1 (0.85 % of cross-coupling, +4.5 % on C1). Cause:
+  the switch cell at the far end of the column, its nI and nQ tracks side by side for 150 um to the
+  channel; the Y (nI) and Z (nQ) tracks of KQ two pitches apart; every port track of a CCII cell over the
+  cell's whole width beside bias tracks 0.26 um away; the vss line 0.4 um from the nI line; the C1 plates
+  of I and Q facing across 1 and 2 um. Fix: the switch cell beside the channel with nI and nQ apart; empty
+  tracks beside the Y, X, Z and Z- tracks; port tracks only from their first pin to the channel; the
+  devices on Y, Z and Z- at the channel's end of the rows; 1.2 um beside the node lines and empty stub
+  rows beside theirs; plates 4 um apart with a grounded TopMetal1 cross between them; the right column's
+  top plates led out over and under the quad, 6 um clear of the left ones. Now 4 fF from nI to nQ and
+  124 and 131 fF on the nodes (1.8 to 1.9 % of C1).
+- **Open Miller node when the Miller MIMs grew from 7 to 10 um (LVS: xc in three pieces; DRC M5.c1,
+  TM1.b).** Cause: the MIMs, now side by side over the channel, had a Metal5 sheet that did not reach the
+  xc track, so its Via4 had no Metal5 over it; and the 10 um PCell's top plate overhangs its MIM by
+  0.04 um (the 58.95 um unit's sits 0.495 um inside), so 1.2 um between the MIMs left 1.12 um of
+  TopMetal1. Fix: a Metal5 strip from the sheet to the track; 2 um between the Miller MIMs.
+- **Resistor parts add heads.** Each path's R_X and R_IF1 are drawn as two parts and Ro as four, mirrored
+  about the resistor row's centre (one part per path can share no centroid). Each part adds two heads of
+  rzspec/w, 17.5 ohm at 2 um: +35 ohm on R_X and R_IF1 (0.45 %), +105 ohm on Ro (0.7 %). LVS compares the
+  summed l, which equals the schematic's; the extracted netlist carries the heads.
+- **The CCIIs share a centroid by pairs only.** With one cell per path, MI and MQ cannot share a centroid;
+  the column MI, KQ, MQ, KI (translated copies) gives {MI, KI} and {MQ, KQ} one centroid whatever the two
+  cells' heights. C1 (cross-coupled quad) and the resistors share it part by part.
+- **Extracted against schematic (bench section, signoff/cint1.toml):** the centre falls by 1.3 to 1.7 %,
+  mostly from the node wiring: 1.892 against 1.921 MHz at tt, 1.548 against 1.569 at ss_hot (the lowest),
+  2.346 against 2.387 at ff_cold (the highest). The row holds at every corner.
+- **Antennas (not judged by signoff).** The kit's antenna deck (run_drc.py --antenna_only) flags the 20
+  power-down gates on en and enb (0.3 by 0.13 um each) against their Metal4 tracks and Metal3 lines
+  (Ant.b). Open: a diode where the level above drives en and enb, or one on each line in the schematic.
