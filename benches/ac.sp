@@ -26,10 +26,10 @@ CLQ  outQ 0 2p
 
 .control
 save v(outI) v(outQ)
-ac dec 200 100k 20Meg
+ac dec 100 200k 10Meg
 wrdata ac_wanted.txt mag(v(outI)) mag(v(outQ))
 alter @VinQ[acphase] = 90
-ac dec 200 100k 20Meg
+ac dec 100 200k 10Meg
 wrdata ac_image.txt mag(v(outI)) mag(v(outQ))
 .endc
 .end

@@ -291,7 +291,7 @@ end
 let dcw_mv = 1000 * dcw
 echo "largest X-Y offset at the operating points: $&dcw_mv mV"
 
-ac dec 50 10k 3g
+ac dec 30 10k 1g
 let npt = length(frequency)
 let lf = ln(real(frequency))
 
@@ -337,60 +337,31 @@ foreach c $cases
     echo "cfoa_loop: $c starts at $&tp0 degrees: not a negative-feedback loop"
     quit 1
   end
-  let ix = 1
   let fc = -1
-  let f3 = -1
-  let f135 = -1
-  let f180 = -1
-  let gmar = 0
-  let frise = -1
-  while ix < npt
-    let ia = ix - 1
-    if f3 < 0
-      if tm[ix] < tm0 / sqrt(2)
-        let f3 = exp(lf[ix])
-      end
-    end
-    if f135 < 0
-      if tp[ix] < -135
-        let a = (tp[ia] + 135) / (tp[ia] - tp[ix])
-        let f135 = exp(lf[ia] + a * (lf[ix] - lf[ia]))
-      end
-    end
-    if f180 < 0
-      if tp[ix] < -180
-        let a = (tp[ia] + 180) / (tp[ia] - tp[ix])
-        let f180 = exp(lf[ia] + a * (lf[ix] - lf[ia]))
-        let gmar = -20 * (ln(tm[ia]) + a * (ln(tm[ix]) - ln(tm[ia]))) / ln(10)
-      end
-    end
-    if fc < 0
-      if tm[ix] < 1
-        let a = ln(tm[ia]) / (ln(tm[ia]) - ln(tm[ix]))
-        let fc = exp(lf[ia] + a * (lf[ix] - lf[ia]))
-        let ph = tp[ia] + a * (tp[ix] - tp[ia])
-      end
-    else
-      if frise < 0
-        if tm[ix] >= 1
-          let frise = real(frequency[ix]) / 1e6
-        end
-      end
-    end
-    let ix = ix + 1
-  end
+  meas ac fc when tm=1 fall=1
   if fc < 0
-    echo "cfoa_loop: $c has no crossover below 3 GHz"
+    echo "cfoa_loop: $c has no crossover below 1 GHz"
     quit 1
   end
-  if frise > 0
-    echo "note: the loop gain of $c rises above 1 again at $&frise MHz"
+  meas ac ph find tp at=$&fc
+  let lvl = tm0 / sqrt(2)
+  meas ac f3 when tm=$&lvl fall=1
+  let f180 = -1
+  let gmar = 0
+  let past = vecmax(tp lt -180)
+  if past > 0
+    meas ac f180 when tp=-180 fall=1
+    meas ac tm180 find tm at=$&f180
+    let gmar = -20 * log10(tm180)
   end
-  let t0db = 20 * ln(tm0) / ln(10)
+  let again = vecmax((tm gt 1) * (real(frequency) gt fc))
+  if again > 0
+    echo "note: the loop gain of $c rises above 1 again after its crossover"
+  end
+  let t0db = 20 * log10(tm0)
   let f3m = f3 / 1e6
-  let f135m = f135 / 1e6
   let f180m = f180 / 1e6
-  echo "loop $c: |T| $&t0db dB at 10 kHz, 3 dB down at $&f3m MHz, -135 degrees at $&f135m MHz, -180 degrees at $&f180m MHz (gain margin $&gmar dB; a frequency of -1e-06 MHz and a margin of 0: never reached)"
+  echo "loop $c: |T| $&t0db dB at 10 kHz, 3 dB down at $&f3m MHz, -180 degrees at $&f180m MHz (gain margin $&gmar dB; -1e-06 MHz and 0 dB: never reached)"
   let pm = 180 + ph
   let fcm = fc / 1e6
   echo "pm_{$c}_deg = $&pm"

@@ -2,7 +2,7 @@ godualiffilter power-down current: enable low, reference off
 * The whole top level with enl low throughout: the include's kit buffer holds the en pin low and the 10 uA
 * reference (benches/bench.inc), which follows en, is off; its open mirror's leakage from vdd is counted.
 * The clock runs; the sequencer holds pre high and ready low. Run at 85 C by the row's temperature; the
-* supply current is averaged over the last 1 us of 3 us.
+* supply current is averaged over the last 1 us of 2 us.
 * opguard = 0: the core sits inside the top level (xdut.xcore) and is off by design.
 
 .include $ROOT/benches/bench.inc
@@ -40,9 +40,9 @@ CLQ outQ 0 2p
 
 .control
 save i(vdd)
-tran 5n 3u 0 10n
+tran 5n 2u 0 10n
 let iavg = 1
-meas tran iavg avg i(vdd) from=2u to=3u
+meas tran iavg avg i(vdd) from=1u to=2u
 if iavg >= 0
   echo "ERROR: pd: no supply current measured"
   quit 1

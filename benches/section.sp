@@ -1,8 +1,8 @@
 section: section 1 alone (cint1), its wanted response at the I and Q nodes
 * Section 1 with its loss Ro and its couplers and no leapfrog feedback is a complex one-pole band-pass,
 *   s C1 v1 = 2G vin - G v1 - j w_IF C1 v1,   |v1 / vin| = 2 / |1 + j (w - w_IF) Ro C1|,
-* centred near w_IF, -3 dB edges near f_IF -+ 1/(2 pi Ro C1), 6 dB of peak gain; the lead resistor R_S and
-* the CCIIs' lag move its centre (architecture section 6).
+* centred near w_IF, -3 dB edges near f_IF -+ 1/(2 pi Ro C1), 6 dB of peak gain; the CCIIs' lag and lead
+* and the node wiring move its centre (architecture section 6).
 * I and Q from 1 kOhm sources at VDD/2, Q at -90 degrees (Q lags I: the wanted, positive-frequency band).
 * Each node is loaded as the filter loads it (ip/filter.sp, ip/cint2.sp):
 *   N1I, N1Q  the Y gate of the next section's main (ccii k = 4.5, its R_X of 15 kOhm rppd to VB, its Z
@@ -16,6 +16,11 @@ section: section 1 alone (cint1), its wanted response at the I and Q nodes
 * with its layout drops this include and simulates the extracted section in its place.
 * The deck writes section_ac.txt (|v(n1I)|, |v(n1Q)| against f); measure/section.py prints centre_mhz
 * once for the I node and once for the Q node, and, as information, each node's peak gain and edges.
+* Beside it, as information, a second copy of the section (XCT) with its nodes and Y inputs held at VB by
+* sources that carry the AC drive (as benches/cint.sp), on bench VBs:
+*   xgain_err_pct, xphase_err_deg   the cross terms at 2 MHz, 100 (|g_I| / |g_Q| - 1) and arg(-g_I) - arg(g_Q)
+*   xy_peak_db_mi, _mq, _ki, _kq    the largest |v_X / v_Y| of each CCII from 1 MHz to 1 GHz, in dB: the
+*                                   peaking of its closed X-Y loop
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/cint1.sp
 .csparam opguard = 1
@@ -65,9 +70,54 @@ Cw_x2Q x2Q  vss 10f
 
 XDUT inI inQ n1I n1Q vbi vbq ibias en enb pre preb vdd 0 sec1
 
+* ---- the cross-term and X-Y copy: nodes and Y inputs held at VB by AC-driven sources
+.subckt sec1x ibias en enb pre preb vdd vss ay=0 an=0 bn=0
+XBIAS ibias en enb vbn vbp vcn vcp vdd vss bias
+Vvbi vbi vss {vdd/2}
+Vvbq vbq vss {vdd/2}
+Vyi yI vss dc {vdd/2} ac {ay}
+Vyq yQ vss dc {vdd/2} ac {ay}
+Vni nI vss dc {vdd/2} ac {bn}
+Vnq nQ vss dc {vdd/2} ac {an}
+XS1 yI yQ xI xQ nI nQ vbi vbq pre preb en enb vbn vbp vcn vcp vdd vss cint1
+.ends sec1x
+* its own 10 uA reference, mirrored from the include's diode (gate pdr), so that XDUT's is not shared
+XPRS2 ibr2 pdr vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPRE2 ibct enb ibr2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCTA ibct en enb pre preb vdd 0 sec1x an=1
+XPRS3 ibr3 pdr vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPRE3 ibcb enb ibr3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCTB ibcb en enb pre preb vdd 0 sec1x bn=1
+XPRS4 ibr4 pdr vdd vdd sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XPRE4 ibcy enb ibr4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCTY ibcy en enb pre preb vdd 0 sec1x ay=1
+
 .control
-save v(n1I) v(n1Q)
+save v(n1I) v(n1Q) i(v.xcta.vni) i(v.xctb.vnq) v(xcta.xs1.xki) v(xctb.xs1.xkq) v(xcty.xI) v(xcty.xQ)
 ac dec 200 100k 20Meg
 wrdata section_ac.txt mag(v(n1I)) mag(v(n1Q))
+* ---- cross terms at 2 MHz: XCTA drives N1Q (current into N1I: g_I), XCTB drives N1I (into N1Q: g_Q);
+*      i(V) is what the section delivers into the node
+ac lin 1 2Meg 2Meg
+let gi = i(v.xcta.vni)
+let gq = i(v.xctb.vnq)
+if (real(gi) >= 0) or (real(gq) <= 0)
+  echo "section: a cross term has the wrong sign"
+  quit 1
+end
+let xgain_err_pct = 100 * (mag(gi) / mag(gq) - 1)
+let xphase_err_deg = (cph(-gi) - cph(gq)) * 180 / pi
+echo "xgain_err_pct = $&xgain_err_pct"
+echo "xphase_err_deg = $&xphase_err_deg"
+* ---- X-Y peaking: the couplers' Y are the driven nodes, the mains' Y the driven inputs (1 V each)
+ac dec 50 1Meg 1G
+let xy_peak_db_ki = 20 * log10(vecmax(mag(v(xcta.xs1.xki))))
+let xy_peak_db_kq = 20 * log10(vecmax(mag(v(xctb.xs1.xkq))))
+let xy_peak_db_mi = 20 * log10(vecmax(mag(v(xcty.xI))))
+let xy_peak_db_mq = 20 * log10(vecmax(mag(v(xcty.xQ))))
+echo "xy_peak_db_mi = $&xy_peak_db_mi"
+echo "xy_peak_db_mq = $&xy_peak_db_mq"
+echo "xy_peak_db_ki = $&xy_peak_db_ki"
+echo "xy_peak_db_kq = $&xy_peak_db_kq"
 .endc
 .end

@@ -35,7 +35,7 @@ wake bench: wake-up of the whole filter with its sequencer, from en rising
 
 .csparam opguard = 0
 .csparam oppoint = 0
-.param tend = 5u                  ; the row ends 4 us after en (0.2 us); the last 0.5 us gives the final value
+.param tend = 4.2u                ; 4 us after en (0.2 us), the row's limit; the last 0.5 us gives the final value
 
 * inputs at VB through 1 kOhm
 Rini vbi inI 1k
