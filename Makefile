@@ -54,12 +54,13 @@ signoff: setup rtl layout
 test: pytest signoff
 
 # The crossings, outside CI: each block's shortest bench at the corners of crossings/godualiffilter.toml
-# beyond the locked five (fast and hot at 1.08 V; passives against transistors). One `signoff sim` per
+# beyond the locked five (fast and hot at 1.08 V; passives against transistors), and slow and cold (the
+# locked ss_cold) for the benches that carry no row there. One `signoff sim` per
 # bench and corner, each log in build/crossings/BENCH.CORNER.log; build/crossings/summary.txt lists every
 # run as ok, missed (a row missed: signoff sim also judges the rows held at tt alone) or failed (no value,
 # an error), with its row lines. Every run is made; the target fails at the end unless all were ok.
 CROSS_CONFIG  := crossings/godualiffilter.toml
-CROSS_CORNERS := ff_hot_lowv ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSS_CORNERS := ss_cold ff_hot_lowv ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSS_BENCHES := cfoa_loop vb_loop bias_char pchsw cint section ac thd
 CROSS_DIR     := $(BUILD)/crossings
 

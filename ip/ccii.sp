@@ -43,8 +43,8 @@ XBP   vgp vbn vss vss sg13_lv_nmos w=2u   ng=1 l=1u   as=0.68p ad=0.68p ps=4.68u
 XDPB  vgp vgp dpa vdd sg13_lv_pmos w=24u  ng=4 l=0.5u as=5.46p ad=5.46p ps=31.82u pd=31.82u ; stack bottom, as MFP
 XDPA  dpa dpa vdd vdd sg13_lv_pmos w=6u   ng=1 l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; stack top, as one push finger
 * ---- Miller compensation: MIM, linear (a MOS capacitor near inversion made HD2 at the fast corners)
-XCCP  op  xc  cap_cmim w=10u l=10u                                                          ; 152 fF: 50 degrees at the weakest X load (np 5, 15 kOhm)
-XCCN  on  xc  cap_cmim w=10u l=10u                                                          ; 152 fF
+XCCP  op  xc  cap_cmim w=11u l=11u                                                          ; 183 fF: 49 degrees at the weakest X load, MIMs at bcs, ss, -20 C
+XCCN  on  xc  cap_cmim w=11u l=11u                                                          ; 183 fF
 XRZ   x   xc  vss rppd w={0.5u*np} l=15u b=0                                              ; nulling, 7.8 kOhm / np: past 1/gm_out, the zero in the LHP
 * ---- power-down: short L, high threshold; push and pull gates to their off rails
 XMO1  on  enb vss vss sg13_lv_nmos w=0.3u ng=1 l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

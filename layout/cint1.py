@@ -79,7 +79,7 @@ DOCCII_MOS = [
     ("MPOC", "p", 6.0, "2*np", 1.0,  "zm",  "vcp", "pos"),
 ]
 RZ_W, RZ_L, RZ_PARTS = "0.5*np", 15.0, 1     # Miller nulling rppd (x to xc), drawn as parts in series
-CC_W = 10.0                                  # Miller cap_cmim, square: op to xc and on to xc
+CC_W = 11.0                                  # Miller cap_cmim, square: op to xc and on to xc
 
 # Placement, left to right (a name not in the cell is skipped): the devices on Y, Z and Z- sit at the
 # channel's end of the rows, so that the tracks of the filter's nodes stay short.

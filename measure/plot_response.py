@@ -30,11 +30,11 @@ def main(folder: str, out: str) -> int:
     ax.semilogx(f / 1e6, db(iq), "--", label="image (-f), outQ")
     ax.axvline(2.0, color="grey", lw=0.5)
     ax.axvline(7.0, color="grey", lw=0.5)
-    ax.set_xlim(0.2, 20)
+    ax.set_xlim(0.2, 10)
     ax.set_ylim(-80, 5)
     ax.set_xlabel("frequency (MHz); image curves are the response at -f")
     ax.set_ylabel("gain (dB)")
-    ax.set_title(f"godualiffilter, tt, schematic: centre {fig_i['centre_mhz']:.3f} MHz, "
+    ax.set_title(f"godualiffilter, tt, section 1 extracted: centre {fig_i['centre_mhz']:.3f} MHz, "
                  f"IR {fig_i['image_rejection_db']:.1f} dB", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")

@@ -3,7 +3,7 @@
 Each entry names the block, what failed, why, and what was changed. Figures name the bench and corner of
 the `signoff sim` run that showed them (schematic, estimated wire loads).
 
-## Filter (ip/cint.sp, ip/filter.sp)
+## Filter (the sections, ip/filter.sp)
 - **Image rejection 27.2 dB at tt with the first CFOA (bench ac).** Cause: the mains of the I and Q paths had
   different scales k (M1 3.5 against 2, M2 4.5 against 1.5, M3 2 against 1), chosen from each one's own peak
   X current. The CFOA's Y-to-Z transconductance error and phase lead grow with k (cfoa_char: 0.5 % and 0.4
@@ -31,13 +31,23 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
 - **`.noise` wrote nothing.** Cause: a `save` list before `.noise` leaves the noise plot empty ("no data
   saved for Noise analysis"). Fix: the noise deck saves nothing.
 
+- **The sequencer went dead in the top-level decks once they used benches/bench.inc ("mismatched
+  co-simulator input counts 9/0").** Cause: the include solved an operating point first, and d_cosim's
+  Icarus engine serves one analysis per process, so the transient after it found the logic spent. Fix: the
+  include solves the operating point only where the deck sets `oppoint = 1`; the decks with the sequencer
+  (wake, idd, pd) set 0 and run their one transient.
+- **No operating point with en low at ss_cold once the include's kit buffer drove the en pin** (gmin,
+  source and transient stepping all stopped; an ideal source, or one through 1 kOhm, converged). Fix:
+  `.options rshunt=1e12` in the three top-level decks (1 TOhm from every node to ground: pd moved by
+  0.1 nA).
+
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
   buffer PMOS gates hang on vbp and vcp, and the PMOS reference branch carried one 5 uA unit. Fix: the
   branch is eight units (40 uA), the resistor RP a eighth (same 0.19 V drop); the lines' values are
   unchanged (bias_char, tt: vbp 0.487 V below vdd).
 
-## CFOA (ip/cfoa.sp)
+## The first CFOA (ip/cfoa.sp before the CCII revision)
 - **Wide single fingers carried the wrong current (a 63 um PMOS drew 0.75 uA instead of 52 uA).** Cause: the
   kit model depends on finger width. Fix: every current source repeats the bias contract's unit finger (ng).
 - **X-Y loop unstable, -54 degrees at a 175 MHz crossover (cfoa_loop).** Cause: slow fold nodes (6u/1u
