@@ -55,28 +55,29 @@ test: pytest signoff
 
 # The crossings, outside CI: each block's shortest bench at the corners of crossings/godualiffilter.toml
 # beyond the locked five (fast and hot at 1.08 V; passives against transistors), and slow and cold (the
-# locked ss_cold) for the benches that carry no row there. One `signoff sim` per
-# bench and corner, each log in build/crossings/BENCH.CORNER.log; build/crossings/summary.txt lists every
-# run as ok, missed (a row missed: signoff sim also judges the rows held at tt alone) or failed (no value,
-# an error), with its row lines. Every run is made; the target fails at the end unless all were ok.
+# locked ss_cold) for the benches that carry no row there. One `signoff sim` per bench and corner (one
+# ngspice thread each; `make -j4 crossings` runs four at once), each log in build/crossings/BENCH.CORNER.log;
+# build/crossings/summary.txt lists every run as ok, missed (a row missed: signoff sim also judges the
+# rows held at tt alone) or failed (no value, an error), with its row lines. Every run is made; the target
+# fails at the end unless all were ok.
 CROSS_CONFIG  := crossings/godualiffilter.toml
 CROSS_CORNERS := ss_cold ff_hot_lowv ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSS_BENCHES := cfoa_loop vb_loop bias_char pchsw cint section ac thd
 CROSS_DIR     := $(BUILD)/crossings
+CROSS_RUNS    := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(CROSS_DIR)/$(b).$(c).result))
 
-.PHONY: crossings
-crossings: setup layout
-	@mkdir -p $(CROSS_DIR)
-	@: > $(CROSS_DIR)/summary.txt
-	@fail=0; for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do \
-	  echo "== $$b at $$c"; \
-	  $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 --out $(CROSS_DIR)/$$b.$$c \
-	    > $(CROSS_DIR)/$$b.$$c.log 2>&1; st=$$?; \
+.PHONY: crossings cross-force
+crossings: $(CROSS_RUNS)
+	@cat $^ > $(CROSS_DIR)/summary.txt; cat $(CROSS_DIR)/summary.txt
+	@! grep -qv '^    \| ok (exit 0)$$' $(CROSS_DIR)/summary.txt
+
+# One run: BENCH.CORNER.result holds its verdict and row lines; the recipe itself always succeeds.
+$(CROSS_DIR)/%.result: cross-force | setup layout
+	@mkdir -p $(@D)
+	@b=$(basename $*); c=$(subst .,,$(suffix $*)); log=$(CROSS_DIR)/$*.log; \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 --out $(CROSS_DIR)/$* > $$log 2>&1; st=$$?; \
 	  if [ $$st -eq 0 ]; then res=ok; \
-	  elif [ $$st -eq 1 ] && grep -q '^row .*, missed' $(CROSS_DIR)/$$b.$$c.log \
-	    && ! grep -q 'not measured\|gave no value' $(CROSS_DIR)/$$b.$$c.log; then res=missed; fail=1; \
-	  else res=failed; fail=1; fi; \
-	  cat $(CROSS_DIR)/$$b.$$c.log; \
-	  echo "$$b $$c $$res (exit $$st)" >> $(CROSS_DIR)/summary.txt; \
-	  grep '^row ' $(CROSS_DIR)/$$b.$$c.log | sed 's/^/    /' >> $(CROSS_DIR)/summary.txt; \
-	done; done; cat $(CROSS_DIR)/summary.txt; exit $$fail
+	  elif [ $$st -eq 1 ] && grep -q '^row .*, missed' $$log && ! grep -q 'not measured\|gave no value' $$log; \
+	  then res=missed; else res=failed; fi; \
+	  { echo "$$b $$c $$res (exit $$st)"; grep '^row ' $$log | sed 's/^/    /'; } > $@; \
+	  echo "== $$b at $$c: $$res"

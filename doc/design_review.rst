@@ -121,11 +121,12 @@ from the run named in each row.
      - THD -32.5 dBc at ff_hot and -39.3 at ff_cold (limit -40)
      - the levers weighed in a table (doc/design-notes.md, fourth attempt); MIM Miller capacitors (the MOS
        ones moved with X and made HD2 at the fast corners), error amplifier doubled, couplers at the node
-     - bench thd at five corners (row thd): -41.9 to -47.5 dBc (`signoff sim`, schematic)
+     - bench thd at five corners (row thd): -42.15 (ss_hot) to -46.85 dBc (ff_cold), run A of the README
    * - repair 2 (S)
      - CCII stability shown at the quiescent point only
      - each loop also with Y and X moved together to both ends of the swing its instance sees at 100 mV
-     - bench cfoa_loop (row cfoa_phase_margin): 47.8 degrees worst, M2 at VB + 158 mV, ff_cold
+     - bench cfoa_loop (row cfoa_phase_margin): 56.9 degrees worst (ff_cold), run A; 49.4 at the crossing
+       ss_bcs_cold (doc/crossings.md)
    * - repair 3 (M)
      - fourteen W stages unused, 15 uA and 0.3 pF each
      - ip/ccii.sp (Y, X, Z), ip/doccii.sp (Z+ and Z-), ip/cfoa.sp (ccii and W) for the two output mains
@@ -139,9 +140,10 @@ from the run named in each row.
    * - repair 5 (S)
      - the I and Q outputs' image rejection 8.5 dB apart (ff_hot): the I coupler passed the main's X-to-Z
      - both couplers inject at the node, the I one by Z- and the Q one by Z+, the unused output into the
-       coupler's own path VB; the Z copy given the Z- mirrors' lag; a reference for each VB buffer;
-       low-impedance bias lines
-     - bench cint (cross terms within 0.54 % and 0.15 degree); bench ac (image_rejection_db_i and _q)
+       coupler's own path VB; the Z copy given the Z- mirrors' lag (twice that in the couplers since
+       section 1 was drawn); a reference for each VB buffer; low-impedance bias lines
+     - bench cint at five corners (cross terms within 0.55 % and 0.37 degree, run D); bench ac
+       (image_rejection_db_i and _q: 0.07 to 1.96 dB apart, run A)
    * - repair 6, R1, R2 (S)
      - R_S and the trims compensated the old lag; section 1 alone is not centred on w_IF
      - R_S dropped (residual lag of the mains -2.8 to +0.5 degrees); C_TRIM 0.946, RIF_TRIM 1.05
@@ -181,7 +183,7 @@ from the run named in each row.
      - signoff/godualiffilter.toml
    * - M5
      - mismatch draws differ after extraction
-     - target 30 dB on the extracted section, limit 28 unchanged
+     - target 30 dB on the extracted section, limit 28 unchanged; missed: 26.45 dB (round 4, 3)
      - bench ac (row image_rejection_mismatch, twelve seeds, five corners)
    * - M6
      - the sequencer bench lacked en or rst_n dropped after ready with the clock stopped
@@ -196,3 +198,35 @@ from the run named in each row.
      - CI time grows
      - faults on short benches
      - closing notes
+
+Round 4: cases found in the corner runs of the drawn section
+------------------------------------------------------------
+
+"Run A" and "run D" are the README's; "crossings" is ``make -j3 crossings`` (doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - 1 S
+     - CCII loop 40.4 degrees at the crossing ss_bcs_cold (bcs MIMs, slow cold transistors), limit 45
+     - Miller MIMs from 10 to 11 um (183 fF)
+     - crossings, bench cfoa_loop: 49.4 degrees; run A: 56.9 worst at the locked corners
+   * - 2 S
+     - outputs' image rejection 2.40 dB apart at ff_hot once section 1 was extracted (target 2)
+     - the couplers' Z+ lag capacitors doubled (lag = 2, ip/doccii.sp, cint1 redrawn)
+     - run A, bench ac: 0.07 to 1.96 dB apart (ss_hot the widest)
+   * - 3 S
+     - image rejection 26.45 dB at ss_cold, mismatch sample 10 (limit 28)
+     - none yet: X and Z stages of four times the area weighed on the schematic (+3.0 to +4.2 dB on the
+       worst samples); doc/design-notes.md
+     - run A, row image_rejection_mismatch; signoff/pending
+   * - 4 M
+     - passband gain 3.28 dB at ff_hot_lowv and 3.47 at ss_bcs_hot (limit 3), crossings outside the locked
+       corners
+     - none yet
+     - crossings, bench ac; signoff/pending (crossing_passband_gain)

@@ -14,13 +14,14 @@
 * Parameter k: X and Z current scale; np = ceil(k) push and pull fingers at 5 uA each idle, about
 * 10 uA of peak X current per unit of k. The error amplifier and the Miller capacitors are the same for
 * every k, so the loop's crossover (gm1/Cc) stays put.
+* Parameter lag: lag-capacitor fingers of the Z copy per push finger (1; 2 in the couplers).
 * Junction areas: the kit PCell's layout of ng fingers of width Wf,
 *   as = ad = Wf (0.34u + (ng-1) 0.19u),  ps = pd = Wf (ng+1) + 0.68u + (ng-1) 0.38u.
 
 * --------------------------------------------------------------------------------------------------
 * Y-X buffer, X stage and Z copy
 * --------------------------------------------------------------------------------------------------
-.subckt ccii_core y x xf z op on en enb vbn vbp vcn vcp vdd vss k=1
+.subckt ccii_core y x xf z op on en enb vbn vbp vcn vcp vdd vss k=1 lag=1
 .param np={ceil(k-0.001)}
 * ---- error amplifier: 10 uA, gm1 about 0.15 mS: crossover gm1/Cc of 26 to 85 MHz with the cells' X loads
 XMT   tl  vbn vss vss sg13_lv_nmos w=6u   ng=3 l=2u   as=1.44p ad=1.44p ps=9.44u  pd=9.44u  ; tail, 10.6 to 11.3 uA: long for output resistance (HD2 at ss)
@@ -62,12 +63,13 @@ XMPZ  zp  op  vdd vdd sg13_lv_pmos w={6u*np}   ng={np}   l=0.5u as={6u*(0.34u+(n
 XMPZC z   vcp zp  vdd sg13_lv_pmos w={12u*np}  ng={2*np} l=1u   as={6u*(0.34u+(2*np-1)*0.19u)} ad={6u*(0.34u+(2*np-1)*0.19u)} ps={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={6u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; push cascode copy
 XMNZ  zn  on  vss vss sg13_lv_nmos w={4u*np}   ng={np}   l=1u   as={4u*(0.34u+(np-1)*0.19u)}   ad={4u*(0.34u+(np-1)*0.19u)}   ps={4u*(np+1)+0.68u+(np-1)*0.38u}     pd={4u*(np+1)+0.68u+(np-1)*0.38u}     ; pull copy
 XMNZC z   vcn zn  vss sg13_lv_nmos w={4u*np}   ng={2*np} l=1u   as={2u*(0.34u+(2*np-1)*0.19u)} ad={2u*(0.34u+(2*np-1)*0.19u)} ps={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} pd={2u*(2*np+1)+0.68u+(2*np-1)*0.38u} ; pull cascode copy
-* ---- lag of the Z copy, equal to the Z- mirrors' (ip/doccii.sp): both couplers' cross terms then lag
-*      alike (0.4 degree apart at 2 MHz without it); gate capacitors in inversion at the cascode sources
-XCDN  vdd zn  vdd vdd sg13_lv_pmos w={3u*np}   ng={np}   l=2u   as={3u*(0.34u+(np-1)*0.19u)}   ad={3u*(0.34u+(np-1)*0.19u)}   ps={3u*(np+1)+0.68u+(np-1)*0.38u}     pd={3u*(np+1)+0.68u+(np-1)*0.38u}     ; as the PMOS mirror's pole
-XCDP  vss zp  vss vss sg13_lv_nmos w={2u*np}   ng={np}   l=1.5u as={2u*(0.34u+(np-1)*0.19u)}   ad={2u*(0.34u+(np-1)*0.19u)}   ps={2u*(np+1)+0.68u+(np-1)*0.38u}     pd={2u*(np+1)+0.68u+(np-1)*0.38u}     ; as the NMOS mirror's pole
+* ---- lag of the Z copy: gate capacitors in inversion at the cascode sources, lag units a push finger.
+*      The couplers (ip/doccii.sp) take lag = 2, which matches their Z+ to the two-stage Z- mirrors, so
+*      that both cross terms of a section lag alike; the mains and feedback CCIIs keep lag = 1
+XCDN  vdd zn  vdd vdd sg13_lv_pmos w={3u*lag*np} ng={lag*np} l=2u as={3u*(0.34u+(lag*np-1)*0.19u)} ad={3u*(0.34u+(lag*np-1)*0.19u)} ps={3u*(lag*np+1)+0.68u+(lag*np-1)*0.38u} pd={3u*(lag*np+1)+0.68u+(lag*np-1)*0.38u} ; as the PMOS mirror's pole, lag units a push finger
+XCDP  vss zp  vss vss sg13_lv_nmos w={2u*lag*np} ng={lag*np} l=1.5u as={2u*(0.34u+(lag*np-1)*0.19u)} ad={2u*(0.34u+(lag*np-1)*0.19u)} ps={2u*(lag*np+1)+0.68u+(lag*np-1)*0.38u} pd={2u*(lag*np+1)+0.68u+(lag*np-1)*0.38u} ; as the NMOS mirror's pole
 .ends ccii_core
 
-.subckt ccii y x z op on en enb vbn vbp vcn vcp vdd vss k=1
-XC y x x z op on en enb vbn vbp vcn vcp vdd vss ccii_core k={k}
+.subckt ccii y x z op on en enb vbn vbp vcn vcp vdd vss k=1 lag=1
+XC y x x z op on en enb vbn vbp vcn vcp vdd vss ccii_core k={k} lag={lag}
 .ends ccii

@@ -31,6 +31,6 @@ XMPOC z   vcp pos vdd sg13_lv_pmos w={6u*2*np} ng={2*np} l=1u   as={6u*(0.34u+(2
 .ends doccii_zn
 
 .subckt doccii y x zp zn en enb vbn vbp vcn vcp vdd vss k=1
-XC  y x zp op on en enb vbn vbp vcn vcp vdd vss ccii k={k}
+XC  y x zp op on en enb vbn vbp vcn vcp vdd vss ccii k={k} lag=2 ; Z+ lag as the Z- mirrors'
 XZN op on zn vcn vcp vdd vss doccii_zn k={k}
 .ends doccii

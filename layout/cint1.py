@@ -23,9 +23,11 @@ import os
 import sys
 
 # =================================================================================================
-# The table: every device of the section (um). Fingers may be written in np = ceil(k).
+# The table: every device of the section (um). Fingers may be written in np = ceil(k) and lag (the Z
+# copy's lag-capacitor fingers per push finger: 1 in the mains, LAG_COUPLER in the couplers).
 # =================================================================================================
 K_MAIN, K_COUPLER = 3.5, 2.5          # ccii k of the mains and of the couplers (ip/cint1.sp)
+LAG_COUPLER = 2                       # lag of the couplers' ccii (ip/doccii.sp)
 
 # MOS of ccii_core (ip/ccii.sp): name, type, finger width, fingers, L, drain, gate, source. The bulk
 # is vss for n and vdd for p.
@@ -46,7 +48,7 @@ CCII_MOS = [
     ("MNXC", "n", 2.0, "2*np", 1.0,  "x",   "vcn", "xn"),
     ("MNZC", "n", 2.0, "2*np", 1.0,  "z",   "vcn", "zn"),
     ("MNZ",  "n", 4.0, "np",   1.0,  "zn",  "on",  "vss"),
-    ("CDP",  "n", 2.0, "np",   1.5,  "vss", "zp",  "vss"),
+    ("CDP",  "n", 2.0, "lag*np", 1.5,  "vss", "zp",  "vss"),
     ("MO4",  "p", 0.3, "1",    0.13, "op",  "en",  "vdd"),
     ("MO5",  "p", 0.3, "1",    0.13, "vgp", "en",  "vdd"),
     ("BN",   "p", 6.0, "1",    1.0,  "vgn", "vbp", "vdd"),
@@ -61,7 +63,7 @@ CCII_MOS = [
     ("MPXC", "p", 6.0, "2*np", 1.0,  "x",   "vcp", "xp"),
     ("MPZC", "p", 6.0, "2*np", 1.0,  "z",   "vcp", "zp"),
     ("MPZ",  "p", 6.0, "np",   0.5,  "zp",  "op",  "vdd"),
-    ("CDN",  "p", 3.0, "np",   2.0,  "vdd", "zn",  "vdd"),
+    ("CDN",  "p", 3.0, "lag*np", 2.0,  "vdd", "zn",  "vdd"),
 ]
 # MOS of doccii_zn (ip/doccii.sp), the Z- copy of the couplers; its output is zm.
 DOCCII_MOS = [
@@ -340,8 +342,8 @@ def row_cell(ly, name, nmos, pmos, external, extras=None):
 # =================================================================================================
 # The CCII cells
 # =================================================================================================
-def sized(table, np):
-    return [(n, t, w, int(eval(f, {}, {"np": np})), l, d, gn, s) for n, t, w, f, l, d, gn, s in table]
+def sized(table, np, lag=1):
+    return [(n, t, w, int(eval(f, {}, {"np": np, "lag": lag})), l, d, gn, s) for n, t, w, f, l, d, gn, s in table]
 
 
 def miller_column(k):
@@ -387,7 +389,7 @@ CCII_TRACKS = ["vss", "vbn", "", "y", "", "x", "", "z", "", "zm", "", "vcn", "en
 def ccii_cell(ly, name, k, coupler):
     """ccii (coupler = False) or doccii with its Z- output zm (coupler = True), at k."""
     np = npf(k)
-    mos_ = {d[0]: d for d in sized(CCII_MOS + (DOCCII_MOS if coupler else []), np)}
+    mos_ = {d[0]: d for d in sized(CCII_MOS + (DOCCII_MOS if coupler else []), np, LAG_COUPLER if coupler else 1)}
     tracks = CCII_TRACKS if coupler else CCII_TRACKS[:9] + CCII_TRACKS[11:]
     return row_cell(ly, name, [mos_[n] for n in PLACE_N if n in mos_], [mos_[n] for n in PLACE_P if n in mos_],
                     tracks, miller_column(k))

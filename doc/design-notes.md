@@ -166,13 +166,14 @@ largest X current, 31 uA peak) in a single-cell bench (2 MHz, 120 mV at Y; Z noi
 | MIM Miller capacitors (linear) | 159 / 180 ohm | 9.8 | 85 uA | -52 / -51 dBc | HD2 of the fast corners gone |
 | MIM + error amplifier x2 (10 uA) | 90 / 101 ohm | 8.1 | 96 uA | -55 / -53 dBc | unstable at np = 1 (below) |
 | taken: MIM 152 fF, 4-finger pair, 10.6 to 11.3 uA tail, Rz 7.8 kOhm/np | 116 / 141 ohm | 8.1 | 77 uA (no W) | -52 / -53 dBc | measured below |
+| then: MIM 183 fF (crossing ss_bcs_cold, CCII below) | not measured again | 8.1 | 77 uA (no W) | not measured again | measured below |
 
 The MOS Miller capacitors were the cause at the fast corners: the pull-side one (a PMOS whose well sits on
 the pull gate, 0.26 to 0.32 V, its gate on X at 0.66 V) is in accumulation and the push-side one near
 inversion, so the compensation moved with X: HD2 of -36 dBc at ff_hot in one cell, where tt gave -62.
-Result (bench thd, `signoff sim`, schematic with section 1 extracted at tt and ff_cold only where said):
--44.9 dBc at tt, -42.6 at ss_cold, -46.5 at ff_hot, -41.9 at ss_hot, -47.5 at ff_cold; the row (-40) is met
-at every corner, the -42 target at all but ss_hot (by 0.1 dB). What is left is HD2 of the mains at the slow
+Result (bench thd in `signoff run signoff/godualiffilter.toml`, section 1 extracted, Miller MIMs of
+183 fF, run A of the README): -45.2 dBc at tt, -43.0 at ss_cold, -45.9 at ff_hot, -42.15 at ss_hot, -46.85
+at ff_cold; the row (-40) and the -42 target are met at every corner. What is left is HD2 of the mains at the slow
 corners (ideal mains: -53 dBc at ss_cold): the Y-X buffer's error voltage (7 mV at 170 mV, ss_cold)
 carries HD2 as the tail's current follows the common mode, and the X stage's cascodes run near the edge of
 saturation at the swing's ends at 1.08 V. A 15 uA tail gave -43.2 at ss_hot but 40 degrees of loop margin
@@ -185,6 +186,12 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   nulling resistor, 42 kOhm at np = 1 (l 80 um), flattened the loop gain at gm1 Rz = 6 above 25 MHz.
   Fix: Miller MIMs of 152 fF (10 um), the pair at 4 fingers (its gate is on X), Rz = 7.8 kOhm / np (l 15 um):
   47.8 degrees worst (M2 at VB + 158 mV, ff_cold; bench cfoa_loop at five corners).
+- **40.4 degrees at the crossing ss_bcs_cold (slow transistors, 1.08 V, -20 C, MIMs and rppd bcs; M2 at
+  VB + 158 mV), against 45 (`make crossings`, bench cfoa_loop; doc/crossings.md).** Cause: the bcs MIMs put
+  the Miller capacitors at their smallest, so gm1/Cc rose while the slow, cold X stage kept its second
+  pole low. Fix: Miller MIMs of 11 um (183 fF): 49.4 degrees there, 57.9 at ss_cold and 56.9 at ff_cold
+  (`signoff sim crossings/godualiffilter.toml cfoa_loop --corner C`); THD at ss_hot moved from -42.04 to
+  -41.98 dBc (bench thd, `signoff sim`).
 - **The Z- output read 2.9 % above Z+ at ff_hot (0.5 % at tt).** Cause: its NMOS mirror sat at 0.12 V of
   VDS, the edge of saturation at 85 C, and the two sides differed by 11 mV (DIBL of the 0.5 um cascodes).
   Fix: mirror cascodes of four units a finger (L 1 um): 0.08 to 0.54 % over the corners.
@@ -192,13 +199,26 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   found by making one part ideal in a copy of the ac run at ss_hot:
   the Z- mirrors lag Z+ by 0.40 degree at 2 MHz (NMOS mirror 0.11, PMOS mirror 0.28): fix, gate capacitors
   at the Z copy's cascode sources (PMOS 3u x 2u on the pull side, NMOS 2u x 1.5u on the push side, per
-  finger) that give Z+ the same lag, within 0.1 degree at five corners;
+  finger) that give Z+ the same lag, within 0.1 degree at five corners (schematic; the couplers take twice
+  these since section 1 was drawn, below);
   one reference node under both VB buffers: each buffer's ripple came back onto the other through the input
   pair's gate capacitance (ideal buffers on the shared reference: 39.0 and 39.3 dB; decoupled bias lines
   with a shared reference: 42.8 and 37.2 dB). Fix: a vbref for each buffer;
   the bias lines, 22 kOhm on vcn: the cascode gates of every CCII take current from the swinging X and Z
   nodes and the lines' ripple reaches both paths. Fix: the bias block's lines from 80 uA branches (0.4 kOhm
   on vbn and vbp, 2.8 kOhm on vcn and vcp). With all three: 0.3 to 1.3 dB apart at the five corners.
+- **With section 1 extracted the outputs stood 2.40 dB apart at ff_hot (34.37 dB at outI, 36.77 at outQ;
+  bench ac, `signoff sim`, Miller MIMs of 11 um).** Cause, found on a copy of that run (ngspice, the
+  extracted cint1 edited): the layout's I/Q asymmetry adds to the schematic's. Grounding every coupling
+  capacitor of the extraction gave 1.67 dB; padding the smaller of each I/Q pair of grounded node
+  capacitances (at most 11.8 fF) 2.08; lengthening the I couplers' R_IF by their Z- gain error (+0.27 %)
+  2.24. The lever was the couplers' Z+ lag: with the lag capacitors doubled in the couplers only (lag = 2
+  in ip/doccii.sp, cint1 redrawn) the outputs stand 0.13 (tt), 0.73 (ss_cold), 1.84 (ss_hot), 0.71 (ff_hot)
+  and 0.31 dB (ff_cold) apart in the same copy, where 1.5 times the capacitors left 0.6 to 1.9 dB. The
+  cross terms no longer match each other: on the extracted section (bench section, signoff/cint1.toml) the
+  Q cross term now lags the I one by 0.19 to 0.33 degree (before, it led by 0.1 to 0.2), which balances
+  the difference of the nodes' loads (a Z- output cascode on nI, a Z+ one on nQ) and of the drawn wiring.
+  The R_IF trim is not taken: it helped at ff_hot and cost 0.5 dB at ss_hot and ss_cold.
 - **The mains lead the couplers at 2 MHz (bench cint: mains -2.8 to +0.5 degrees, couplers +0.2 to
   +2.6).** The X stage also charges the X node's capacitance, the Miller capacitors included, and Z copies
   it: a lead of w C_X R_X, 4.7 degrees for 300 fF at 15 kOhm. No fix needed: with the lead resistors R_S
@@ -238,3 +258,29 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
 - **Antennas (not judged by signoff).** The kit's antenna deck (run_drc.py --antenna_only) flags the 20
   power-down gates on en and enb (0.3 by 0.13 um each) against their Metal4 tracks and Metal3 lines
   (Ant.b). Open: a diode where the level above drives en and enb, or one on each line in the schematic.
+
+## Image rejection with mismatch (row image_rejection_mismatch, limit 28 dB; revision target 30)
+- **26.45 dB at ss_cold, sample 10 (27.96 at tt, 28.41 at ff_cold; the Q output), once the couplers' lag
+  capacitors doubled (`signoff run signoff/godualiffilter.toml`, 2026-12-23 09:10 run).** The run before
+  (Miller MIMs of 10 um, lag = 1) gave 29.10 dB worst. Cause: the extracted section 1 has one device per
+  finger and the kit draws mismatch per device in netlist order, so the twelve extra lag-capacitor fingers
+  of cint1 move every later draw: sample 10 is a new draw, not the same one made worse (the old cells on
+  the new sample's seed: 34.21 and 43.99 dB, ngspice on a copy of the run). The row's margin is the
+  problem: on the schematic at ss_cold the twelve samples spread from 29.24 to 37.58 dB (`signoff sim
+  signoff/godualiffilter.toml ac --corner ss_cold --samples 12 --schematic`).
+  Where the mismatch acts was found on the schematic, each block's devices at four times the area (W and
+  L doubled: the same draws, half the sigma), on the four worst samples (8, 4, 9, 2; ngspice on copies of
+  the runs), worse output against 29.24, 31.43, 30.99 and 31.81 dB:
+  1. The couplers' Z- NMOS mirror at 4u x 1u a finger (its sigma of VT, 2.8 mV a pair, is the largest of the
+     cell): 30.26 dB worst of the twelve, +1.2 dB on their mean. Not taken alone: its pole falls four times
+     and the I/Q lag balance (above) would have to be set again.
+  2. The error amplifiers (tail, pair, folds, cascodes): -0.3 to +0.5 dB. The VB buffers, reference and
+     bias: -0.9 to -0.1 dB (three samples; the fourth run did not finish its operating point). The
+     class-AB control: -0.3 to +1.9 dB.
+  3. The X and Z stages of every CCII, the Z- mirrors and the W stages together: 33.17, 35.59, 34.80 and
+     34.85 dB (+3.0 to +4.2). The NMOS or the PMOS half alone moved the class-AB operating point and gave
+     21 to 34 dB, so the halves have to change together with the translinear stacks.
+  The fix is the third: X and Z copy devices of four times the area (the Z/X current ratio sets each
+  integrator's gain), with the translinear stacks scaled alike and the loop, THD, the lag balance and
+  section 1's drawing checked again. Not done in this revision; the row stands in signoff/pending with
+  26.45 dB.
