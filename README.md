@@ -35,7 +35,7 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, f
 | section 1's centre (I and Q nodes) | 1.5 to 2.5 MHz | 1.916 | 1.567 (ss_hot), 2.376 (ff_cold) | extracted, B |
 | image rejection, worse output | >= 28 dB | 37.07 | 34.12 (ff_cold) | extracted, A |
 | the same, I against Q output | (within 2 dB) | 37.07 / 37.14 | 41.39 / 39.43 (ss_hot, 1.96 apart) | extracted, A |
-| image rejection, 12 mismatch samples | >= 28 dB | 27.96 (sample 10) | **26.45 (ss_cold, sample 10): missed, pending** | extracted, A |
+| image rejection, 12 mismatch samples | >= 28 dB | **27.96 (sample 10)** | **26.45 (ss_cold, sample 10): missed, pending** | extracted, A |
 | attenuation at 7 MHz | >= 30 dB | 42.70 | 34.53 (ff_cold) | extracted, A |
 | THD, 100 mV per path | <= -40 dBc | -45.22 | -42.15 (ss_hot) | extracted, A |
 | wake-up time | <= 4 us | 0.373 | 0.495 (ss_hot) | extracted, A |
@@ -44,7 +44,7 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, f
 | supply current | <= 3.5 mA | 2.212 | (tt only) | extracted, A |
 | passband gain | -3 to 3 dB | 1.02 | 2.62 (ff_hot) | extracted, A |
 | bandwidth | 1.8 to 2.2 MHz | 1.930 | (tt only) | extracted, A |
-| VB buffer phase margin | >= 60 deg | 71.4 | 65.0 (ff_cold) | extracted, A |
+| VB buffer phase margin | >= 60 deg | 71.4 | 65.0 (ff_cold) | schematic (buffers with their load), A |
 | CCII/CFOA loop phase margin | >= 45 deg | 62.6 | 56.9 (ff_cold) | schematic (single cells), A |
 | power-down current, 85 C (stretch) | <= 2 uA | 1.15 | **3.54 (ff_hot): missed, pending** | extracted, A |
 | cross terms: gain, phase apart | (plan 0.5 %, 1 deg) | 0.28 %, 0.33 deg | 0.55 % (ff_cold), 0.37 deg (ss_cold) | extracted, D |
@@ -52,9 +52,10 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, f
 
 Run A printed SIGNOFF FAIL for the mismatch row, which signoff/pending now lists; CI's run of the same
 design (`bash .ci/run` on a clean clone, 1239 s on 8 cores) gave the same figures, SIGNOFF OPEN for the
-filter and SIGNOFF PASS for section 1 (run B printed SIGNOFF PASS too). signoff's own tables call run A's figures "on the schematic"
-because the filter's top has no layout; its section 1 is the extracted netlist all the same. Rows not built yet (the Verilog-A model, the sequencer's bench, reset test and flow) are
-in signoff/pending. doc/response.png: `make sim` (the filter at tt, section 1 extracted).
+filter and SIGNOFF PASS for section 1 (run B printed SIGNOFF PASS too). signoff's own tables call run A's
+figures "on the schematic" because the filter's top has no layout; its section 1 is the extracted netlist
+all the same. Rows not built yet (the Verilog-A model, the sequencer's bench, reset test and flow) are in
+signoff/pending. doc/response.png: `make sim` (the filter at tt, section 1 extracted).
 
 ## Use
 
