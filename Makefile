@@ -1,3 +1,6 @@
+# ==================================================================================================
+# Makefile: godualiffilter build: rtl, model, layout, sim, test
+# ==================================================================================================
 # godualiffilter build. Run from the repository's root; outputs go under build/ (git-ignored).
 
 IVERILOG ?= iverilog
@@ -13,6 +16,25 @@ $(BUILD)/seq.vvp: rtl/seq.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# The Verilog-A model, compiled by OpenVAF; the model bench (model/fit_model.py) loads the OSDI file.
+OPENVAF ?= openvaf
+
+.PHONY: model
+model: $(BUILD)/model/godualiffilter.osdi
+
+$(BUILD)/model/godualiffilter.osdi: model/godualiffilter.va
+	@mkdir -p $(@D)
+	$(OPENVAF) model/godualiffilter.va -o $@
+
+.PHONY: seqtest flow
+# The sequencer's self-checking bench and reset test (Icarus): failures and reset_unknowns.
+seqtest:
+	bash tests/seq/run.sh $(BUILD)/seqtest
+
+# The sequencer through OpenROAD-flow-scripts (ihp-sg13g2, slow and fast corners): violations and slacks.
+flow:
+	$(PYTHON) flow/seq_flow.py $(BUILD)/flow
+
 # The drawn core, complex integrator section 1: layout/cint1.py places the kit's PCells and wires them.
 # build/layout/cint1.gds is what signoff/cint1.toml checks; it is rebuilt, never committed.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -27,6 +49,9 @@ $(BUILD)/layout/cint1.gds: layout/cint1.py
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# OpenROAD-flow-scripts, for the sequencer's flow (bench seq_flow, `make flow`)
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 ACRUN   := $(BUILD)/signoff/godualiffilter.sim.ac/spec/ac/tt
@@ -47,11 +72,30 @@ pytest: setup
 
 # The project's tests: pytest, then `signoff run` on each configuration in signoff/. Only SIGNOFF PASS
 # is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending.
-signoff: setup rtl layout
+signoff: setup rtl layout model
 	@cat signoff/pending
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 test: pytest signoff
+
+# The datasheet's plots, doc/datasheet-{response,wake,thd}.png, and the figures they show (measure/plot_datasheet.py):
+# bench ac at the five locked corners, wake at tt, thd at ss_hot (the worst), one run folder each. A run that
+# misses a row still gives its curves (signoff sim judges bandwidth, held at tt alone, at every corner); a
+# run that gave no figure stops here, and a missing or garbled file stops the plot.
+SHEET_CORNERS := tt ss_cold ff_hot ss_hot ff_cold
+SHEET_RUNS    := $(foreach c,$(SHEET_CORNERS),ac:$(c):sheet_ac_$(c)) wake:tt:sheet_wake thd:ss_hot:sheet_thd
+
+.PHONY: datasheet-plots
+datasheet-plots: setup rtl layout
+	@for r in $(SHEET_RUNS); do b=$${r%%:*}; c=$${r#*:}; o=$(BUILD)/$${c#*:}; c=$${c%%:*}; \
+	  $(SIGNOFF) sim signoff/godualiffilter.toml $$b --corner $$c --samples 0 --out $$o > $$o.log 2>&1; st=$$?; \
+	  echo "== $$b at $$c: exit $$st"; grep '^row ' $$o.log; \
+	  if [ $$st -ne 0 ] && { [ $$st -ne 1 ] || ! grep -q '^row .*, missed' $$o.log || \
+	    grep -q 'not measured\|gave no value' $$o.log; }; then cat $$o.log; exit 1; fi; done
+	$(PYTHON) -m measure.plot_datasheet response doc/datasheet-response.png \
+	  $(foreach c,$(SHEET_CORNERS),$(BUILD)/sheet_ac_$(c)/spec/ac/$(c))
+	$(PYTHON) -m measure.plot_datasheet wake doc/datasheet-wake.png $(BUILD)/sheet_wake/spec/wake/tt
+	$(PYTHON) -m measure.plot_datasheet thd doc/datasheet-thd.png $(BUILD)/sheet_thd/spec/thd/ss_hot
 
 # The crossings, outside CI: each block's shortest bench at the corners of crossings/godualiffilter.toml
 # beyond the locked five (fast and hot at 1.08 V; passives against transistors), and slow and cold (the

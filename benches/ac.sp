@@ -1,10 +1,10 @@
-ac: wanted and image responses of the analog core
-* The core as the sequencer leaves it after ready: en high, pre low. I and Q from 1 kOhm sources at VDD/2;
-* each output drives a 2 pF next stage.
-*   run 1: Q source at -90 degrees (Q lags I): the wanted, positive-frequency band
-*   run 2: Q source at +90 degrees: the image (the response at -f)
-* measure/ac.py prints centre, bandwidth, peak gain, image rejection and 7 MHz attenuation of each
-* output, and the worse of the two under the row's name.
+* ==================================================================================================
+* ac.sp: wanted and image responses of the analog core
+* ==================================================================================================
+* core after ready (en high, pre low); I, Q from 1 kOhm at VDD/2; outputs into 2 pF
+* run 1     Q at -90 degrees: wanted (positive frequencies)
+* run 2     Q at +90 degrees: image (the response at -f)
+* figures   measure/ac.py: centre, width, peak gain, image rejection, 7 MHz; the worse output under the row
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/cint1.sp
 .include $ROOT/ip/cint2.sp

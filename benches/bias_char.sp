@@ -1,17 +1,12 @@
-bias_char: bias lines, unit currents under the gate load, supply and power-down current
-* The bias block with its full gate load: on each line the 14 CCIIs, 2 CFOAs and 2 VB buffers put about
-* 16 x 4 unit gates; here 63 units sit on each line as load banks in operation (NMOS and PMOS unit
-* banks with their cascode banks, drains held at vdd/2 by bench sources on their own supplies, so their
-* 5 uA each is not counted as IP current), plus one cascoded probe unit per polarity (its current is
-* the 64th) and one plain probe unit per polarity at |VDS| = 0.25 V, the contract's condition.
-* The 10 uA reference, the supply and the logic levels come from benches/bench.inc: enl steps at 1 us with
-* a 5 ns edge into the kit buffer (en) and inverter (enb), and the reference's kit PMOS mirror from vdd
-* follows en, so its 10 uA (and, with en low, its leakage) is counted in vdd's current.
-*
-* Printed: vbn_v, vbp_v (as vdd - vbp), vcn_v, vcp_v (as vdd - vcp); in_casc_ua, ip_casc_ua (cascoded
-* probe units), vds_n_casc_v, vds_p_casc_v (their unit's |VDS|), in_025_ua, ip_025_ua (plain probe units
-* at |VDS| = 0.25 V); idd_ua (supply current of bias, two vbref and two vbbuf, incl. the 10 uA, transient
-* average, enabled) and ipd_85c_ua (the same blocks with en low at 85 C, reference off).
+* ==================================================================================================
+* bias_char.sp: bias lines, unit currents, supply and power-down current
+* ==================================================================================================
+* load      63 units a line as banks (the filter's 16 x 4 unit gates), drains on bench supplies
+* probes    one cascoded and one plain (|VDS| = 0.25 V) unit per polarity
+* en        steps at 1 us (benches/bench.inc); the reference follows it and is counted in vdd
+* figures   vbn_v, vbp_v, vcn_v, vcp_v (from their rails); in_casc_ua, ip_casc_ua, vds_n_casc_v,
+*           vds_p_casc_v; in_025_ua, ip_025_ua; idd_ua (bias, two vbref, two vbbuf, 10 uA);
+*           ipd_85c_ua (the same with en low at 85 C)
 .include $ROOT/benches/bench.inc
 .csparam opguard = 0
 .csparam oppoint = 1

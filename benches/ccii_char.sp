@@ -1,35 +1,19 @@
-ccii_char: CCII at k = 1 (R_X 15 k) and k = 3.5 (R_X 7.5 k), and a coupler's Z- against its Z+
-* CCII figures (one set per k, prefixes k1_ and k3p5_), all at 2 MHz unless named otherwise:
-*   gain_err_pct  |i_Z / i_X| - 1 (i_X: current out of X into R_X), in %
-*   phase_deg     phase of i_Z / i_X (negative = lag)
-*   gm_err_pct, gm_phase_deg   i_Z * R_X / v_Y against 1 (includes r_X and the X load)
-*   xz_err_pct, xz_phase_deg   Z current against a current injected into X (a feedback CCII's Z on a
-*                 main's X), gain -1;  xz_err_dc_pct the same at 1 kHz
-*   rx_ohm        the X node's own output impedance (Y at VB), R_X taken out
-*   yx_ohm        |v_Y - v_X| / |i_X| with Y driven: the series resistance that R_X sees
-*   rout_mohm     Z output resistance at 1 kHz;  cz_ff  Z output capacitance
-*   offset_mv     v_X - v_Y at the operating point, Y at VB
-*   cy_ff         Y input capacitance
-*   noise_pa      Z output current noise at 2 MHz (pA/rtHz), noiseless R_X and Y source: the CCII alone,
-*                 incl. X-Y noise / R_X (bias lines decoupled: the bias block's noise is its own);
-*   noise_max_pa  the worst of 1, 2 and 3 MHz
-*   idd_ua        the instance's supply current, idle (transient average)
-* Coupler figures (doccii k = 2.5 with R_IF1, as K1 of section 1; Z+ and Z- each into VB), prefix zn_:
-*   zn_gain_err_pct      |i_Z- / i_Z+| - 1 at 2 MHz, in %: the two cross terms' gain difference
-*   zn_phase_deg         phase of -i_Z- / i_Z+ at 2 MHz (negative = Z- lags Z+): their phase difference
-*   zn_gain_err_dc_pct   the same gain difference at 1 kHz
-*   zn_rout_mohm, zn_cz_ff   Z- output resistance at 1 kHz and capacitance at 2 MHz
-*   zp_idc_ua, zn_idc_ua     DC current out of Z+ and out of Z- into VB, Y at VB (offset currents)
-*   zn_idd_ua            the coupler's supply current, idle
-* idd_16_ua: the filter's sixteen amplifiers with their k, idle, on one bias block as in the filter:
-* mains 2 x ccii 3.5, 2 x ccii 4.5, 2 x cfoa 2 (W on 2 pF); feedback 4 x ccii 1; couplers 2 x doccii
-* 2.5, 2 x 3.5, 2 x 1.5. Each Z, Z+ and Z- returns to VB.
-* R_X and R_IF are rppd of the filter's geometry (ip/cint1.sp, ip/cint2.sp) to VB; Z returns to VB through
-* 0 V sensors. VB is one stiff bench source here (the VB buffer is its own bench's block).
-* Bias: each DUT has its own bias block (ip/bias.sp), fed by its own kit PMOS mirror whose gate is the
-* include's reference diode pdr (10 uA, as XPRS in benches/bench.inc), so that the DUTs do not talk
-* through shared bias lines.
-
+* ==================================================================================================
+* ccii_char.sp: CCII at k = 1 and 3.5, coupler Z- against Z+
+* ==================================================================================================
+* CCII, prefixes k1_ (R_X 15 k) and k3p5_ (R_X 7.5 k), at 2 MHz unless named:
+*   gain_err_pct, phase_deg      i_Z / i_X (negative phase = lag)
+*   gm_err_pct, gm_phase_deg     i_Z R_X / v_Y against 1
+*   xz_err_pct, xz_phase_deg     Z against a current injected into X (gain -1); xz_err_dc_pct at 1 kHz
+*   rx_ohm, yx_ohm               X's own output impedance; series resistance that R_X sees
+*   rout_mohm, cz_ff             Z output resistance (1 kHz) and capacitance
+*   offset_mv, cy_ff             v_X - v_Y at the operating point; Y input capacitance
+*   noise_pa, noise_max_pa       Z output current noise at 2 MHz; worst of 1, 2, 3 MHz (pA/rtHz)
+*   idd_ua                       supply current, idle
+* coupler (doccii k = 2.5 with R_IF1), prefix zn_: gain_err_pct, phase_deg (Z- against Z+ at 2 MHz),
+*   gain_err_dc_pct, rout_mohm, cz_ff; zp_idc_ua, zn_idc_ua (offset currents); zn_idd_ua
+* idd_16_ua: the sixteen amplifiers with their k on one bias block, idle
+* each DUT has its own bias block on its own mirror of the reference diode: DUTs do not talk
 .include $ROOT/benches/bench.inc
 .csparam opguard = 0
 .csparam oppoint = 1

@@ -1,54 +1,16 @@
-cfoa_loop: CCII X-Y loop gain at every distinct X load and the W loop on 2 pF, at VB and at both ends of the swing
-* Each loop is broken at its feedback gate (ccii_core pin xf, cfoa_w pin wf) by a 0 V source Vi, so the
-* DC point is kept. Each case and bias point runs as two copies in one AC analysis: one with a series
-* voltage injection in Vi (1 V), one with a shunt current injection into the loop's output node (1 mA,
-* Ii; the currents stay of the voltage copies' order):
-*   Tv = -v(out) / v(fb)          Ti = i_inj / i(Vi) - 1   (i(Vi): the injected current that goes to the gate side)
-*   T  = (Tv Ti - 1) / (Tv + Ti + 2)
-* (Middlebrook's double injection, as Tian et al. use it). Crossover: the first fall of |T| through 1,
-* interpolated in log f; pm = 180 + arg T there, arg T unwrapped from 10 kHz. A loop with no crossover,
-* or whose phase at 10 kHz is not within 90 degrees of 0 (positive feedback), stops the run (quit 1).
-* A later rise of |T| above 1 is echoed as a note, and so is each loop's shape: |T| at 10 kHz, its 3 dB
-* frequency (the dominant pole), the frequencies of -135 degrees (about the second pole) and -180 degrees,
-* and the gain margin there.
-* Checked: the formula and the sign conventions of Vi and Ii on a circuit with a known return ratio
-* (XCHK, two transconductance stages; T = gm1 gm2 Z1 (Zo || Zin), with Zo/Zin = 0.5 so that Tv alone
-* reads 3.5 dB high and Ti alone 9.5 dB high at low frequency): the deck compares the measured T with
-* that expression at every frequency and stops the run if they differ by more than 0.01 dB or 0.1 degree
-* (at tt they agree within 1e-10 dB and 1e-11 degree). The copies do not talk: m1 and f2 run alone
-* gave the same margins within 0.01 degree. A loop that this bench read at -22 degrees (F2 at lo, tt, on a
-* ccii with 75 fF Miller capacitors), closed and kicked in a transient, rang up to a 200 mV peak-to-peak
-* oscillation at 138 MHz, where the bench put its -180 degrees (139 MHz).
-*
-* Bias points: Y at VB + dy, with dy = 0 and +- the peak swing of the node that the instance's Y reads,
-* R_X returning to VB, so that the X stage carries its peak current each way. Peak swings for a 100 mV
-* input: the largest |V_k| of model/sizing.py node_voltages over 0.5 to 4 MHz, wanted and image (3501
-* points a side), times 0.1 V:
-*   input 100.0 mV (M1)   N1 158.4 mV (wanted, 2.90 MHz: M2, K1)   N2 115.5 mV (wanted, 1.25 MHz: M3, F2,
-*   K2)   N3 100.0 mV (wanted, 1.92 MHz: F3, K3, and W, whose input is N3)
-* Cases (architecture.md section 2; ip/cint1.sp to ip/cint3.sp, ip/filter.sp), the same in both paths
-* now that the couplers inject at the node:
-*   m1  ccii k=3.5, R_X 7.5 kOhm; X also takes Z of F2 (ccii k=1, Y at VB, R_X 15 kOhm); Z into N1;
-*       Y from the input's 1 kOhm source
-*   m2  ccii k=4.5, R_X 15 kOhm; X also takes Z of F3 (ccii k=1, Y at VB, R_X 15 kOhm); Z into N2
-*   m3  the ccii of the cfoa k=2, R_X 15 kOhm; Z into N3, which W (wf tied to w, 2 pF) reads
-*   f2  ccii k=1, R_X 15 kOhm; Z into X of M1 (ccii k=3.5, Y at VB, R_X 7.5 kOhm)
-*   f3  ccii k=1, R_X 15 kOhm; Z into X of M2 (ccii k=4.5, Y at VB, R_X 15 kOhm)
-*   k1  doccii k=2.5, R_IF1 (l 60.20u); Z- into N1, Z+ into VB (as K1I; K1Q swaps them)
-*   k2  doccii k=3.5, R_IF2 (l 29.97u); Z- into N2, Z+ into VB
-*   k3  doccii k=1.5, R_IF3 (l 60.20u); Z- into N3, Z+ into VB
-*   w   W of the cfoa k=2 on 2 pF (and the output pin's 30 fF of wire); its input, the Z node N3, held at
-*       VB + dy; the ccii part closed, Y at VB
-* Nodes: N1 and N3 10.5 pF with the loss Ro (rppd, 15 kOhm) to VB, N2 21 pF (ideal capacitors for the MIMs
-* and what else hangs on the node). A 1 kH inductor holds each Z node's DC at VB: an integrator's node
-* crosses VB when its current peaks (the current leads the voltage by about 90 degrees); over the sweep
-* it is open (63 MOhm at 10 kHz). X nodes carry their estimated wire (10 fF at a main's X, 5 fF at another's).
-* Bias: each copy has its own bias block (ip/bias.sp), fed by its own kit PMOS mirror whose gate is the
-* include's reference diode pdr (10 uA, as XPRS there), so that the copies do not talk through shared
-* bias lines; VB is one stiff bench source.
-* Figures: pm_<case>_<point>_deg and fc_<case>_<point>_mhz, point q (VB), hi (+dy), lo (-dy); the worst
-* of all as phase_margin_deg (row cfoa_phase_margin), its case echoed beside it.
-
+* ==================================================================================================
+* cfoa_loop.sp: CCII X-Y loops at every X load, and W
+* ==================================================================================================
+* break     0 V source at the feedback gate (ccii_core xf, cfoa_w wf); voltage and current copies
+*           (Middlebrook's double injection, as Tian et al.): T = (Tv Ti - 1) / (Tv + Ti + 2)
+* check     XCHK, a loop of known return ratio: the run stops if T differs by 0.01 dB or 0.1 degree
+* points    Y at VB and at +-the peak swing of the node it reads (100 mV in): q, hi, lo
+*           input 100.0 mV, N1 158.4, N2 115.5, N3 100.0 mV (model/sizing.py node_voltages)
+* cases     m1 (k 3.5 with F2's Z on X), m2 (k 4.5 with F3's Z), m3 (cfoa's ccii k 2), f2, f3 (k 1
+*           into a main's X), k1, k2, k3 (doccii Z- into N_k), w (W on 2 pF)
+* nodes     N1, N3 10.5 pF with Ro, N2 21 pF; a 1 kH inductor holds each Z node's DC at VB
+* figures   pm_<case>_<point>_deg, fc_<case>_<point>_mhz; phase_margin_deg the worst (row cfoa_phase_margin)
+* A loop with no crossover, or positive feedback at 10 kHz, stops the run.
 .include $ROOT/benches/bench.inc
 * ip/cfoa.sp and ip/doccii.sp for cfoa_w and doccii_zn: the copies use those parts of the cells, and signoff
 * brings a listed cell's file only for an instance of the cell itself (it drops the files' cfoa and doccii)

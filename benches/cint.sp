@@ -1,18 +1,14 @@
-cint: transconductances of the three complex integrators at 2 MHz, mains and cross terms
-* Each section alone, its integrating nodes held at VB by sources that carry the AC drive and take the
-* current that the section delivers into the node. Y inputs from sources at VB; VB_I and VB_Q are bench
-* sources here (the VB buffer is its own bench's block); the bias block runs from the bench reference.
-*   run 1: AC on y_kI: current into N_kI      g_MI = i / v, ideally +1/R_X
-*   run 2: AC on y_kQ: current into N_kQ      g_MQ
-*   run 3: AC on N_kQ: current into N_kI      g_I, ideally -1/R_IF,k (Z- of K_kI)
-*   run 4: AC on N_kI: current into N_kQ      g_Q, ideally +1/R_IF,k (Z+ of K_kQ)
-* Printed per section k (degrees positive for a lag):
-*   lag_i_deg_k, lag_q_deg_k        -arg(g_M): the mains' excess phase, the integrator's residual lag
-*                                   before the lead resistor R_S
-*   xlag_i_deg_k, xlag_q_deg_k      the cross terms' excess phase, -arg(-g_I) and -arg(g_Q)
-*   xgain_err_pct_k                 100 (|g_I| / |g_Q| - 1)
-*   xphase_err_deg_k                arg(-g_I) - arg(g_Q)
-*   mgain_err_pct_k                 100 (|g_MI| / |g_MQ| - 1)
+* ==================================================================================================
+* cint.sp: transconductances of the three sections at 2 MHz
+* ==================================================================================================
+* each section alone, its nodes held at VB by sources carrying the AC drive; bench VBs
+*   run 1: AC on y_kI, current into N_kI: g_MI (ideally +1/R_X)     run 3: AC on N_kQ, into N_kI: g_I (-1/R_IF,k)
+*   run 2: AC on y_kQ, current into N_kQ: g_MQ                      run 4: AC on N_kI, into N_kQ: g_Q (+1/R_IF,k)
+* figures per section k (degrees positive for a lag):
+*   lag_i_deg_k, lag_q_deg_k     -arg(g_M)
+*   xlag_i_deg_k, xlag_q_deg_k   -arg(-g_I), -arg(g_Q)
+*   xgain_err_pct_k              100 (|g_I| / |g_Q| - 1);  xphase_err_deg_k  arg(-g_I) - arg(g_Q)
+*   mgain_err_pct_k              100 (|g_MI| / |g_MQ| - 1)
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/cint1.sp
 .include $ROOT/ip/cint2.sp

@@ -1,11 +1,10 @@
-godualiffilter supply current: enabled and ready, inputs at VB
-* The whole top level with its sequencer (d_cosim, Icarus). enl rises at 0.2 us with a 5 ns edge and the
-* include's kit buffer drives the en pin; the 32 MHz clock comes through 50 Ohm with 1 ns edges;
-* count = 47. The inputs follow VB_I and VB_Q through 1 kOhm; outputs carry 2 pF. The 10 uA reference
-* (benches/bench.inc) comes from vdd and follows en, so it is counted.
-* The supply current is averaged over 2.7 to 3.2 us, after ready (about 1.8 us after en).
-* opguard = 0: the core sits inside the top level (xdut.xcore) and is off at the operating point (en low).
-
+* ==================================================================================================
+* idd.sp: supply current, enabled and ready, inputs at VB
+* ==================================================================================================
+* top level with its sequencer (d_cosim); en at 0.2 us; clk 32 MHz through 50 Ohm; count = 47
+* inputs at VB_I, VB_Q through 1 kOhm; outputs into 2 pF; the 10 uA reference counted
+* figure    average supply current over 2.7 to 3.2 us (after ready, about 1.8 us after en)
+* opguard = 0: the core is off at the operating point (en low)
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint1.sp

@@ -1,11 +1,10 @@
-noise: input-referred noise from .noise, per path
-* The core as it runs after ready (en high, pre low), I and Q from 1 kOhm sources at VDD/2, outputs into
-* 2 pF. For each path: .noise at its output (all sources on; the bench's 1 kOhm sources are included, a
-* conservative choice) and an AC run with the complex (wanted) drive for |H_w(f)| on the same grid.
-* measure/noise.py refers the density to the input at each frequency,
-*   v_in = sqrt( integral 1..3 MHz of 2 S_out^2 / |H_w|^2 df ),
-* and prints each block's share from the per-device summary. An estimate from .noise of a
-* continuous-time circuit: the clocked sequencer is static here.
+* ==================================================================================================
+* noise.sp: input-referred noise from .noise, per path
+* ==================================================================================================
+* core after ready; I, Q from 1 kOhm at VDD/2 (their noise included); outputs into 2 pF
+* per path  .noise at its output, and an AC run with the wanted drive for |H_w(f)|
+* figure    measure/noise.py: v_in = sqrt(integral 1..3 MHz of 2 S_out^2 / |H_w|^2 df), block shares
+* an estimate from .noise of a continuous-time circuit: the clocked sequencer is static here
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/cint1.sp
 .include $ROOT/ip/cint2.sp

@@ -1,13 +1,11 @@
-pchsw bench: on-resistance, off leakage and added capacitance of the precharge switch
-* Four copies of the switch, each with its own ideal probes (bench only):
-*  X1 closed, a at vdd/2 + 1 mV, b at vdd/2: ron_kohm = 1 mV / I (both ends at vdd/2; 0.54 V at ss_cold)
-*  X2 open, a at vdd/2 + 170 mV, b at vdd/2; X3 open, a at vdd/2 - 170 mV: leak_pa = worst |I| out of a
-*     (channel, junction and gate current together: all of it discharges the filter node)
-*  X4 open, AC on a; X5 open, AC on b: cadd_ff = worst of C(a), C(b) at 1 MHz, from Im(I) / (2 pi f)
-* Also printed for information: ron_lo_kohm and ron_hi_kohm with both ends at vdd/2 -/+ 170 mV, and
-* the supply vdd_v that the corner set.
-* Gate levels: pre and preb from the include's kit cells (benches/bench.inc), prel high. A closed copy
-* takes (pre, preb); an open copy takes them crossed, (preb, pre), so that its pre input is low.
+* ==================================================================================================
+* pchsw.sp: precharge switch: on-resistance, leakage, capacitance
+* ==================================================================================================
+* X1        closed, 1 mV across at vdd/2: ron_kohm
+* X2, X3    open, +-170 mV across: leak_pa, worst |I| out of the node side
+* X4, X5    open, AC on a, on b: cadd_ff, worst at 1 MHz
+* also      ron_lo_kohm, ron_hi_kohm (ends at vdd/2 -+ 170 mV), vdd_v
+* an open copy takes pre and preb crossed
 .include $ROOT/benches/bench.inc
 .csparam opguard = 0
 .csparam oppoint = 1

@@ -1,10 +1,9 @@
-godualiffilter power-down current: enable low, reference off
-* The whole top level with enl low throughout: the include's kit buffer holds the en pin low and the 10 uA
-* reference (benches/bench.inc), which follows en, is off; its open mirror's leakage from vdd is counted.
-* The clock runs; the sequencer holds pre high and ready low. Run at 85 C by the row's temperature; the
-* supply current is averaged over the last 1 us of 2 us.
-* opguard = 0: the core sits inside the top level (xdut.xcore) and is off by design.
-
+* ==================================================================================================
+* pd.sp: power-down current: en low, reference off
+* ==================================================================================================
+* top level, en low throughout; the reference's open mirror leakage counted; the clock runs
+* figure    average supply current over the last 1 us of 2 us, at the row's 85 C
+* opguard = 0: the core is off by design
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/seq.sp
 .include $ROOT/ip/cint1.sp

@@ -1,26 +1,14 @@
-section: section 1 alone (cint1), its wanted response at the I and Q nodes
-* Section 1 with its loss Ro and its couplers and no leapfrog feedback is a complex one-pole band-pass,
-*   s C1 v1 = 2G vin - G v1 - j w_IF C1 v1,   |v1 / vin| = 2 / |1 + j (w - w_IF) Ro C1|,
-* centred near w_IF, -3 dB edges near f_IF -+ 1/(2 pi Ro C1), 6 dB of peak gain; the CCIIs' lag and lead
-* and the node wiring move its centre (architecture section 6).
-* I and Q from 1 kOhm sources at VDD/2, Q at -90 degrees (Q lags I: the wanted, positive-frequency band).
-* Each node is loaded as the filter loads it (ip/filter.sp, ip/cint2.sp):
-*   N1I, N1Q  the Y gate of the next section's main (ccii k = 4.5, its R_X of 15 kOhm rppd to VB, its Z
-*             into VB) and the estimated wire to section 2 (20 fF)
-*   X1I, X1Q  the Z of the F2 feedback ccii (k = 1, Y at VB, its R_X of 15 kOhm rppd to VB: no leapfrog
-*             feedback) and the estimated wire (10 fF)
-* VB_I and VB_Q come from two vbbuf buffers, each on its own vbref (as ip/core.sp), the bias lines from
-* the bias block on the include's 10 uA reference (benches/bench.inc); en high, pre low (after ready).
-* The environment is wrapped as XDUT so that the include's guard checks the references (xdut.refi,
-* xdut.refq) at the operating point. cint1 comes from ip/cint1.sp here; a configuration that lists cint1
-* with its layout drops this include and simulates the extracted section in its place.
-* The deck writes section_ac.txt (|v(n1I)|, |v(n1Q)| against f); measure/section.py prints centre_mhz
-* once for the I node and once for the Q node, and, as information, each node's peak gain and edges.
-* Beside it, as information, a second copy of the section (XCT) with its nodes and Y inputs held at VB by
-* sources that carry the AC drive (as benches/cint.sp), on bench VBs:
-*   xgain_err_pct, xphase_err_deg   the cross terms at 2 MHz, 100 (|g_I| / |g_Q| - 1) and arg(-g_I) - arg(g_Q)
-*   xy_peak_db_mi, _mq, _ki, _kq    the largest |v_X / v_Y| of each CCII from 1 MHz to 1 GHz, in dB: the
-*                                   peaking of its closed X-Y loop
+* ==================================================================================================
+* section.sp: section 1 alone: wanted response at its nodes
+* ==================================================================================================
+*   s C1 v1 = 2G vin - G v1 - j w_IF C1 v1:  |v1 / vin| = 2 / |1 + j (w - w_IF) Ro C1|
+* drive     I, Q from 1 kOhm at VDD/2, Q at -90 degrees (wanted)
+* loads     N1: next main's Y (ccii 4.5 with its R_X), 20 fF wire;  X1: F2's Z (ccii 1, Y at VB), 10 fF
+* VBs       two vbbuf on their own vbref; bias block on the 10 uA reference; en high, pre low
+* figures   measure/section.py: centre_mhz of the I node and of the Q node; peak gain and edges (info)
+* info      XCT, a copy with nodes held at VB (as benches/cint.sp): xgain_err_pct, xphase_err_deg;
+*           xy_peak_db_mi, _mq, _ki, _kq: each CCII's largest |v_X / v_Y|, 1 MHz to 1 GHz
+* cint1 from ip/cint1.sp; a configuration listing cint1 with its layout simulates the extraction
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/cint1.sp
 .csparam opguard = 1

@@ -1,9 +1,9 @@
-thd: 100 mV peak 2 MHz quadrature tone per path
-* The core as it runs after ready (en high, pre low). I and Q from 1 kOhm sources at VDD/2, 100 mV peak
-* at 2 MHz, Q lagging I by 90 degrees (the wanted band); outputs into 2 pF. Precharge is held for the
-* operating point (references' filters bypassed, nodes at VB) and released at 20 ns; the run settles for
-* 6 us (about 17 time constants of the slowest pole), then 8 whole periods (4 us) are written on a 1 ns
-* grid and measure/thd.py takes the FFT over exactly those periods.
+* ==================================================================================================
+* thd.sp: THD of a 100 mV peak 2 MHz quadrature tone
+* ==================================================================================================
+* core after ready; I, Q from 1 kOhm at VDD/2, Q lagging by 90 degrees; outputs into 2 pF
+* pre held for the operating point, released at 20 ns; 6 us to settle, then 8 whole periods (4 us)
+* figure    measure/thd.py: FFT over exactly those periods on a 1 ns grid
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/cint1.sp
 .include $ROOT/ip/cint2.sp

@@ -1,40 +1,22 @@
-vb_loop: VB buffer loop gain (running and precharging), Z_out and noise at 2 MHz, VB offset and wake-up settling
-* Five VB buffers share one vbref and one bias block (with the CFOAs' gate load on the bias lines):
-*  X1  vbbuf_core, running load, loop opened at fb by Tian's double injection      -> pm_run_deg
-*  X2  vbbuf_core, running load + precharge load through 1 kOhm resistors, Tian    -> pm_pre1k_deg
-*  X3  vbbuf_core, running load + precharge load through 5 kOhm resistors, Tian    -> pm_pre5k_deg
-*  X5  vbbuf_core, running load + precharge load through the kit switch pchsw, closed (pre held
-*      high for the AC runs of X5 by its own logic line), Tian                      -> pm_pchsw_deg
-*  X4  vbbuf (the product cell, fb tied to vb), running load, precharge load through pchsw driven by
-*      the bench's pre; AC current into vb                            -> zout_2mhz_ohm, vb_noise_nv
-*  X6  vbbuf, running load: the other product buffer on a vbref of its own (XR4), as VB_Q in the filter
-*  X7  vbbuf on a vbref of its own (XR3), running load whose far ends swing 100 mV peak at 2 MHz, all in
-*      phase (1.07 mS x 100 mV = 107 uA peak, the worst case of the 110 uA row) -> vb_hd_dbc and its parts
-* The 1 k and 5 k cases bound the switch's R_on over the corners (architecture.md: 1 to 5 kOhm);
-* X5 is the switch itself. pm_pre_deg is the worst of X2, X3, X5; phase_margin_deg the worst of all.
-* Running load per buffer: the filter resistors that return to this VB, as rppd to a stiff vdd/2
-* (the worst case for stability): R_X of M1 7.5k; M2, M3, F2, F3 15k each; loss Ro of N1, N3 15k each;
-* the opposite path's couplers R_IF 7.42k, 3.71k, 7.42k (1.07 mS in all).
-* Precharge load: 11.2 pF, 22.3 pF, 11.2 pF (ideal bench capacitors standing in for the filter's MIMs).
-* AC and noise analyses run in the enabled, released state (en high, pre low, X5's switches closed).
-* vb_noise_nv: output noise density at VB of X4 at 2 MHz (.noise, every device of bias, vbref and
-* vbbuf, reference included); vb_noise_max_nv: the largest density from 1 to 3 MHz.
-* Then alterparam puts the bench in the wake-up state: bias, reference and buffers off, precharge
-* capacitors at 0 V, en rising at 0.2 us with a 5 ns edge, pre high for the first 1.5 us after en.
-* vb_settle_us: time from en until VB stays within 1 mV of its value at the end of precharge (1.5 us
-* after en), worst of X2, X3, X4, X5; the wake-up row (1.0 us) is met before the release.
-* vb_release_step_mv, vb_release_ns (X4): the step that the kit switches' channel charge makes on VB
-* when pre falls, and the time until VB is back within 1 mV of its final value (4.2 us).
-* VB distortion (X7, wake-up transient, last two periods 3.2-4.2 us, 2.5 us after the release): DFT of
-* v(vb7) with the mean and a straight line taken out (ref's slow RC tail would leak into the bins); VB itself,
-* not VB - ref: the input pair's gate capacitance puts part of the ripple back on ref (a few hundred uV),
-* and the filter sees VB against vss:
-* vb_ripple_uv, the fundamental of VB's ripple (Z_out x 107 uA); vb_hd2_uv, vb_hd3_uv its harmonics;
-* vb_hd_dbc = 20 log10(sqrt(H2^2 + ... + H5^2) / 100 mV), referred to the 100 mV node signal, as it enters
-* the filter's nodes (VB reaches the outputs with gain 2 to 3).
-* vb_offset_mv = VB(X4) - vdd/2 at the end (the divider included). Loop-gain formula checked on a circuit with a known
-* return ratio (3.33 and a pole).
-
+* ==================================================================================================
+* vb_loop.sp: VB buffer: loop, Z_out, noise, offset, settling
+* ==================================================================================================
+* five buffers on one vbref and one bias block (with the CCIIs' gate load on the lines):
+*   X1  vbbuf_core, running load, Tian at fb                            pm_run_deg
+*   X2  as X1 + precharge load through 1 kOhm                           pm_pre1k_deg
+*   X3  as X1 + precharge load through 5 kOhm                           pm_pre5k_deg
+*   X5  as X1 + precharge load through pchsw, closed                    pm_pchsw_deg
+*   X4  vbbuf, running and precharge load, AC current into vb           zout_2mhz_ohm, vb_noise_nv
+*   X6  vbbuf on its own vbref (as VB_Q)
+*   X7  vbbuf on its own vbref, load ends swinging 100 mV at 2 MHz      vb_hd_dbc and its parts
+* running load   the filter's resistors on this VB, rppd to a stiff vdd/2: 1.07 mS
+* precharge      11.2, 22.3, 11.2 pF (bench capacitors for the MIMs)
+* pm_pre_deg the worst of X2, X3, X5; phase_margin_deg the worst of all
+* wake-up (alterparam): off, caps at 0 V, en at 0.2 us, pre for 1.5 us: vb_settle_us (1 mV),
+*   vb_release_step_mv, vb_release_ns (X4)
+* distortion: DFT of v(vb7) over 3.2 to 4.2 us, mean and slope taken out: vb_ripple_uv, vb_hd2_uv,
+*   vb_hd3_uv; vb_hd_dbc referred to the 100 mV node signal
+* vb_offset_mv = VB(X4) - vdd/2 at the end; the loop formula checked on a known return ratio
 .include $ROOT/benches/bench.inc
 .csparam opguard = 0
 .csparam oppoint = 1

@@ -1,28 +1,18 @@
-wake bench: wake-up of the whole filter with its sequencer, from en rising
-* Row wake_time: wake.settle_us <= 4 us at every corner (transistors with the sequencer).
-*
-* The whole top level, godualiffilter, with the sequencer running rtl/seq.sv through d_cosim (build/seq.vvp,
-* `make rtl`). ip/seq.sp holds XSPICE bridges and the d_cosim model, which signoff does not take as a
-* library cell, so it is included here like the upper levels; the leaf cells come from the library.
-* Stimulus:
-*  - inI and inQ follow VB_I and VB_Q through 1 kOhm each (inputs at VB, as in the row);
-*  - outI and outQ each carry the 2 pF next stage;
-*  - clk: 32 MHz from a 50 Ohm source with 1 ns edges;
-*  - rst_n rises at 50 ns (1 kOhm, 5 ns edge), before en;
-*  - count5..count0 strapped to 47 = 101111 (precharge of 48 clock periods, 1.5 us);
-*  - enl rises at 200 ns with a 5 ns edge and the include's kit buffer (benches/bench.inc) drives the
-*    en pin; t_en is taken where en crosses vdd/2;
-*  - the 10 uA reference: the include's kit PMOS mirror from vdd into ibias, which follows en, as the
-*    radio's reference does;
-*  - opguard = 0: the core sits inside the top level (xdut.xcore) and is off at the operating point.
-* Figures (each from en rising, in us):
-*  settle_us     both outputs stay within 10 mV of their final value (final: average over the run's last
-*                0.5 us; the last crossing of the 10 mV band; the worse of outI and outQ)
-*  vb_settle_us  VB_I and VB_Q within 1 mV of their final value, the worse of the two
-*  ready_us      ready rising
-*  vb_release_mv (information) the largest VB disturbance, worse of the two, after the switches open
-* A measure that fails, or an output still outside its band at the end of the run, prints an ERROR line
-* and leaves its figure out, so that the row fails rather than reading a stale number.
+* ==================================================================================================
+* wake.sp: wake-up of the top level with its sequencer
+* ==================================================================================================
+* top level, sequencer through d_cosim (build/seq.vvp); ip/seq.sp included like the upper levels
+* inputs    at VB_I, VB_Q through 1 kOhm; outputs into 2 pF
+* clk       32 MHz through 50 Ohm, 1 ns edges;  rst_n at 50 ns;  count = 47 (1.5 us of precharge)
+* en        enl at 200 ns, 5 ns edge, through the include's kit buffer; t_en where en crosses vdd/2
+* figures, from en (us):
+*   settle_us      both outputs within 10 mV of final (last 0.5 us), the worse output (row wake_time)
+*   vb_settle_us   VB_I and VB_Q within 1 mV of final
+*   ready_us       ready rising
+*   vb_release_mv  (info) largest VB kick after the switches open
+* waveform  wake_wave.txt: outI, outQ, VB_I, VB_Q, pre, ready, en (the datasheet's plot)
+* A failed measure, or an output outside its band at the end, prints ERROR and leaves its figure out.
+* opguard = 0: the core is off at the operating point.
 
 .include $ROOT/benches/bench.inc
 .include $ROOT/ip/seq.sp
@@ -63,11 +53,13 @@ XDUT vdd 0 inI inQ outI outQ vbi vbq ibias en clk rst_n vdd 0 vdd vdd vdd vdd re
 * low fails at ss_cold once the include's kit buffer drives the en pin (gmin, source and transient
 * stepping all stop); with en through 1 kOhm from a source it converged.
 .options method=gear reltol=1e-4 rshunt=1e12
-.save v(vdd) v(outI) v(outQ) v(vbi) v(vbq) v(en) v(ready)
+.save v(vdd) v(outI) v(outQ) v(vbi) v(vbq) v(en) v(ready) v(xdut.pre)
 .tran 2n {tend}
 
 .control
 run
+* the waveform for the datasheet's wake-up plot (measure/plot_datasheet.py); no figure reads it
+wrdata wake_wave.txt v(outI) v(outQ) v(vbi) v(vbq) v(xdut.pre) v(ready) v(en)
 let fail = 0
 let tend = time[length(time)-1]
 let vh = v(vdd)[0] / 2

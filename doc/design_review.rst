@@ -63,7 +63,9 @@ Readings of the whole plan, numbering of the plan's review kept.
    * - 10
      - synchronous bias enable
      - bias follows en directly (ip/seq.sp enq, enqb)
-     - the clock-stopped case of the sequencer's bench (not built yet: signoff/pending, seq_bench)
+     - bench seq_bench (row sequencer_bench), case "clock stopped": the clock stopped low and high while
+       en is high, before, at and after the synchroniser's edge; pre stays high and ready low (run F of
+       doc/datasheet.md: 0 failures)
    * - 11
      - VB settling ended at release
      - VB within 1 mV 1.0 us after en, release at 1.5 us
@@ -156,8 +158,12 @@ from the run named in each row.
      - table in doc/design-notes.md; bench noise (row input_noise); bench thd
    * - R4 (S)
      - a model written as the ideal leapfrog misses the transistors
-     - comes with the model: integrators as built, with gain and phase of each CCII per corner
-     - model bench (not built yet: signoff/pending, model)
+     - model/godualiffilter.va writes the integrators as built: each node's admittance, each CCII and
+       cross term a transconductance with its gain and excess phase fitted per corner by model/fit_model.py
+       from block simulations on the extracted section 1; the planted fault breaks the complex symmetry
+       (F2I reading N2Q, tests/faults/filter_feedback_crossed.patch)
+     - bench model (row model_centre_error): 0.44 (ff_hot) to 0.75 % (ff_cold) at the five corners (run E of doc/datasheet.md); [[fault]]
+       filter_feedback_crossed
    * - R5 (S)
      - one CCII cell cannot be both main and coupler; couplers drawn differently do not match
      - two cells drawn, the main (ccii k=3.5) and the coupler (doccii k=2.5), each placed once per path,
@@ -187,8 +193,9 @@ from the run named in each row.
      - bench ac (row image_rejection_mismatch, twelve seeds, five corners)
    * - M6
      - the sequencer bench lacked en or rst_n dropped after ready with the clock stopped
-     - comes with the sequencer's bench
-     - not built yet (signoff/pending, seq_bench)
+     - the case added to tests/seq/seq_tb.sv for every count 0 to 63: en dropped or rst_n asserted after
+       ready, the clock stopped low or high; pre and ready must be safe 1 ns later, with no edge
+     - bench seq_bench (row sequencer_bench): 0 failures (run F); [[fault]] seq_count_off_by_one
    * - M7
      - noise shares by instance name vanish in the flat extracted section
      - shares from a schematic run of the same bench, the row from the extracted one
@@ -230,3 +237,35 @@ Round 4: cases found in the corner runs of the drawn section
        corners
      - none yet
      - crossings, bench ac; signoff/pending (crossing_passband_gain)
+
+Round 5: the model, the sequencer as logic and the last planted faults
+-----------------------------------------------------------------------
+
+"Run E" and "run F" are doc/datasheet.md's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - 1 S
+     - a slip in the leapfrog's wiring that no block bench sees: F2I reading N2Q in place of N2I
+     - none needed in the design: the model bench compares the model, fitted from the blocks, with the
+       whole filter on transistors
+     - [[fault]] filter_feedback_crossed (row model_centre_error): 15.85 % at tt on a copy with the patch applied (``signoff sim ... model --corner tt``), the transistors' centre moved to 2.245 MHz and the model's kept at 1.890
+   * - 2 S
+     - the sequencer's end-of-count compare written with > for >=: ready one period late, and never with
+       count 63
+     - none needed in the design: the bench checks the exact edge of ready for every count
+     - [[fault]] seq_count_off_by_one (row sequencer_bench): 567 failures on a copy (tests/seq/run.sh)
+   * - 3 M
+     - an unknown on pre or ready after reset would leave the switches undefined
+     - asynchronous clear from rst_n and en on every flop
+     - bench seq_bench (row sequencer_reset): 0 unknowns over twelve power-up copies (run F)
+   * - 4 M
+     - hold at the fast corner with the stock flow's one-corner repair
+     - CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns (flow/config.mk)
+     - bench seq_flow (row sequencer_hold_slack): 0.109 ns (run F)

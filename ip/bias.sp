@@ -1,23 +1,11 @@
 * ==================================================================================================
 * bias.sp: bias lines from the 10 uA reference, with power-down
 * ==================================================================================================
-* The four lines of the bias contract for the CCIIs, the CFOAs and the VB buffers:
-*   vbn  gate of the NMOS unit (sg13_lv_nmos 2u/1u) that sinks 5 uA
-*   vbp  gate of the PMOS unit (sg13_lv_pmos 6u/1u) that sources 5 uA
-*   vcn  gate of an NMOS cascode unit on an NMOS unit, holding its VDS near 0.16 to 0.19 V
-*   vcp  gate of a PMOS cascode unit on a PMOS unit, holding its |VDS| near 0.16 to 0.19 V
-* Three branches in a chain, none self-biased (no start-up circuit):
-*   R  10 uA from ibias: a resistor-biased wide-swing cascode diode (I R0 = 0.19 V); vbn0 and vcn0
-*      are internal and carry only branch P's gates
-*   P  80 uA on vbn0, vcn0 through the PMOS image of branch R: vbp at the top of RP, vcp at its foot
-*   N  80 uA on vbp, vcp through a second NMOS image: vcn at the top of RN, vbn at its foot
-* The lines come from the 80 uA branches, so they are low-impedance at 2 MHz (about 0.4 kOhm for vbn
-* and vbp, 2.8 kOhm for vcn and vcp): the cascode drains of every CCII swing with the filter's nodes
-* and push current into the lines through their gate-drain capacitance, and the lines' ripple reaches
-* both paths alike, which is an image (from 22 kOhm on vcn, 2.3 dB between the I and Q outputs' image
-* rejection at ss_hot).
-* Power-down (en low): the reference path opens; vbn0, vcn0, vbn, vcn go to vss and vbp, vcp to vdd
-* through short-L (high-threshold) switches, and every branch stops.
+* vbn, vbp    gates of the NMOS unit 2u/1u and the PMOS unit 6u/1u, 5 uA each
+* vcn, vcp    cascode gates: the unit's |VDS| at 0.16 to 0.19 V
+* branches    R 10 uA (resistor-biased cascode diode), P 80 uA, N 80 uA; none self-biased
+* The lines come from the 80 uA branches: ripple on them reaches both paths alike, which is an image.
+* en low: reference path open, lines to their off rails by short-L switches.
 *
 * ports: ibias (10 uA in from vdd) en enb (en high = on) vbn vbp vcn vcp (lines) vdd vss
 

@@ -1,22 +1,17 @@
 * ==================================================================================================
-* ccii.sp: second-generation current conveyor (CCII+), the mains and feedback
+* ccii.sp: current conveyor (CCII+), the mains and feedback
 * ==================================================================================================
-* i_Z+ = -i_Z- = (vY - VB)/R_X, with R_X (rppd, outside the cell) from X to VB.
-* Y-X buffer: NMOS pair in weak inversion, folded into PMOS cascodes; a floating class-AB control
-* (Monticelli) drives the push (op) and pull (on) gates of the X stage, and Z is a copy of the X stage.
-* op and on are pins, so that the dual-output cell (ip/doccii.sp) adds its Z- copy on the same gates.
-* The bias contract: NMOS unit 2u/1u and PMOS unit 6u/1u at 5 uA, with their cascode gates vcn, vcp.
+* i_Z = (vY - VB) / R_X, R_X (rppd) outside the cell, from X to VB
+* Y-X buffer  NMOS pair in weak inversion folded into PMOS cascodes, Miller MIMs
+* X stage     class-AB push (op) and pull (on), floating control; Z a copy of it
+* k           X and Z scale: np = ceil(k) fingers a side, 5 uA idle each, about 10 uA peak per unit k
+* lag         lag-capacitor fingers of the Z copy per push finger (1; 2 in the couplers)
+* op and on are pins so that the dual-output cell (ip/doccii.sp) puts its Z- on the same gates.
+* Junction areas of ng fingers of width Wf: as = ad = Wf (0.34u + (ng-1) 0.19u),
+*   ps = pd = Wf (ng+1) + 0.68u + (ng-1) 0.38u.
 *
-* Subcircuits
-*   ccii_core  y x xf z op on ...  xf is the pair's feedback gate, apart from X (loop benches)
-*   ccii       y x z op on ...     the cell: xf tied to x
-*
-* Parameter k: X and Z current scale; np = ceil(k) push and pull fingers at 5 uA each idle, about
-* 10 uA of peak X current per unit of k. The error amplifier and the Miller capacitors are the same for
-* every k, so the loop's crossover (gm1/Cc) stays put.
-* Parameter lag: lag-capacitor fingers of the Z copy per push finger (1; 2 in the couplers).
-* Junction areas: the kit PCell's layout of ng fingers of width Wf,
-*   as = ad = Wf (0.34u + (ng-1) 0.19u),  ps = pd = Wf (ng+1) + 0.68u + (ng-1) 0.38u.
+* subcircuits: ccii_core y x xf z op on ... (xf: the pair's feedback gate, for loop benches)
+*              ccii      y x z op on ...    (the cell: xf tied to x)
 
 * --------------------------------------------------------------------------------------------------
 * Y-X buffer, X stage and Z copy

@@ -1,13 +1,10 @@
 * ==================================================================================================
-* cfoa.sp: current-feedback op-amp, the CCII with a buffered Z (W)
+* cfoa.sp: current-feedback op-amp: the CCII with a buffered Z (W)
 * ==================================================================================================
-* Used for the two output mains M3I and M3Q, whose W drives the 2 pF next stage: the cell ccii
-* (ip/ccii.sp) and W, a single-stage folded-cascode buffer in unity feedback, its output node the
-* dominant pole (no Miller capacitor).
+* The output mains M3I, M3Q: ccii (ip/ccii.sp) and W, a folded-cascode unity-feedback buffer into 2 pF,
+* its output node the dominant pole (no Miller capacitor).
 *
-* Subcircuits
-*   cfoa_w  z w wf ...    the W buffer; wf is its feedback gate (loop benches)
-*   cfoa    y x z w ...   the cell
+* subcircuits: cfoa_w z w wf ... (wf: W's feedback gate, for loop benches); cfoa y x z w ... (the cell)
 
 .subckt cfoa_w z w wf en enb vbn vbp vcn vcp vdd vss
 * ---- W: 10 uA, GBW about 10 MHz into 2.3 pF

@@ -1,15 +1,12 @@
 * ==================================================================================================
-* cint1.sp: complex integrator, section 1 (lossy, input section); the drawn core
+* cint1.sp: complex integrator, section 1; the drawn core
 * ==================================================================================================
 *   s C1 v1 = 2G vin - G v1 - G v2 - j w_IF C1 v1      (F2's -G v2 enters at X of M1)
-* Per path: main M1 (Y at the input, Z+ into N1), R_X = Ro/2 (input weight 2G), coupler K1 (Y at the
-* other path's N1, R_IF1 to that path's VB), C1 (two MIM units behind the lead resistor R_S), loss Ro,
-* precharge switch.
-*   I path: K1I reads N1Q, Z- into N1I: -v1Q / R_IF1      Q path: K1Q reads N1I, Z+ into N1Q: +v1I / R_IF1
-* ("Low-Voltage Complex Filters Using Current Feedback Operational Amplifiers", section 2). Both
-* couplers are the same cell and inject at the node; the unused output of each goes to the coupler's
-* own path VB, so that the VB ripple stays symmetric under I -> Q, Q -> -I. Each resistor returns to the
-* VB of the path whose voltage it reads. Values: model/sizing.py. No wire loads: the layout's extraction
+* per path  main M1 (R_X = Ro/2: input weight 2G), coupler K1 (R_IF1), C1 (two MIM units), loss Ro, switch
+* I path    K1I reads N1Q, Z- into N1I: -v1Q / R_IF1
+* Q path    K1Q reads N1I, Z+ into N1Q: +v1I / R_IF1
+* Each coupler's unused output and each resistor return to the VB of the path they read, so that VB
+* ripple stays symmetric under I -> Q, Q -> -I. Values: model/sizing.py. No wire loads: extraction
 * gives them.
 *
 * ports: yI yQ (Y of the mains) xI xQ (X of the mains: F2 joins here) nI nQ (N1) vbi vbq (path VBs)

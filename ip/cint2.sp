@@ -1,9 +1,9 @@
 * ==================================================================================================
-* cint2.sp: complex integrator, section 2 (lossless, middle section)
+* cint2.sp: complex integrator, section 2 (lossless)
 * ==================================================================================================
 *   s C2 v2 = G v1 - G v3 - j w_IF C2 v2               (F3's -G v3 enters at X of M2)
-* As cint1 (ip/cint1.sp) without the loss resistor: main M2 (R_X = Ro), coupler K2 (R_IF2), C2 (four
-* MIM units behind R_S), precharge switch. Schematic with estimated wire loads.
+* as cint1 without loss: main M2 (R_X = Ro), coupler K2 (R_IF2), C2 (four MIM units), switch
+* schematic with estimated wire loads
 *
 * ports: as cint1
 

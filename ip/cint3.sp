@@ -1,9 +1,9 @@
 * ==================================================================================================
-* cint3.sp: complex integrator, section 3 (lossy, output section)
+* cint3.sp: complex integrator, section 3 (lossy, output)
 * ==================================================================================================
 *   s C3 v3 = G v2 - G v3 - j w_IF C3 v3
-* As cint1 (ip/cint1.sp) with R_X = Ro; the mains are CFOAs whose W drives the output. Schematic with
-* estimated wire loads.
+* as cint1 with R_X = Ro; the mains are CFOAs whose W drives the output
+* schematic with estimated wire loads
 *
 * ports: as cint1, and wI wQ (the outputs, W of the mains)
 

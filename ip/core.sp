@@ -1,12 +1,10 @@
 * ==================================================================================================
-* core.sp: the analog core, the filter with its bias, references and VB buffers
+* core.sp: analog core: filter, bias, references, VB buffers
 * ==================================================================================================
-* VB_I and VB_Q are separate buffers, each on a reference of its own: each path's resistors return about
-* 110 uA peak at 100 mV, and one shared VB, or one reference node under both buffers, puts that ripple
-* into both paths alike, which is an image (a shared reference: 2 to 6 dB between the I and Q outputs'
-* image rejection at ss_hot). The references' noise filters are bypassed while pre, so VB settles
-* within the precharge. Decks .include ip/cint1.sp (or list cint1 with its layout), ip/cint2.sp,
-* ip/cint3.sp, ip/filter.sp and this file; the leaf cells come from the library.
+* VB_I and VB_Q: a buffer and a reference each. One shared VB or reference puts each path's 110 uA of
+* resistor current into both paths alike, which is an image.
+* Decks .include ip/cint1.sp (or list cint1 with its layout), ip/cint2.sp, ip/cint3.sp, ip/filter.sp and
+* this file; the leaf cells come from the library.
 *
 * ports: inI inQ outI outQ (signal) vbi vbq (the path VBs) ibias (10 uA from vdd)
 *        en enb (power-down, from kit cells, no clock) pre preb (precharge)

@@ -1,13 +1,11 @@
 * ==================================================================================================
 * doccii.sp: dual-output CCII (Z+ and Z-), the couplers
 * ==================================================================================================
-* The CCII of ip/ccii.sp (Z+) with a Z- output on the same push and pull gates: i_Z- = -i_Z+. Both
-* couplers of a section are this cell, so that they match; the I-path one injects at its node by Z-,
-* the Q-path one by Z+, and each sends its unused output to its own path's VB.
+* ccii (ip/ccii.sp, lag = 2) with a Z- on the same push and pull gates: i_Z- = -i_Z+.
+* Both couplers of a section are this cell, so that they match: the I one injects by Z-, the Q one by
+* Z+, and each sends its unused output to its own path's VB.
 *
-* Subcircuits
-*   doccii_zn  op on z ...        the Z- output, on the CCII's gate lines
-*   doccii     y x zp zn ...      the cell
+* subcircuits: doccii_zn op on z ... (the Z- output); doccii y x zp zn ... (the cell)
 
 * --------------------------------------------------------------------------------------------------
 * Z-: push copy into an NMOS mirror, pull copy into a PMOS mirror, both wide-swing cascode

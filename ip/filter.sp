@@ -1,11 +1,11 @@
 * ==================================================================================================
-* filter.sp: the six-pole I/Q leapfrog, three complex integrators and the feedback CCIIs
+* filter.sp: six-pole I/Q leapfrog: three sections, feedback CCIIs
 * ==================================================================================================
 *   s C1 v1 = 2G vin - G v1 - G v2 + x1     N1: M1 (2G vin), loss Ro, F2 (-G v2 into X of M1)
 *   s C2 v2 =   G v1 - G v3        + x2     N2: M2 (G v1), F3 (-G v3 into X of M2)
 *   s C3 v3 =   G v2 - G v3        + x3     N3: M3 (G v2), loss Ro; W of M3 drives the output
-* x_k: the coupler's cross term at the node (ip/cint1.sp). Decks .include ip/cint1.sp, ip/cint2.sp and
-* ip/cint3.sp beside it (or list cint1 with its layout); ccii, cfoa and pchsw come from the library.
+* x_k: the coupler's cross term at the node. Decks .include ip/cint1.sp, ip/cint2.sp and ip/cint3.sp
+* beside it (or list cint1 with its layout); ccii, cfoa and pchsw come from the library.
 *
 * ports: inI inQ (Y of M1) outI outQ (W of M3, each into a 2 pF next stage) vbi vbq (path VBs)
 *        pre preb (precharge) en enb (power-down) vbn vbp vcn vcp (bias lines) vdd vss

@@ -1,15 +1,11 @@
-* pchsw: precharge switch of one filter node (godualiffilter)
-*
-* Transmission gate from the node a (an integrator node N_k) to b (its VB line). pre high / preb low
-* closes it and holds the node at VB while the sequencer precharges; pre low / preb high opens it for
-* filtering. Bulks stay on the rails (NMOS substrate at vss, PMOS n-well at vdd) so that the node sees
-* no well capacitance or well leakage.
-*
-* Targets (architecture.md section 4): R_on <= 5 kOhm at ss_cold (VDD 1.08 V, both ends at 0.54 V);
-* off leakage <= 100 pA at ff_hot with +-170 mV across; added capacitance <= 0.1 pF per node.
-* At 0.54 V and ss_cold the NMOS has about 0.1 V of overdrive after body effect and the PMOS almost
-* none (a W = L lv PMOS measures about 190 kOhm there), so the NMOS carries R_on and the PMOS carries
-* the upper half of the swing at the other corners and cancels part of the NMOS channel charge.
+* ==================================================================================================
+* pchsw.sp: precharge switch of one filter node
+* ==================================================================================================
+* transmission gate from node a (N_k) to b (its VB); pre high closes it
+* targets   R_on <= 5 kOhm at ss_cold (ends at 0.54 V); off leakage <= 100 pA at ff_hot, +-170 mV;
+*           added capacitance <= 0.1 pF a node
+* Bulks on the rails: the node sees no well capacitance or well leakage. At ss_cold the PMOS has
+* almost no overdrive at 0.54 V, so the NMOS carries R_on there.
 *
 * ports: a (filter node), b (VB), pre (1 = closed), preb (its complement), vdd, vss
 

@@ -1,27 +1,18 @@
-* seq: wake-up sequencer of godualiffilter, as ngspice sees it
+* ==================================================================================================
+* seq.sp: wake-up sequencer in ngspice: d_cosim with kit cells
+* ==================================================================================================
+* logic     rtl/seq.sv in Icarus through d_cosim (build/seq.vvp, `make rtl`)
+* inputs    kit buffers on clk, rst_n, en; adc_bridge at vdd/2; count pins are static straps
+* outputs   dac_bridge (the logic's own flops), then kit cells drive pre, preb, ready
+* enq/enqb  en through kit cells only, no clock, no logic: bias, VB buffers, 16 CCIIs
+* The bridges and d_cosim are the only ideal parts: they stand for the logic itself. Bridge delays are
+* set here (XSPICE defaults to 1 ns).
+* signoff fills $ROOT in decks and their includes only: decks .include $ROOT/ip/seq.sp.
+* The operating point is solved before Icarus's time-zero events: pre rises about 1.4 ns into the run.
 *
-* The logic is rtl/seq.sv, compiled by `make rtl` to build/seq.vvp and run inside ngspice by the XSPICE
-* d_cosim model through Icarus (ivlng). Around it:
-*  - kit input buffers (sg13g2 standard cells, transistor level) on clk, rst_n and en: the pins see a real
-*    gate load and a real threshold; the count pins are static straps and go to their bridges directly;
-*  - adc_bridge models at vdd/2 turn the buffered levels into logic for d_cosim;
-*  - dac_bridge models at 0 / vdd stand for the logic's own output flops;
-*  - kit cells drive the analog side: pre and preb to six precharge switches (pchsw) and the VB
-*    reference's pre input, and the ready pin;
-*  - enq / enqb: en buffered by kit cells only, with no clock and no logic in the path, for the bias
-*    block's power-down gates, the two VB buffers and the 16 CFOAs.
-* The bridges and d_cosim are the only ideal parts: they stand for the digital logic itself. Every
-* analog-facing net is driven by kit transistors. Bridge delays are set here (XSPICE defaults to 1 ns).
-*
-* ports, in this order: clk rst_n en (inputs), count5 .. count0 (static count, MSB first; 47 = 101111),
-*   pre preb (precharge: pre high = switches closed), ready (output), enq enqb (en, buffered: enq high
-*   = on), vdd vss
-* needs: .param vdd (the corner's supply; signoff sets it) and build/seq.vvp (`make rtl`).
-* signoff substitutes $ROOT in decks and the files that they include, not in [library] cells: decks
-* .include $ROOT/ip/seq.sp.
-* Power-up: the operating point is solved before Icarus runs its time-zero events, so pre starts low and
-* rises about 1.4 ns into the run (reset is then applied); with en low at power-up the filter is off
-* meanwhile.
+* ports: clk rst_n en, count5 .. count0 (MSB first; 47 = 101111), pre preb (pre high = switches
+*        closed), ready, enq enqb (en buffered, enq high = on), vdd vss
+* needs: .param vdd (signoff sets it), build/seq.vvp
 
 .subckt seq clk rst_n en count5 count4 count3 count2 count1 count0 pre preb ready enq enqb vdd vss
 

@@ -1,26 +1,17 @@
-* vbbuf: mid-supply VB buffer of godualiffilter (placed twice, VB_I and VB_Q)
+* ==================================================================================================
+* vbbuf.sp: mid-supply VB buffer (placed twice: VB_I, VB_Q)
+* ==================================================================================================
+* two-stage Miller amplifier in unity feedback, class-AB push-pull output
+* load       about 1 mS of filter resistors a path, 110 uA peak at 2 MHz; 45 pF through switches while pre
+* stage 1    NMOS pair (a PMOS pair has no headroom at 0.54 V in, 1.08 V supply), PMOS mirror, node A
+* output     MP2 from A; MN2 pulls 300 uA - I_MP2 through mirrors at node E (MS1 1/10 of MP2, MS4 30 uA):
+*            a translinear loop would need two stacked |VGS|, about 1.0 V of PMOS at ss_cold
+* Cc         2.2 pF MIM with a nulling resistor, vb to A
+* about 290 uA a buffer at tt
+* en low: tail and MS4 off by the bias lines, A to vdd and E to vss by short-L switches: vb floats.
 *
-* Two-stage Miller amplifier in unity feedback with a class-AB push-pull output, holding VB at ref
-* (VDD/2) against the filter's resistors (about 1 mS per path, 110 uA peak of signal current at 2 MHz)
-* and, while pre is high, the three precharge switches to 45 pF of integrating capacitors.
-*
-* First stage: NMOS pair (a PMOS pair has no headroom at 0.54 V input and 1.08 V supply) with a PMOS
-* mirror load; its output A drives the PMOS output MP2 directly. A translinear class-AB loop would need
-* two stacked |VGS| (about 1.0 V of PMOS at ss_cold), so the class-AB drive of the NMOS output is by
-* current mirrors instead: a 1/10 copy of MP2 (MS1) is subtracted from a fixed 30 uA (MS4) at node E,
-* and the rest, I_E = 30 uA - I_MP2/10, is mirrored x10 into MN2. So MN2 pulls 300 uA - I_MP2: the
-* output pair moves in push-pull, the quiescent current is about 160 uA in each (set by ratios), the
-* sinking side reaches 300 uA (above the 110 uA peak) and the sourcing side is not limited.
-* Miller compensation Cc = 2.2 pF with a nulling resistor from vb to A; in the band the closed-loop
-* output impedance is about |G_A + j w C_A| / (gm1 gm2), G_A and C_A the first stage's output
-* conductance and total capacitance at A (Cc included), gm1 about 0.8 mS, gm2 (both outputs) about
-* 4.5 mS. Supply current about 290 uA a buffer at tt.
-*
-* Loop-break pin: the amplifier is vbbuf_core with a separate feedback input fb (the gate of MA1);
-* vbbuf ties fb to vb. benches/vb_loop.sp opens the loop at fb (Tian's double injection).
-* Power-down (en low): the tail (vbn) and MS4 (vbp) are off through the bias lines; A is pulled to vdd
-* (MP2 and MS1 off) and E to vss (MN2 off) by short-L switches, so vb floats and nothing draws current.
-*
+* subcircuits: vbbuf_core ref fb vb ... (fb: the pair's feedback gate, for benches/vb_loop.sp);
+*              vbbuf ref vb ... (fb tied to vb)
 * ports: ref (VDD/2 from vbref), vb (output), en, enb, vbn, vbp (bias lines), vdd, vss
 
 .subckt vbbuf_core ref fb vb en enb vbn vbp vdd vss

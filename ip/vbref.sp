@@ -1,16 +1,13 @@
-* vbref: mid-supply reference VDD/2 for the two VB buffers (godualiffilter)
+* ==================================================================================================
+* vbref.sp: filtered mid-supply reference VDD/2 for a VB buffer
+* ==================================================================================================
+* divider   rppd 2 x 15 kOhm, about 40 uA at 1.2 V
+* filter    RF about 0.5 MOhm rppd, CF 8.4 pF cap_cmim: about 38 kHz, 3.5 nV/rtHz left at 1 MHz
+* bypass    transmission gate across RF while pre: CF charges in about 65 ns, not 4 us
+* en low    divider opened at both ends, m (and through RF, ref) pulled to vss
+* enb and preb are made here by kit inverters: the block has no enb or preb pin.
 *
-* An rppd divider (2 x 15 kOhm, about 40 uA at 1.2 V) sets VDD/2 at node m; an RC low-pass (RF about
-* 0.5 MOhm rppd, CF 8.4 pF cap_cmim, corner about 38 kHz) removes the divider's and its own thermal
-* noise from the 1-3 MHz band before the buffers: at 1 MHz what is left is sqrt(4kT/RF)/(2 pi f CF),
-* about 3.5 nV/rtHz, against the 10 nV/rtHz of each VB. The filter's time constant (4 us) would spoil
-* the 1 us wake-up, so while pre is high a transmission gate bypasses RF and CF charges from the
-* divider's 7.5 kOhm (about 65 ns); when pre falls, ref is already at m and the filter only holds it.
-* Power-down: with en low a PMOS at the top and an NMOS at the bottom open the divider (no current),
-* and a short-L NMOS pulls m, and through RF ref, to vss, so a wake-up always starts from a known state.
-* enb and preb are made here by kit inverters, since the block has no enb or preb pin.
-*
-* ports: ref (filtered VDD/2, to the buffers' inputs), pre (1 = bypass the filter), en (1 = on), vdd, vss
+* ports: ref (filtered VDD/2, to a buffer's input), pre (1 = bypass the filter), en (1 = on), vdd, vss
 
 .subckt vbref ref pre en vdd vss
 

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==================================================================================================
+# cint1.py: section 1 drawn from the kit's PCells
+# ==================================================================================================
 """cint1: complex integrator section 1 of godualiffilter, drawn from the IHP SG13G2 PCells.
 
     $PYTHON_EXE layout/cint1.py build/layout/cint1.gds

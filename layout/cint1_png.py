@@ -1,3 +1,6 @@
+# ==================================================================================================
+# cint1_png.py: picture of the drawn section 1
+# ==================================================================================================
 # doc/cint1-layout.png: a picture of the drawn section 1, from the GDS that layout/cint1.py writes.
 #
 #   klayout -zz -rd gds=build/layout/cint1.gds -rd png=doc/cint1-layout.png -r layout/cint1_png.py

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# ac.py: AC figures: centre, width, gain, image rejection, 7 MHz
+# ==================================================================================================
 """AC figures of the filter from the wanted and image runs (benches/ac.sp).
 
 The deck writes ac_wanted.txt and ac_image.txt, each with |v(outI)| and |v(outQ)| against frequency (wrdata,

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# crossings_table.py: tables of a crossings campaign for doc/crossings.md
+# ==================================================================================================
 """Tables of a crossings campaign (`make crossings`) for doc/crossings.md.
 
     python3 -m measure.crossings_table build/crossings > table.md

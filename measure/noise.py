@@ -1,3 +1,6 @@
+# ==================================================================================================
+# noise.py: input-referred noise and block shares from .noise
+# ==================================================================================================
 """Input-referred noise of the filter from .noise (benches/noise.sp).
 
 Definition (architecture section 4, corrected for the frequency dependence of the gain): per path,

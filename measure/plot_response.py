@@ -1,3 +1,6 @@
+# ==================================================================================================
+# plot_response.py: plot of the wanted and image responses
+# ==================================================================================================
 """Plot of the wanted and image responses from an AC run of benches/ac.sp (doc/response.png).
 
 Usage: python3 -m measure.plot_response RUN_FOLDER OUT.png

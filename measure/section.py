@@ -1,3 +1,6 @@
+# ==================================================================================================
+# section.py: centre frequency of section 1 alone
+# ==================================================================================================
 """Centre frequency of section 1 alone (benches/section.sp), at its I and its Q node.
 
 Section 1 with its loss and couplers and no leapfrog feedback is a complex one-pole band-pass,

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# thd.py: THD of the outputs from a transient
+# ==================================================================================================
 """THD of the filter's outputs from a transient (benches/thd.sp).
 
 The deck writes thd_out.txt: v(outI) and v(outQ) against time on a uniform grid (ngspice `linearize`). The
@@ -21,8 +24,8 @@ PERIODS = 8
 HARMONICS = range(2, 10)
 
 
-def spectrum(t, v, f0: float = F0, periods: int = PERIODS):
-    """Amplitudes of the harmonics 1..9 over the last whole `periods` of f0 in a uniform record."""
+def uniform_record(t, v) -> tuple:
+    """(v as an array, the time step) of a record on a uniform grid of 16 or more points; else an error."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or len(t) < 16:
@@ -31,6 +34,12 @@ def spectrum(t, v, f0: float = F0, periods: int = PERIODS):
     step = float(np.median(dt))
     if step <= 0 or np.max(np.abs(dt - step)) > 1e-6 * step + 1e-18:
         raise MeasureError("the record is not on a uniform time grid")
+    return v, step
+
+
+def spectrum(t, v, f0: float = F0, periods: int = PERIODS):
+    """Amplitudes of the harmonics 1..9 over the last whole `periods` of f0 in a uniform record."""
+    v, step = uniform_record(t, v)
     n = int(round(periods / f0 / step))
     if abs(n * step * f0 - periods) > 1e-6 * periods:
         raise MeasureError(f"step {step:g} s does not divide {periods} periods of {f0:g} Hz")

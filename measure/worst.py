@@ -1,3 +1,6 @@
+# ==================================================================================================
+# worst.py: the worse of several outputs' figures
+# ==================================================================================================
 """Picking the worse of several outputs' figures, by the kind of limit the figure has."""
 
 from __future__ import annotations

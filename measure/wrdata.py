@@ -1,3 +1,6 @@
+# ==================================================================================================
+# wrdata.py: reader for ngspice wrdata files
+# ==================================================================================================
 """Reader for ngspice `wrdata` files: columns of (x, y) pairs, one pair per vector written."""
 
 from __future__ import annotations

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# sizing.py: sizing of the leapfrog: Ro, R_IF, C, geometry
+# ==================================================================================================
 """Sizing of the godualiffilter leapfrog (architecture section 1).
 
 A doubly terminated third-order Butterworth ladder (g1 = 1, g2 = 2, g3 = 1), simulated by leapfrog with

@@ -1,16 +1,13 @@
-// seq: wake-up sequencer of godualiffilter.
-//
-// While rst_n or en is low, pre = 1 (every integrator node held at its VB through the precharge
-// switches) and ready = 0, at once and without the clock: both are cleared through the flops'
-// asynchronous reset, so a missing clock leaves the filter safely precharged and not ready.
-// When en rises (bias and buffers follow en directly, outside this module), en is synchronised to clk
-// in two flops. From the clock edge on which the synchroniser's output rises, pre stays high for
-// count + 1 clock periods (count = 47 at 32 MHz: 1.5 us); then ready rises on that edge and pre
-// falls with it (pre is ready's complement, taken from the same flop). en falling at any time,
-// mid-sequence too, returns to the safe state at once.
-//
-// count is a static configuration input; it is compared live, with >=, so that a value lowered
-// mid-sequence still ends the count.
+// ================================================================================================
+// seq.sv: wake-up sequencer: precharge for count + 1 clocks, then ready
+// ================================================================================================
+// rst_n or en low   pre = 1, ready = 0 at once, through the flops' asynchronous clear: no clock needed
+// en high           en synchronised in two flops; from the edge on which it rises, pre stays high for
+//                   count + 1 clock periods (count = 47 at 32 MHz: 1.5 us), then ready rises and pre
+//                   falls on the same edge (pre is ready's complement, from one flop)
+// count             static configuration, compared live with >=: a value lowered mid-sequence still ends
+//                   the count
+// Bias and buffers follow en directly, outside this module.
 
 `timescale 1ns / 1ps
 

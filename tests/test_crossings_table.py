@@ -1,3 +1,6 @@
+# ==================================================================================================
+# test_crossings_table.py: the crossings' tables on a written campaign
+# ==================================================================================================
 """The crossings' tables (measure/crossings_table.py) on a campaign folder written for the test."""
 
 import os

@@ -1,3 +1,6 @@
+# ==================================================================================================
+# test_measure.py: measurement code on known answers
+# ==================================================================================================
 """Measurement code against signals with known answers, in both orders where a worst is picked, and on
 missing or garbled input, which must fail."""
 

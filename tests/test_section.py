@@ -1,3 +1,6 @@
+# ==================================================================================================
+# test_section.py: section 1's centre on a known band-pass
+# ==================================================================================================
 """Section 1's centre (measure/section.py) against a complex one-pole band-pass with a known answer, edges
 that must not swap, I and Q in their order, an image-shaped response and missing or garbled files."""
 

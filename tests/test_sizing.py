@@ -1,3 +1,6 @@
+# ==================================================================================================
+# test_sizing.py: sizing: the published design and this one
+# ==================================================================================================
 """Sizing of the leapfrog: the published design and this design's own values."""
 
 import math

@@ -8,7 +8,8 @@ capacitors: grounded resistors R_IF,k cross-couple the I and Q lossy integrators
 Filters Using Current Feedback Operational Amplifiers", section 2; "General synthesis of complex analogue
 filters", section 2). Two VB buffers on references of their own, a bias block with power-down gates, six
 precharge switches and a SystemVerilog wake-up sequencer complete it. Section 1 is drawn and extracted
-(layout/cint1.py, doc/cint1-layout.png).
+(layout/cint1.py, doc/cint1-layout.png). A Verilog-A model agrees with the transistors at every corner.
+The datasheet, with pins, timing, plots and the changes from the 1.5 V original: doc/datasheet.md.
 
 ```
  inI -[M1I]-N1I-[M2I]-N2I-[M3I]-N3I-W-> outI (2 pF)    C_k: N_k to vss;  loss Ro: N1, N3 to VB
@@ -24,7 +25,9 @@ precharge switches and a SystemVerilog wake-up sequencer complete it. Section 1 
 
 Run A: `signoff run signoff/godualiffilter.toml`, 2026-12-23 09:10 (the design as committed; 22 min on 8
 cores): every block from its schematic except section 1, which is the netlist extracted from its layout
-("extracted" below). Run B: `signoff run signoff/cint1.toml` on the same design (section 1 alone, extracted).
+("extracted" below). Run B: `signoff run signoff/cint1.toml` on the same design (section 1 alone,
+extracted). Runs E (model) and F (sequencer) are doc/datasheet.md's: `signoff sim
+signoff/godualiffilter.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold`, and `seq_bench`, `seq_flow`.
 Run C: `signoff sim signoff/godualiffilter.toml noise --corner tt --schematic` (noise shares by block, which
 the flat extracted section does not keep). Run D: `signoff sim signoff/godualiffilter.toml cint --corner
 tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, ff_hot, ss_hot, ff_cold.
@@ -49,13 +52,17 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, f
 | power-down current, 85 C (stretch) | <= 2 uA | 1.15 | **3.54 (ff_hot): missed, pending** | extracted, A |
 | cross terms: gain, phase apart | (plan 0.5 %, 1 deg) | 0.28 %, 0.33 deg | 0.55 % (ff_cold), 0.37 deg (ss_cold) | extracted, D |
 | section 1: DRC, LVS, area | 0 errors, match | | PASS, 61133 um2 | B |
+| model's centre against the transistors | <= 3 % | 0.73 % | 0.75 % (ff_cold) | model, E |
+| in-band two-tone SFDR (stretch) | >= 40 dB | 42.0 | **30.4 (ff_hot): missed, pending; transistors 38.79 (ff_hot), 33.67 (ss_hot)** | model, E |
+| sequencer bench: failures | 0 | 0 of 39,810 checks | | RTL, F |
+| sequencer reset: unknown outputs | 0 | 0 | | RTL, F |
+| sequencer flow: route violations, setup, hold slack | 0, >= 0, >= 0 ns | 0, 22.862, 0.109 | slow and fast, 5 % derate | OpenROAD, F |
 
 Run A printed SIGNOFF FAIL for the mismatch row, which signoff/pending now lists; CI's run of the same
 design (`bash .ci/run` on a clean clone, 1239 s on 8 cores) gave the same figures, SIGNOFF OPEN for the
 filter and SIGNOFF PASS for section 1 (run B printed SIGNOFF PASS too). signoff's own tables call run A's
 figures "on the schematic" because the filter's top has no layout; its section 1 is the extracted netlist
-all the same. Rows not built yet (the Verilog-A model, the sequencer's bench, reset test and flow) are in
-signoff/pending. doc/response.png: `make sim` (the filter at tt, section 1 extracted).
+all the same. doc/response.png: `make sim` (the filter at tt, section 1 extracted).
 
 ## Use
 
@@ -63,12 +70,13 @@ signoff/pending. doc/response.png: `make sim` (the filter at tt, section 1 extra
     make test    # set-up, then pytest and `signoff run` on each configuration in signoff/
 
 Both install the Python packages they need (requirements.txt) and build what the runs use from source: the
-sequencer for d_cosim (`make rtl`) and section 1's GDS (`make layout`, never committed). The project needs
-these tools on the machine: `signoff` (the sign-off command), ngspice 45 with XSPICE d_cosim and OSDI,
-Icarus Verilog, the klayout Python module, and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with
-one verdict line, and **only SIGNOFF PASS is signed off**: SIGNOFF OPEN means every failing item stands in
-signoff/pending with its reason, and SIGNOFF FAIL (an error exit) means something failed that is not listed
-there.
+sequencer for d_cosim (`make rtl`), the model's OSDI file (`make model`) and section 1's GDS (`make layout`,
+never committed). The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
+with XSPICE d_cosim and OSDI, Icarus Verilog, OpenVAF (the model), Yosys and OpenROAD with
+OpenROAD-flow-scripts in $FLOW_HOME (the sequencer's flow; default /opt/orfs/flow), the klayout Python
+module, and the IHP SG13G2 kit under $PDK_ROOT. `signoff run` ends with one verdict line, and **only SIGNOFF
+PASS is signed off**: SIGNOFF OPEN means every failing item stands in signoff/pending with its reason, and
+SIGNOFF FAIL (an error exit) means something failed that is not listed there.
 
 While designing, one bench at one corner: `signoff sim signoff/godualiffilter.toml BENCH --corner tt`.
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
@@ -87,10 +95,12 @@ ranges (doc/crossings.md).
 | benches/ | plain ngspice decks, one per row, block characterisation (cint, ccii_char, bias_char, pchsw), the section bench, and bench.inc, the one include they share |
 | measure/ | measurement code of the benches (band edges, FFT, noise referral, worst of two outputs) |
 | model/sizing.py | Ro, R_IF,k, C_k, R_in, rppd and MIM geometry, trims, peak X currents |
+| model/godualiffilter.va, model/fit_model.py, model/fit.py | the Verilog-A model; its command bench (fit from block runs, model against the transistors) |
+| tests/seq/, flow/ | the sequencer's self-checking bench, reference model and reset test; its OpenROAD flow (`make seqtest`, `make flow`) |
 | signoff/ | the configurations (godualiffilter: the filter; cint1: the drawn section), the locked limits (copies of the lock) and the pending list |
 | crossings/ | the crossings' configuration, outside CI |
 | tests/ | pytest of the measurement and sizing code; tests/faults, the planted faults |
-| doc/ | design notes, review table (design_review.rst), crossings, response plot, layout picture |
+| doc/ | datasheet (datasheet.md and its plots, `make datasheet-plots`), design notes, review table (design_review.rst), crossings, response plot, layout picture |
 
 ## Definitions
 - Input-referred noise, per path: sqrt of the integral from 1 to 3 MHz of 2 S_out(f)^2 / |H_w(f)|^2, where

@@ -284,3 +284,31 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   integrator's gain), with the translinear stacks scaled alike and the loop, THD, the lag balance and
   section 1's drawing checked again. Not done in this revision; the row stands in signoff/pending with
   26.45 dB.
+
+## Model (model/godualiffilter.va, model/fit_model.py; bench model)
+- **The bench took 2 min 37 s at tt.** Cause: each of the characterisation deck's 16 analyses solved its
+  own operating point by gmin stepping, about 7 s each. Fix: one deck solves the operating point once and
+  the characterisation deck starts from it through .nodeset on every node that no source holds (0.25 s an
+  AC analysis); the DC sweeps for the cubic terms run outward from VB in two halves, so that they start
+  near the nodesets (12 s each before).
+- **Centre error 1.31 % at ff_hot.** Cause: the W buffer on 2 pF lags 5 to 18 degrees over the band and
+  loses 4 % of its gain, which the zero form g (1 - s t) cannot follow (5 % fit residual). Fix: a one-pole
+  lag for W: ff_hot 0.44 %; tt rose from 0.36 to 0.73 %, since the earlier form had partly offset the error
+  of fitting on ideal VB sources (with ideal VB the transistors' tt centre is 1.8956 MHz, not 1.9034).
+- **A fitted excess-phase time came out negative.** Cause: the mains lead at every corner. Fix: the model's
+  transconductance g (1 - s t) takes t of either sign.
+- **The two-tone transient stopped with 'timestep too small' on its first step at ss_hot.** Cause: abstol
+  1e-14 and vntol 1e-8 on the model's internal nodes. Fix: reltol 1e-6 with gear integration; SFDR moved
+  by less than 0.1 dB at the other corners.
+- **In-band SFDR from the model 30.4 dB at ff_hot and 34.6 at ss_hot (stretch row 40).** The transistors miss
+  too: a two-tone on the analog core (drive of the model, section 1 extracted; a one-off deck outside the
+  benches) gave 39.46 / 38.79 dB (I / Q) at ff_hot, 33.73 / 33.67 at ss_hot, 44.60 / 44.08 at tt. The model is
+  off in both directions. Causes, from held-node two-tones at 2 MHz: (1) each CCII's cubic is c3/c1 of a DC fit
+  over +-150 mV, while the nodes swing 90 to 125 mV a tone (up to 250 mV peak): coupler K2I 0.58 /V^2 at 125 mV
+  a tone against 1.18 fitted at ff_hot, 0.54 against 0.31 at ss_hot; (2) the W buffer on 2 pF makes -46 dBc
+  (ff_hot) and -41.7 dBc (ss_hot) of IM3 at about -105 degrees to the fundamental, where its DC sweep gives -78
+  dBc, and in the filter it partly cancels the IM3 at N3; (3) M2's X stage carrying F3's current gave 4 dB less
+  IM3 into N2 than the two drives apart. Hand-set effective cubics with a dynamic W term gave 36.7 (ff_hot) and
+  32.5 dB (ss_hot). Fix (model): cubics from a held-node two-tone at the working swing, a two-tone W term, the
+  cubic on the summed X current; not built. Fix (circuit): the W stage's and couplers' distortion at the hot
+  corners; not done. Listed in signoff/pending (sfdr_inband_model).

@@ -1,0 +1,324 @@
+# godualiffilter: I/Q complex band-pass channel filter, 2 MHz IF, IHP SG13G2, 1.2 V
+
+Every figure here names the run that made it and whether it comes from the schematic, the extracted
+section 1 or the Verilog-A model. The runs:
+
+| run | command | date (2026-12-23) | netlist |
+|---|---|---|---|
+| A | `signoff run signoff/godualiffilter.toml` (22 min on 8 cores) | 09:10 | every block from its schematic, section 1 extracted from its layout |
+| B | `signoff run signoff/cint1.toml` | 09:10 | section 1 alone, extracted |
+| C | `signoff sim signoff/godualiffilter.toml noise --corner tt --schematic` | | all schematic (noise shares by block) |
+| D | `signoff sim signoff/godualiffilter.toml cint --corner tt,ss_cold,ff_hot,ss_hot,ff_cold` | | section 1 extracted |
+| E | `signoff sim signoff/godualiffilter.toml model --corner C --samples 0`, each corner | 16:49 | model against transistors (section 1 extracted) |
+| F | `signoff sim signoff/godualiffilter.toml seq_bench` and `seq_flow` | 16:42 | RTL (Icarus) and the stock OpenROAD flow |
+| G | `signoff sim signoff/godualiffilter.toml ac --corner C --samples 0` (five corners), `thd --corner ss_hot`, `wake --corner tt`; plots by `make datasheet-plots` | 16:10 to 16:35 | section 1 extracted |
+
+Run A's figures are those of the design as committed; a sign-off run of CI on a clean clone gives the same
+(README). "Schematic" means junction areas on every device and estimated wire loads on the upper levels.
+
+## 1. Description
+
+godualiffilter is the channel filter of the low-IF receiver of a duty-cycled 2.4 GHz ZigBee radio: a
+sixth-order I/Q complex band-pass centred at 2 MHz, 2 MHz wide, rejecting the image (-2 MHz) by at least
+28 dB, and ready within 4 us of enable. A third-order Butterworth low-pass prototype (0.95 MHz) is
+shifted by s -> s - j w_IF (w_IF = 2 pi 1.92 MHz) and simulated as a leapfrog of current conveyors with
+grounded rppd resistors and grounded cap_cmim capacitors ("Low-Voltage Complex Filters Using Current
+Feedback Operational Amplifiers", section 2; "General synthesis of complex analogue filters", section 2).
+Grounded resistors R_IF,k cross-couple the I and Q lossy integrators. The IP holds the filter, two VB
+buffers on references of their own, a bias block with power-down, six precharge switches and a
+SystemVerilog wake-up sequencer; section 1 is drawn and extracted.
+
+```
+ inI -[M1I]-N1I-[M2I]-N2I-[M3I]-N3I-W-> outI (2 pF)    C_k: N_k to vss;  loss Ro: N1, N3 to VB
+        ^X        ^X                                   X of M1 <- F2 (reads N2),  X of M2 <- F3 (reads N3)
+ inQ -[M1Q]-N1Q-[M2Q]-N2Q-[M3Q]-N3Q-W-> outQ           N_kI <- Z- of K_kI (reads N_kQ)
+                                                       N_kQ <- Z+ of K_kQ (reads N_kI)
+ mains, F: ccii; couplers K: doccii (Z+ and Z-, the unused output to its own path's VB); M3: cfoa (ccii + W)
+ vbref -> vbbuf VB_I,  vbref -> vbbuf VB_Q (filtered VDD/2, bypassed while pre)
+ bias (10 uA, en) -> vbn vbp vcn vcp ;  seq (clk, rst_n, en, count) -> pre, ready ; pchsw: N_k to its VB while pre
+```
+
+Per path, with G = 1/Ro, Ro = 15 kOhm, and x_k the coupler's cross term at node N_k
+(x_k = -v_kQ / R_IF,k in the I path, +v_kI / R_IF,k in the Q path):
+
+    s C1 v1 = 2G vin - G v1 - G v2 + x1
+    s C2 v2 =   G v1 - G v3        + x2
+    s C3 v3 =   G v2 - G v3        + x3
+
+so that (s - j w_IF) C_k v_k replaces s C_k v_k for the complex signal v = vI + j vQ. A positive-frequency
+input (Q lagging I by 90 degrees) is the wanted band. Values (model/sizing.py): C1 = C3 = 11.17 pF and
+C2 = 22.34 pF as node totals, trimmed by 0.946 for the CCIIs as built; R_IF1 = R_IF3 = 7.42 kOhm and
+R_IF2 = 3.71 kOhm, trimmed by 1.05; R_in = Ro/2.
+
+## 2. Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal (1.08 to 1.32 V) |
+| inI, inQ | analog in | I and Q inputs, at VB (VDD/2) in DC; 100 mV peak per path for the THD row; from 1 kOhm sources |
+| outI, outQ | analog out | I and Q outputs (W of M3I, M3Q), each into a 2 pF next stage |
+| vbi, vbq | analog out | VB_I and VB_Q, the paths' mid-supply references (the input stage may sit on them) |
+| ibias | current in | 10 uA from vdd; the radio's reference, which follows en |
+| en | digital in | 1: on. Bias, VB buffers and CCIIs follow it through kit cells with no clock |
+| clk | digital in | 32 MHz bench clock for the wake-up count |
+| rst_n | digital in | asynchronous reset, low active: pre = 1, ready = 0 at once |
+| count5..count0 | digital in | static precharge length: pre lasts count + 1 clock periods (47: 1.5 us) |
+| ready | digital out | 1 when the precharge has ended and the filter is released |
+
+## 3. Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply VDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -20 | 27 | 85 | C |
+| bias current into ibias | | 10 | | uA |
+| clock | | 32 | | MHz |
+| source impedance per input | | 1 | | kOhm |
+| load per output | | 2 | | pF |
+| input amplitude per path | | | 100 | mV peak |
+
+The five corners of every row: tt (tt, 1.2 V, 27 C); ss_cold (ss, 1.08 V, -20 C, R and C wcs: least
+headroom); ff_hot (ff, 1.32 V, 85 C, bcs: most leakage); ss_hot (ss, 1.08 V, 85 C, wcs: highest R*C);
+ff_cold (ff, 1.32 V, -20 C, bcs: lowest R*C). rppd's resistance rises with temperature (TC1 +170
+ppm/K), so R*C is highest at ss_hot and lowest at ff_cold.
+
+## 4. Results
+
+Section 1 extracted, all else schematic (run A), unless the row says otherwise.
+
+| row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | run |
+|---|---|---|---|---|---|---|---|
+| centre frequency (MHz) | 1.5 to 2.5 | 1.903 | 1.557 | 2.371 | 1.564 | 2.353 | G (A: the same) |
+| image rejection, worse output (dB) | >= 28 | 37.07 | 38.11 | 35.29 | 39.43 | 34.12 | G (A: the same) |
+| attenuation at 7 MHz (dB) | >= 30 | 42.7 | 47.6 | 37.8 | 49.8 | 34.5 | G |
+| THD, 100 mV per path (dBc) | <= -40 | -45.22 | -43.0 | | -42.15 | -46.85 | A |
+| wake-up time (us) | <= 4 | 0.373 | | | 0.495 | | A |
+| passband gain (dB) | -3 to 3 | 1.02 | 0.64 | 2.62 | 1.34 | 0.93 | G |
+| -3 dB width (MHz) | 1.8 to 2.2 at tt | 1.930 | (1.565) | (2.272) | (1.575) | (2.379) | G; held at tt only |
+| input noise, 1 to 3 MHz (uVrms) | <= 250 | 215.0 | | | | | A |
+| supply current (mA) | <= 3.5 | 2.212 | | | | | A |
+| VB buffer phase margin (deg) | >= 60 | 71.4 | | | | 65.0 | A, schematic |
+| CCII/CFOA loop phase margin (deg) | >= 45 | 62.6 | | | | 56.9 | A, schematic |
+| power-down current at 85 C (uA, stretch) | <= 2 | 1.15 | | **3.54** | | | A |
+| model centre error (%) | <= 3 | 0.73 | 0.71 | 0.44 | 0.74 | 0.75 | E, model |
+| in-band SFDR (dB, stretch) | >= 40 | 42.0 | 40.9 | **30.4** | **34.6** | 41.8 | E, model |
+
+Blank cells: the row holds there and the figure is not the worst; run A's report (build/signoff/
+godualiffilter/report.json of a `signoff run`) has every corner. The I and Q outputs' image rejection
+agree within 0.07 (tt) to 1.96 dB (ss_hot) (run A).
+
+Mismatch (twelve fixed seeds at each corner, run A): image rejection 27.96 dB at tt and **26.45 dB at
+ss_cold** on sample 10, against 28 dB: missed, pending (section 10). Its cause is the CCIIs' X and Z copy
+mismatch (doc/design-notes.md).
+
+Section 1 alone (run B): centre of its I and Q nodes 1.567 (ss_hot) to 2.376 MHz (ff_cold), 1.916 at tt;
+DRC 0, LVS match.
+
+The response at the five corners (run G), the image run drawn at negative frequency:
+
+![response at five corners](datasheet-response.png)
+
+Run G: the wanted band sits between -3 dB edges about 1.0 and 2.9 MHz at tt; the image (left) stays
+34 dB or more under the wanted gain at -2 MHz at every corner (34.12 dB at ff_cold, the R*C-fast corner);
+ff_hot peaks 2.62 dB at the upper band edge. Widths away from tt follow R*C (1.565 to 2.379 MHz); the
+width row is held at tt, where the trims set it.
+
+## 5. Wake-up sequence and timing
+
+1. en rises: bias, references and VB buffers start at once, through kit cells, with no clock. The
+   references' noise filters are bypassed while pre is high.
+2. en is synchronised to clk in two flops. From the edge on which the synchroniser's output rises, pre
+   holds every integrating node at its VB for count + 1 clock periods (count = 47: 1.5 us at 32 MHz).
+3. ready rises and pre falls on the same clock edge: the switches open and the filter runs.
+4. en or rst_n low, at any time and with or without a clock: pre = 1 and ready = 0 at once.
+
+At tt (run G, bench wake): VB within 1 mV 0.510 us after en; the outputs within 10 mV of their final
+value 0.373 us after en (they are held at VB by the switches, so they settle with VB); ready at 1.559 us
+(count 47); the switches' opening kicks VB by 4.45 mV, and the outputs stay inside the 10 mV band. At
+the five corners (run A) the outputs settle in 0.30 to 0.495 us (ss_hot), against 4 us.
+
+![wake-up at tt](datasheet-wake.png)
+
+The sequencer as logic (run F): a self-checking bench around a reference model (tests/seq) gives 0 failures
+over 39,810 checks (every count 0 to 63 with the exact edge of ready; en dropped and rst_n asserted
+mid-sequence; en toggled on consecutive clocks; the clock stopped low and high while en is high; en or rst_n
+dropped after ready with the clock stopped; count changed mid-sequence; 4,000 random actions from a fixed
+seed); the reset test 0 unknown outputs over 2,196 samples (twelve power-up copies: en at 0, 1, x or z, the
+clock running, stopped low or stopped high); the kit's stock OpenROAD flow (flow/, sg13g2 cells, 32 MHz,
+slow and fast corners with a 5 % derate) routes with 0 violations (route DRC and antenna nets), worst setup
+slack 22.862 ns and worst hold slack 0.109 ns over both corners (slow: setup 22.86, hold 0.61 ns; fast:
+setup 24.00, hold 0.11 ns, from an OpenROAD timing run on the routed design).
+
+## 6. Power-down
+
+With en low the bias reference path opens, every bias line goes to its off rail through short-L switches,
+the VB buffers' internal nodes are pulled off, the references' dividers open, and the sequencer holds pre
+high and ready low. Supply current at 85 C (bench pd, run A, the reference's open mirror counted): 1.15 uA
+at tt; 3.54 uA at ff_hot against the 2 uA stretch row (missed: leakage of the CCIIs and switches).
+
+## 7. Noise and linearity
+
+Input-referred noise per path, 1 to 3 MHz: sqrt of the integral of 2 S_out(f)^2 / |H_w(f)|^2, S_out the
+output density from .noise and H_w the wanted gain at each frequency: 215.0 uVrms at tt (run A; limit 250).
+Shares (run C, schematic): CCIIs 202, resistors 49, VB buffers 50 uVrms. It is an estimate from .noise of a
+continuous-time circuit: the clocked sequencer is static in that run.
+
+THD for a 100 mV peak 2 MHz quadrature tone per path (8 whole periods after 6 us of settling): -45.22 dBc
+at tt, -42.15 dBc at ss_hot, the worst corner (run A).
+
+At ss_hot (run G, bench thd, 114 mV output): outI -44.65 dBc (H2 -44.8, H3 -59.0, H5 -81.1 dBc), outQ
+-42.15 dBc (H2 -42.2, H3 -61.2): the second harmonic dominates; the third stays 15 dB under it.
+
+![THD spectrum at ss_hot](datasheet-thd.png)
+
+In-band two-tone SFDR from the model (run E), two 100 mV tones at 1.9 and 2.1 MHz (the largest
+third-order product against a tone): 42.0 dB at tt, 40.9 to 41.8 dB at ss_cold and ff_cold, 30.4 dB at
+ff_hot and 34.6 dB at ss_hot, under the 40 dB stretch row (pending). The transistors miss it too at the hot
+corners: the same two tones on the analog core (section 1 extracted, a one-off deck outside the benches,
+2026-12-23 17:00) gave 44.08 dB at tt, 38.79 at ff_hot and 33.67 at ss_hot (worse output). The model's
+cubic terms come from DC sweeps over +-150 mV and miss the W buffer's dynamic IM3, so the model reads 8 dB
+low at ff_hot and 0.9 dB high at ss_hot (doc/design-notes.md).
+
+## 8. Layout of section 1
+
+Section 1 (both paths: mains, couplers, R_X, R_IF1, loss Ro, C1, switches) is drawn from the kit's PCells
+by layout/cint1.py: 329.29 x 185.65 um, 61133 um2 (run B, DRC 0, LVS match). The four CCIIs sit in one
+column sharing a centroid by pairs; the MIM and rppd units are interleaved I/Q. Its extracted netlist
+(capacitance) is what every filter bench simulates. Not judged by signoff: the kit's antenna deck flags
+the 20 power-down gates on en and enb (Ant.b); a diode on each line where the level above drives them is
+not drawn yet.
+
+![section 1](cint1-layout.png)
+
+## 9. Changes from the 1.5 V, 0.35 um original
+
+The original ("Low-Voltage Complex Filters Using Current Feedback Operational Amplifiers", sections 3 and
+Table 2) ran from 1.5 V with VB = 1 V on a 0.35 um process: centre and width 1.9 MHz, image rejection
+40 dB, 5.6 mW, in-band SFDR 44 dB, post-layout at nominal conditions. This design:
+
+| what | original | here | why |
+|---|---|---|---|
+| supply, VB | 1.5 V, VB 1 V | 1.2 V (1.08 to 1.32), VB = VDD/2 | the radio's supply; nodes swing +-170 mV about VB at the band edges, so VB sits mid-rail |
+| devices | 0.35 um, 10/1 and 74/1 um | sg13_lv, unit fingers 2u/1u NMOS and 6u/1u PMOS at 5 uA | a 1.2 V kit; the model depends on finger width, so every source repeats the unit finger |
+| active element | one CFOA type for all | CCII (mains, feedback), dual-output CCII (couplers), CFOA only for the two output mains | W buffers were unused on fourteen of sixteen; the couplers inject at the node by Z- (I) or Z+ (Q) so that both cross terms pass the same path |
+| X-Y buffer | simple follower | NMOS pair in weak inversion, folded cascode, class-AB X stage, Miller MIMs | headroom at 1.08 V (a PMOS pair cannot reach VB) and r_X: THD grows about as r_X^1.75 |
+| integrator lead | none | a series lead resistor R_S was tried and dropped: the mains' residual lag is -2.8 to +0.5 degrees | the CCIIs' lag is now small and alike in both paths |
+| trims | none | node totals x0.946, R_IF x1.05 | the CCIIs' transconductance and lag as built move w_c and w_IF |
+| centre | 1.9 MHz | w_IF = 2 pi 1.92 MHz, prototype 0.95 MHz | centres the kit's R*C spread (x0.804 to x1.224 over corners and temperature) inside 1.5 to 2.5 MHz |
+| VB | one source | two buffers, VB_I and VB_Q, each on a reference of its own | each path returns 110 uA peak; a shared VB puts that ripple into both paths alike, which is an image |
+| corners | nominal | five corners, twelve mismatch seeds, crossings outside CI | the row must hold everywhere |
+| wake-up | not addressed | precharge switches and a sequencer, ready within 4 us | duty-cycled receiver |
+
+## 10. Rows still pending
+
+signoff/pending lists every item not met, each printed by CI. Of the specification:
+
+- image_rejection_mismatch: 26.45 dB at ss_cold, sample 10 (limit 28). Cause: the CCIIs' X and Z copy
+  mismatch. X and Z stages of four times the area gave +3.0 to +4.2 dB on the schematic's worst samples;
+  not built (it needs the class-AB stacks scaled and the loop, THD, lag balance and layout checked again).
+- powerdown_current (stretch) at ff_hot, 85 C: 3.54 uA against 2.
+- passband gain at two crossings outside the locked corners (ff_hot at 1.08 V: 3.28 dB; ss with bcs
+  passives at 85 C: 3.47 dB; limit 3; doc/crossings.md).
+- section 1's antennas (Ant.b on en and enb), not judged by signoff.
+- plan budgets inside the limits: THD -45.2 dBc at tt against -50; noise 215 against 210 uVrms;
+  mismatch 30 dB target on the extracted section; cross terms 0.55 % against 0.5 %; VB Z_out 25.6 ohm and
+  noise 12.2 nV/rtHz at ss_hot against 20 and 10; CCII r_X, Z noise and Z output resistance.
+
+## 11. Blocks
+
+**CCII (ip/ccii.sp).** i_Z = (vY - VB)/R_X, R_X an rppd outside the cell. The Y-X buffer is an NMOS pair in
+weak inversion folded into PMOS cascodes; a floating class-AB control (Monticelli) drives the push and
+pull gates of the X stage, and Z is a copy of the X stage. The error amplifier and the Miller MIMs (183
+fF) are the same for every k, so the loop's crossover gm1/Cc stays put; k sets np = ceil(k) push and pull
+fingers at 5 uA idle, about 10 uA of peak X current per unit of k. The Z copy carries lag capacitors (lag
+fingers per push finger) so that the couplers' Z+ (lag = 2) lags like their two-stage Z- mirrors.
+
+**Dual-output CCII (ip/doccii.sp).** The CCII with a Z- on the same push and pull gates. Both couplers of a
+section are this cell, so that they match: the I one injects by Z-, the Q one by Z+, each sending its
+unused output to its own path's VB, so that VB ripple stays symmetric under I -> Q, Q -> -I.
+
+**CFOA (ip/cfoa.sp).** The CCII and W, a single-stage folded-cascode buffer in unity feedback whose output
+node is the dominant pole; used for M3I and M3Q, which drive the 2 pF next stages.
+
+**Bias (ip/bias.sp).** Four lines (vbn, vbp for the 5 uA NMOS and PMOS units; vcn, vcp for their
+cascodes at 0.16 to 0.19 V of |VDS|) from three branches in a chain, none self-biased (no start-up
+circuit): R, 10 uA from ibias through a resistor-biased wide-swing cascode diode; P and N, 80 uA each, on
+which the lines sit, so that they are low-impedance at 2 MHz (about 0.4 kOhm for vbn and vbp, 2.8 kOhm for
+vcn and vcp): the CCIIs' cascode drains swing with the nodes and push current into the lines, and line
+ripple reaches both paths alike, which is an image (22 kOhm on vcn gave 2.3 dB between the outputs'
+image rejection at ss_hot). With en low the reference path opens and the lines go to their off rails.
+
+**VB reference (ip/vbref.sp).** An rppd divider (2 x 15 kOhm, about 40 uA) and an RC low-pass (0.5 MOhm,
+8.4 pF, about 38 kHz) that leaves about 3.5 nV/rtHz at 1 MHz. Its 4 us time constant would spoil the
+wake-up, so a transmission gate bypasses the resistor while pre is high (about 65 ns from the divider's
+7.5 kOhm). With en low the divider opens and the node is pulled to vss, so a wake-up starts from a known
+state.
+
+**VB buffer (ip/vbbuf.sp).** A two-stage Miller amplifier in unity feedback. NMOS input pair (a PMOS pair has
+no headroom at 0.54 V and 1.08 V); its output A drives the PMOS output directly, and the NMOS output is
+driven by mirrors: a 1/10 copy of the PMOS output current is subtracted from a fixed 30 uA and the rest
+mirrored x10, so the NMOS pulls 300 uA - I_P (a translinear class-AB loop would need two stacked |VGS|,
+about 1.0 V of PMOS at ss_cold). Quiescent about 160 uA in each output device; 2.2 pF Miller MIM with a
+nulling resistor; in the band Z_out is about |G_A + j w C_A| / (gm1 gm2). About 290 uA a buffer at tt.
+
+**Precharge switch (ip/pchsw.sp).** A transmission gate, 5u/1u each side: about 2.5 kOhm at ss_cold (the
+NMOS carries it: the PMOS has almost no overdrive at 0.54 V there), 35 pA of off leakage at ff_hot, under
+10 fF added. L = 1 um is past the short-channel threshold rise at a fifth of the gate area of L = 4 um.
+
+**Sequencer (rtl/seq.sv, ip/seq.sp).** Described in section 5. In ngspice it runs in Icarus through
+XSPICE d_cosim; kit buffers take clk, rst_n and en; kit cells drive pre, preb (one stage shorter, so the
+switches' PMOS and NMOS edges stay within a gate delay), ready, and enq/enqb for the analog blocks. The
+bridges and d_cosim are the only ideal parts: they stand for the logic itself.
+
+**Model (model/godualiffilter.va).** The six-pole leapfrog in its equations, continuous time only (OpenVAF).
+Per path and section the node N_k obeys (gn_k + s cn_k) v_k = m_k - f_{k+1} + x_k: each CCII (main M_k,
+coupler K_k, feedback F_k) a transconductance g (1 - s t) on u + a u^3, with t of either sign (the mains
+lead at every corner); the output W a one-pole lag with its own cubic; a white input-referred noise
+density (215 uVrms over 1 to 3 MHz at tt, 152 nV/rtHz). model/fit_model.py fits every parameter at the
+corner from block simulations: the three sections (section 1 extracted) and F2, F3, each node held at VB,
+at eight frequencies from 0.8 to 3.2 MHz, and DC sweeps of +-150 mV for the cubics. The fit uses ideal VB
+sources: the VB buffers' output impedance is not in the model (about 0.4 % of the tt centre error). The
+model agrees with the transistors on the centre frequency within 0.44 to 0.75 % at the five corners (run E,
+limit 3 %, target 1.5 %); its image rejection reads 33.7 to 40.3 dB against the transistors' 34.1 to 39.4.
+
+## 12. Benches
+
+All benches drive I and Q from 1 kOhm sources at VDD/2 (5 ns edges on steps), load each output with 2 pF,
+take the 10 uA reference from vdd through a kit PMOS mirror that follows en, and make en, enb, pre and
+preb with kit cells (benches/bench.inc). Where the analog core is the device, its references are checked
+at the operating point (within 20 mV of VDD/2).
+
+- **ac**: Q at -90 degrees (wanted) and at +90 (image); centre = mean of the half-power edges (3.0103
+  dB), image rejection = wanted gain at +2 MHz less the image run's gain there, the worse output judged.
+- **thd**: precharge for the operating point, released at 20 ns, 6 us of settling (about 17 time
+  constants of the slowest pole), then the FFT over exactly 8 periods on a 1 ns grid.
+- **noise**: .noise at each output (the sources' 1 kOhm included, a conservative choice) and an AC run
+  for H_w on the same grid; the referral of section 7.
+- **wake**: the top level with its sequencer; rst_n at 50 ns, en at 200 ns, count 47, inputs at VB
+  through 1 kOhm; settle = last crossing of the 10 mV band about the final value (the run's last 0.5 us),
+  worse output; VB settling to 1 mV; ready.
+- **idd, pd**: the top level; supply current averaged over 2.7 to 3.2 us after en (ready at about 1.8
+  us), and over the last 1 us of 2 us with en low at 85 C.
+- **vb_loop**: five buffers on one reference: the loop broken at the feedback gate by Tian's double
+  injection with the running load, with the precharge load through 1 kOhm, 5 kOhm and the kit switch;
+  Z_out and noise at 2 MHz; a wake-up transient for VB settling and the release step; VB's distortion
+  with the load ends swinging 100 mV; the formula checked on a loop of known return ratio (3.33 and a
+  pole).
+- **cfoa_loop**: each CCII's X-Y loop broken at its feedback gate (Middlebrook's double injection, as Tian
+  et al.: T = (Tv Ti - 1) / (Tv + Ti + 2)) at every distinct X load (the mains with the feedback CCII's Z
+  on their X, the feedback CCIIs into a main's X, the couplers into the nodes) and the W loop on 2 pF,
+  each at VB and at both ends of the swing of the node its Y reads (N1 158.4 mV, N2 115.5, N3 100.0 for
+  100 mV in). A check circuit of known return ratio stops the run if T is off by 0.01 dB or 0.1 degree.
+  A loop read at -22 degrees there, closed and kicked in a transient, rang at 138 MHz, where the bench put
+  its -180 degrees (139 MHz).
+- **cint**: each section alone, nodes held at VB by sources that carry the drive: the mains' and cross
+  terms' transconductance at 2 MHz, their excess phase and the I/Q differences.
+- **section**: section 1 alone, a complex one-pole band-pass, |v1/vin| = 2 / |1 + j (w - w_IF) Ro C1|,
+  loaded as the filter loads it; the centre of its I and Q nodes (cint1's row).
+- **ccii_char, bias_char, pchsw**: block figures (CCII gain, phase, r_X, Z noise and output resistance;
+  bias lines and unit currents under the full gate load; switch on-resistance, leakage, capacitance).
+- **model**: one command (model/fit_model.py) per corner: characterisation decks on the
+blocks, the fit, the model's AC with the ac bench's drive, the whole core on transistors in the same
+command (nothing shared or cached), and the model's two tones; it prints centre_error_pct (the worse
+output) and sfdr_db, and every fitted parameter as information. About 40 to 55 s a corner.
+- **seq_bench, seq_flow**: section 5.
