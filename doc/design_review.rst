@@ -255,12 +255,14 @@ Round 5: the model, the sequencer as logic and the last planted faults
      - a slip in the leapfrog's wiring that no block bench sees: F2I reading N2Q in place of N2I
      - none needed in the design: the model bench compares the model, fitted from the blocks, with the
        whole filter on transistors
-     - [[fault]] filter_feedback_crossed (row model_centre_error): 15.85 % at tt on a copy with the patch applied (``signoff sim ... model --corner tt``), the transistors' centre moved to 2.245 MHz and the model's kept at 1.890
+     - [[fault]] filter_feedback_crossed (row model_centre_error): 13.1 to 20.4 % at the five corners
+       (CI's ``signoff run``, 2026-12-23 17:30); on a patched copy at tt (``signoff sim ... model``) the
+       transistors' centre moved to 2.245 MHz and the model's stayed at 1.890
    * - 2 S
      - the sequencer's end-of-count compare written with > for >=: ready one period late, and never with
        count 63
      - none needed in the design: the bench checks the exact edge of ready for every count
-     - [[fault]] seq_count_off_by_one (row sequencer_bench): 567 failures on a copy (tests/seq/run.sh)
+     - [[fault]] seq_count_off_by_one (row sequencer_bench): 567 failures (CI's ``signoff run``)
    * - 3 M
      - an unknown on pre or ready after reset would leave the switches undefined
      - asynchronous clear from rst_n and en on every flop

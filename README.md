@@ -58,11 +58,16 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, f
 | sequencer reset: unknown outputs | 0 | 0 | | RTL, F |
 | sequencer flow: route violations, setup, hold slack | 0, >= 0, >= 0 ns | 0, 22.862, 0.109 | slow and fast, 5 % derate | OpenROAD, F |
 
-Run A printed SIGNOFF FAIL for the mismatch row, which signoff/pending now lists; CI's run of the same
-design (`bash .ci/run` on a clean clone, 1239 s on 8 cores) gave the same figures, SIGNOFF OPEN for the
-filter and SIGNOFF PASS for section 1 (run B printed SIGNOFF PASS too). signoff's own tables call run A's
-figures "on the schematic" because the filter's top has no layout; its section 1 is the extracted netlist
-all the same. doc/response.png: `make sim` (the filter at tt, section 1 extracted).
+Run A printed SIGNOFF FAIL for the mismatch row, which signoff/pending now lists. CI's run of the design as
+committed (`bash .ci/run` on a clean clone, 2026-12-23 17:30, 1550 s on 8 cores, with the model bench, the
+sequencer's bench and flow, and the four planted faults) gave the same figures for every row above that run
+A holds, and runs E's and F's figures for the model and the sequencer; SIGNOFF OPEN for the filter (only the
+mismatch row open, with the two stretch rows printed as missed) and SIGNOFF PASS for section 1. Its faults:
+vb_nulling_resistor caught by vb_phase_margin (46.3 degrees at ff_cold), filter_feedback_crossed by
+model_centre_error (13.1 to 20.4 % at the five corners), seq_count_off_by_one by sequencer_bench (567
+failures), and section 1's layout fault by lvs. signoff's own tables call the figures "on the schematic"
+because the filter's top has no layout; its section 1 is the extracted netlist all the same.
+doc/response.png: `make sim` (the filter at tt, section 1 extracted).
 
 ## Use
 

@@ -13,8 +13,8 @@ section 1 or the Verilog-A model. The runs:
 | F | `signoff sim signoff/godualiffilter.toml seq_bench` and `seq_flow` | 16:42 | RTL (Icarus) and the stock OpenROAD flow |
 | G | `signoff sim signoff/godualiffilter.toml ac --corner C --samples 0` (five corners), `thd --corner ss_hot`, `wake --corner tt`; plots by `make datasheet-plots` | 16:10 to 16:35 | section 1 extracted |
 
-Run A's figures are those of the design as committed; a sign-off run of CI on a clean clone gives the same
-(README). "Schematic" means junction areas on every device and estimated wire loads on the upper levels.
+Run A's figures are those of the design as committed: CI's `signoff run` on a clean clone (2026-12-23
+17:30) gave the same for every row, and runs E's and F's for the model and the sequencer (README). "Schematic" means junction areas on every device and estimated wire loads on the upper levels.
 
 ## 1. Description
 
