@@ -57,9 +57,9 @@ Readings of the whole plan, numbering of the plan's review kept.
      - en/enb pull-offs in every block; the bench reference follows en (benches/bench.inc)
      - bench pd at 85 C (stretch row powerdown_current)
    * - 9 S
-     - the scope overruns the issues
+     - the scope overruns the time planned for it
      - one CCII cell per role, arrays of MIM and rppd units
-     - CI wall time in each closing note
+     - CI wall time against 30 minutes (README: 1550 s with every bench and fault)
    * - 10
      - synchronous bias enable
      - bias follows en directly (ip/seq.sp enq, enqb)
@@ -204,7 +204,7 @@ from the run named in each row.
    * - M8
      - CI time grows
      - faults on short benches
-     - closing notes
+     - CI wall time in the README (1550 s on 8 cores)
 
 Round 4: cases found in the corner runs of the drawn section
 ------------------------------------------------------------
