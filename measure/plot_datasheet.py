@@ -295,19 +295,13 @@ def plot_wake(folder: str, out: str) -> list:
 def spectrum_dbc(t, v, f0: float = thd.F0, periods: int = thd.PERIODS):
     """(frequency, level in dBc, harmonic amplitudes) over the last `periods` whole periods of f0.
 
-    The segment is measure/thd.py's: its checks (uniform grid, whole periods) run first, then the same
-    span gives every bin; bin h * periods holds harmonic h. Bins that are exactly zero read -300 dBc.
+    The bins are measure/thd.py's (its checks: uniform grid, whole periods); bin h * periods holds harmonic
+    h. Bins that are exactly zero read -300 dBc.
     """
-    harm = thd.spectrum(t, v, f0, periods)
+    freq, amp = thd.amplitudes(t, v, f0, periods)
+    harm = thd.harmonics(amp, periods)
     if harm[1] <= 0:
         raise MeasureError("no fundamental")
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    step = float(np.median(np.diff(t)))
-    n = int(round(periods / f0 / step))
-    seg = v[-n:] - np.mean(v[-n:])
-    amp = np.abs(np.fft.rfft(seg)) * 2 / n
-    freq = np.arange(len(amp)) / (n * step)
     with np.errstate(divide="ignore"):
         level = 20 * np.log10(amp / harm[1])
     level[~np.isfinite(level)] = -300.0

@@ -37,20 +37,30 @@ def uniform_record(t, v) -> tuple:
     return v, step
 
 
-def spectrum(t, v, f0: float = F0, periods: int = PERIODS):
-    """Amplitudes of the harmonics 1..9 over the last whole `periods` of f0 in a uniform record."""
+def amplitudes(t, v, f0: float = F0, periods: int = PERIODS):
+    """(frequency, peak amplitude) of every bin over the last whole `periods` of f0 in a uniform record;
+    bin h * periods holds harmonic h."""
     v, step = uniform_record(t, v)
     n = int(round(periods / f0 / step))
     if abs(n * step * f0 - periods) > 1e-6 * periods:
         raise MeasureError(f"step {step:g} s does not divide {periods} periods of {f0:g} Hz")
     if n > len(v):
         raise MeasureError(f"record holds {len(v)} points, {n} needed for {periods} periods")
-    hmax = max(HARMONICS)
-    if hmax * periods >= n // 2:
+    if max(HARMONICS) * periods >= n // 2:
         raise MeasureError("too few points per period for the 9th harmonic")
     seg = v[-n:] - np.mean(v[-n:])
     amp = np.abs(np.fft.rfft(seg)) * 2 / n
-    return {h: float(amp[h * periods]) for h in range(1, hmax + 1)}
+    return np.arange(len(amp)) / (n * step), amp
+
+
+def harmonics(amp, periods: int = PERIODS) -> dict:
+    """Amplitudes of the harmonics 1..9 from the bins of amplitudes()."""
+    return {h: float(amp[h * periods]) for h in range(1, max(HARMONICS) + 1)}
+
+
+def spectrum(t, v, f0: float = F0, periods: int = PERIODS):
+    """Amplitudes of the harmonics 1..9 over the last whole `periods` of f0 in a uniform record."""
+    return harmonics(amplitudes(t, v, f0, periods)[1], periods)
 
 
 def thd_dbc(t, v, f0: float = F0, periods: int = PERIODS) -> float:

@@ -20,6 +20,7 @@ import numpy as np
 
 from measure.ac import band_edges, db, gain_at
 from measure.thd import uniform_record
+from measure.worst import worst_high
 from measure.wrdata import MeasureError
 
 
@@ -203,7 +204,7 @@ def worst_centre_error(f_model, f_tr) -> float:
     f_model, f_tr = list(f_model), list(f_tr)
     if not f_model or len(f_model) != len(f_tr):
         raise MeasureError("model and transistor centres must list the same outputs")
-    return max(centre_error_pct(a, b) for a, b in zip(f_model, f_tr))
+    return worst_high(centre_error_pct(a, b) for a, b in zip(f_model, f_tr))
 
 
 def gain_db_at(f, mag, f0: float) -> float:

@@ -32,6 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.ac import band_edges, db
+from measure.worst import worst_low
 from measure.wrdata import MeasureError, emit, read
 from model import fit
 
@@ -418,7 +419,7 @@ def main() -> int:
     for k, v in params.items():
         emit(f"p_{k}", v)
     emit("centre_error_pct", fit.worst_centre_error(cm, ct))
-    emit("sfdr_db", min(sf))
+    emit("sfdr_db", worst_low(sf))
     return 0
 
 
