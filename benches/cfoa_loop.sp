@@ -9,6 +9,9 @@
 * cases     m1 (k 3.5 with F2's Z on X), m2 (k 4.5 with F3's Z), m3 (cfoa's ccii k 2), f2, f3 (k 1
 *           into a main's X), k1, k2, k3 (doccii Z- into N_k), w (W on 2 pF)
 * nodes     N1, N3 10.5 pF with Ro, N2 21 pF; a 1 kH inductor holds each Z node's DC at VB
+* X loads   section 1 (drawn): the wire capacitance on its X nets in the netlist extracted from
+*           layout/cint1.py, all of it taken to ground; sections 2 and 3 and the feedback CCIIs (not
+*           drawn): 60 fF, an estimate of the same size
 * figures   pm_<case>_<point>_deg, fc_<case>_<point>_mhz; phase_margin_deg the worst (row cfoa_phase_margin)
 * A loop with no crossover, or positive feedback at 10 kHz, stops the run.
 .include $ROOT/benches/bench.inc
@@ -23,6 +26,11 @@ Vprel prel 0 0
 Vvb vb 0 {vdd/2}
 
 .param s_in = 0.1000 s_n1 = 0.1584 s_n2 = 0.1155 s_n3 = 0.1000
+* X wire loads. Extracted cint1 (the cells.spice of `signoff sim ... ac --corner tt`; every Cw on
+* the net summed): xI 61.2 fF, xQ 57.0; xkI 49.3, xkQ 53.2. The larger of I and Q is taken.
+.param cx_m1 = 71.2f              ; X of M1: 61.2 fF extracted (xI) + 10 fF F2-to-section-1 wire (filter.sp Cw_x1I)
+.param cx_k1 = 53.2f              ; X of K1: 53.2 fF extracted (xkQ)
+.param cx_est = 60f               ; X of an undrawn CCII (M2, M3, K2, K3, F2, F3): estimate, the size of section 1's
 .param ainj = 1m
 * (the .control lines write ainj as 1e-3)
 
@@ -41,10 +49,10 @@ Vy   ys vb dc {dy}
 Ry   ys y 1k                                                    ; the bench's input source
 Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=3.5
 XRx  x vb 0 rppd w=2u l=57.93u b=0                              ; R_X = Ro/2
-Cwx  x 0 10f                                                    ; est. wire
+Cwx  x 0 {cx_m1}                                                ; X of M1, extracted
 XF   vb xf2 x opf onf en enb vbn vbp vcn vcp vdd 0 ccii k=1     ; F2, Y at VB
 XRf  xf2 vb 0 rppd w=2u l=116.13u b=0                           ; its Ro
-Cwf  xf2 0 5f                                                   ; est. wire
+Cwf  xf2 0 {cx_est}                                             ; X of F2, estimate
 Cn   z 0 10.5p                                                  ; N1
 XRo  z vb 0 rppd w=2u l=116.13u b=0                             ; loss Ro
 Lh   z vb 1k                                                    ; DC hold at VB
@@ -58,10 +66,10 @@ Ii   0 x dc 0 ac {ai}
 Vy   y vb dc {dy}
 Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=4.5
 XRx  x vb 0 rppd w=2u l=116.13u b=0                             ; R_X = Ro
-Cwx  x 0 10f
+Cwx  x 0 {cx_est}                                               ; X of M2, estimate
 XF   vb xf3 x opf onf en enb vbn vbp vcn vcp vdd 0 ccii k=1     ; F3, Y at VB
 XRf  xf3 vb 0 rppd w=2u l=116.13u b=0
-Cwf  xf3 0 5f
+Cwf  xf3 0 {cx_est}                                             ; X of F3, estimate
 Cn   z 0 21p                                                    ; N2 (lossless)
 Lh   z vb 1k
 .ends lp_m2
@@ -75,7 +83,7 @@ Vy   y vb dc {dy}
 Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=2
 XW   z w w en enb vbn vbp vcn vcp vdd 0 cfoa_w                  ; W, its loop closed
 XRx  x vb 0 rppd w=2u l=116.13u b=0
-Cwx  x 0 10f
+Cwx  x 0 {cx_est}                                               ; X of M3, estimate
 Cn   z 0 10.5p                                                  ; N3
 XRo  z vb 0 rppd w=2u l=116.13u b=0
 Lh   z vb 1k
@@ -90,10 +98,10 @@ Ii   0 x dc 0 ac {ai}
 Vy   y vb dc {dy}
 Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=1
 XRx  x vb 0 rppd w=2u l=116.13u b=0
-Cwx  x 0 5f
+Cwx  x 0 {cx_est}                                               ; X of F2, estimate
 XM   vb z vb opm onm en enb vbn vbp vcn vcp vdd 0 ccii k=3.5    ; M1
 XRm  z vb 0 rppd w=2u l=57.93u b=0
-Cwm  z 0 10f
+Cwm  z 0 {cx_m1}                                                ; X of M1, extracted
 .ends lp_f2
 
 .subckt lp_f3 pdr vb en enb vdd dy=0 av=0 ai=0
@@ -103,14 +111,14 @@ Ii   0 x dc 0 ac {ai}
 Vy   y vb dc {dy}
 Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=1
 XRx  x vb 0 rppd w=2u l=116.13u b=0
-Cwx  x 0 5f
+Cwx  x 0 {cx_est}                                               ; X of F3, estimate
 XM   vb z vb opm onm en enb vbn vbp vcn vcp vdd 0 ccii k=4.5    ; M2
 XRm  z vb 0 rppd w=2u l=116.13u b=0
-Cwm  z 0 10f
+Cwm  z 0 {cx_est}                                               ; X of M2, estimate
 .ends lp_f3
 
 * ---- k1, k3: the coupler doccii, R_IF,k; Z- into N_k (with its loss Ro), Z+ into VB ----
-.subckt lp_kl pdr vb en enb vdd dy=0 av=0 ai=0 k=1
+.subckt lp_kl pdr vb en enb vdd dy=0 av=0 ai=0 k=1 cx=60f
 Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
 Vi   x xf dc 0 ac {av}
 Ii   0 x dc 0 ac {ai}
@@ -118,7 +126,7 @@ Vy   y vb dc {dy}
 Xd   y x xf vb op on en enb vbn vbp vcn vcp vdd 0 ccii_core k={k}   ; Z+ into VB
 XZN  op on z vcn vcp vdd 0 doccii_zn k={k}                         ; Z- into N_k
 XRx  x vb 0 rppd w=2u l=60.20u b=0                                 ; R_IF1 = R_IF3
-Cwx  x 0 5f
+Cwx  x 0 {cx}                                                   ; X: cx_k1 (K1) or cx_est (K3)
 Cn   z 0 10.5p                                                     ; N1 or N3
 XRo  z vb 0 rppd w=2u l=116.13u b=0                                ; loss Ro
 Lh   z vb 1k
@@ -133,7 +141,7 @@ Vy   y vb dc {dy}
 Xd   y x xf vb op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=3.5   ; Z+ into VB
 XZN  op on z vcn vcp vdd 0 doccii_zn k=3.5                         ; Z- into N2
 XRx  x vb 0 rppd w=2u l=29.97u b=0                                 ; R_IF2
-Cwx  x 0 5f
+Cwx  x 0 {cx_est}                                               ; X of K2, estimate
 Cn   z 0 21p                                                       ; N2
 Lh   z vb 1k
 .ends lp_k2
@@ -146,7 +154,7 @@ Vi   x xf dc 0 ac {av}
 Ii   0 x dc 0 ac {ai}
 Xd   vb xc y op on en enb vbn vbp vcn vcp vdd 0 ccii k=2           ; the ccii of the cfoa, Y at VB
 XRx  xc vb 0 rppd w=2u l=116.13u b=0
-Cwx  xc 0 10f
+Cwx  xc 0 {cx_est}                                              ; X of M3, estimate
 XW   y x xf en enb vbn vbp vcn vcp vdd 0 cfoa_w
 Cn   y 0 10.5p                                                     ; N3
 XRo  y vb 0 rppd w=2u l=116.13u b=0
@@ -205,12 +213,12 @@ Xf3_hi_i pdr vb en enb vdd lp_f3 dy={s_n3} av=0 ai={ainj}
 Xf3_lo_v pdr vb en enb vdd lp_f3 dy={-s_n3} av=1 ai=0
 Xf3_lo_i pdr vb en enb vdd lp_f3 dy={-s_n3} av=0 ai={ainj}
 
-Xk1_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=2.5
-Xk1_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=2.5
-Xk1_hi_v pdr vb en enb vdd lp_kl dy={s_n1} av=1 ai=0 k=2.5
-Xk1_hi_i pdr vb en enb vdd lp_kl dy={s_n1} av=0 ai={ainj} k=2.5
-Xk1_lo_v pdr vb en enb vdd lp_kl dy={-s_n1} av=1 ai=0 k=2.5
-Xk1_lo_i pdr vb en enb vdd lp_kl dy={-s_n1} av=0 ai={ainj} k=2.5
+Xk1_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=2.5 cx={cx_k1}
+Xk1_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=2.5 cx={cx_k1}
+Xk1_hi_v pdr vb en enb vdd lp_kl dy={s_n1} av=1 ai=0 k=2.5 cx={cx_k1}
+Xk1_hi_i pdr vb en enb vdd lp_kl dy={s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1}
+Xk1_lo_v pdr vb en enb vdd lp_kl dy={-s_n1} av=1 ai=0 k=2.5 cx={cx_k1}
+Xk1_lo_i pdr vb en enb vdd lp_kl dy={-s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1}
 
 Xk2_q_v pdr vb en enb vdd lp_k2 dy=0 av=1 ai=0
 Xk2_q_i pdr vb en enb vdd lp_k2 dy=0 av=0 ai={ainj}
@@ -219,12 +227,12 @@ Xk2_hi_i pdr vb en enb vdd lp_k2 dy={s_n2} av=0 ai={ainj}
 Xk2_lo_v pdr vb en enb vdd lp_k2 dy={-s_n2} av=1 ai=0
 Xk2_lo_i pdr vb en enb vdd lp_k2 dy={-s_n2} av=0 ai={ainj}
 
-Xk3_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=1.5
-Xk3_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=1.5
-Xk3_hi_v pdr vb en enb vdd lp_kl dy={s_n3} av=1 ai=0 k=1.5
-Xk3_hi_i pdr vb en enb vdd lp_kl dy={s_n3} av=0 ai={ainj} k=1.5
-Xk3_lo_v pdr vb en enb vdd lp_kl dy={-s_n3} av=1 ai=0 k=1.5
-Xk3_lo_i pdr vb en enb vdd lp_kl dy={-s_n3} av=0 ai={ainj} k=1.5
+Xk3_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=1.5 cx={cx_est}
+Xk3_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=1.5 cx={cx_est}
+Xk3_hi_v pdr vb en enb vdd lp_kl dy={s_n3} av=1 ai=0 k=1.5 cx={cx_est}
+Xk3_hi_i pdr vb en enb vdd lp_kl dy={s_n3} av=0 ai={ainj} k=1.5 cx={cx_est}
+Xk3_lo_v pdr vb en enb vdd lp_kl dy={-s_n3} av=1 ai=0 k=1.5 cx={cx_est}
+Xk3_lo_i pdr vb en enb vdd lp_kl dy={-s_n3} av=0 ai={ainj} k=1.5 cx={cx_est}
 
 Xw_q_v pdr vb en enb vdd lp_w dy=0 av=1 ai=0
 Xw_q_i pdr vb en enb vdd lp_w dy=0 av=0 ai={ainj}

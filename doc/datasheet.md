@@ -308,7 +308,9 @@ at the operating point (within 20 mV of VDD/2).
   et al.: T = (Tv Ti - 1) / (Tv + Ti + 2)) at every distinct X load (the mains with the feedback CCII's Z
   on their X, the feedback CCIIs into a main's X, the couplers into the nodes) and the W loop on 2 pF,
   each at VB and at both ends of the swing of the node its Y reads (N1 158.4 mV, N2 115.5, N3 100.0 for
-  100 mV in). A check circuit of known return ratio stops the run if T is off by 0.01 dB or 0.1 degree.
+  100 mV in). The X nodes carry section 1's extracted wire (M1 71.2 fF with its filter wire, K1 53.2) and
+  60 fF, an estimate, where the CCII is not drawn. A check circuit of known return ratio stops the run if
+  T is off by 0.01 dB or 0.1 degree.
   A loop read at -22 degrees there, closed and kicked in a transient, rang at 138 MHz, where the bench put
   its -180 degrees (139 MHz).
 - **cint**: each section alone, nodes held at VB by sources that carry the drive: the mains' and cross

@@ -40,6 +40,14 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   source and transient stepping all stopped; an ideal source, or one through 1 kOhm, converged). Fix:
   `.options rshunt=1e12` in the three top-level decks (1 TOhm from every node to ground: pd moved by
   0.1 nA).
+- **The CCII loop copies carried 5 to 10 fF on X; section 1's extraction has 49 to 61 fF there
+  (cfoa_loop).** Cause: the copies kept the schematic's wire estimates. The netlist extracted from
+  layout/cint1.py (cells.spice of `signoff sim signoff/godualiffilter.toml ac --corner tt`, every Cw on the
+  net summed) has 61.2 fF on M1I's X (57.0 on M1Q's) and 49.3 and 53.2 fF on the couplers' X; M1's X takes
+  10 fF more of filter wire (ip/filter.sp). Fix: the copies carry M1's 71.2 fF and K1's 53.2 fF, and 60 fF
+  (an estimate of that size) on the X of every CCII not drawn yet. Worst margin 62.61 to 60.29 degrees at
+  tt and 56.89 to 54.06 at ff_cold, M2 at VB + 158 mV in both (`signoff sim signoff/godualiffilter.toml
+  cfoa_loop --corner tt` and `--corner ff_cold`, 2026-12-23, before and after); limit 45.
 
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
