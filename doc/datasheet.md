@@ -91,7 +91,7 @@ Section 1 extracted, all else schematic (run A), unless the row says otherwise.
 | centre frequency (MHz) | 1.5 to 2.5 | 1.903 | 1.557 | 2.371 | 1.564 | 2.353 | G (A: the same) |
 | image rejection, worse output (dB) | >= 28 | 37.07 | 38.11 | 35.29 | 39.43 | 34.12 | G (A: the same) |
 | attenuation at 7 MHz (dB) | >= 30 | 42.7 | 47.6 | 37.8 | 49.8 | 34.5 | G |
-| THD, 100 mV per path (dBc) | <= -40 | -45.22 | -43.0 | | -42.15 | -46.85 | A |
+| THD, 100 mV per path (dBc) | <= -40 | -45.22 | -43.0 | -45.9 | -42.15 | -46.85 | A |
 | wake-up time (us) | <= 4 | 0.373 | | | 0.495 | | A |
 | passband gain (dB) | -3 to 3 | 1.02 | 0.64 | 2.62 | 1.34 | 0.93 | G |
 | -3 dB width (MHz) | 1.8 to 2.2 at tt | 1.930 | (1.565) | (2.272) | (1.575) | (2.379) | G; held at tt only |
@@ -276,7 +276,7 @@ coupler K_k, feedback F_k) a transconductance g (1 - s t) on u + a u^3, with t o
 lead at every corner); the output W a one-pole lag with its own cubic; a white input-referred noise
 density (215 uVrms over 1 to 3 MHz at tt, 152 nV/rtHz). model/fit_model.py fits every parameter at the
 corner from block simulations: the three sections (section 1 extracted) and F2, F3, each node held at VB,
-at eight frequencies from 0.8 to 3.2 MHz, and DC sweeps of +-150 mV for the cubics. The fit uses ideal VB
+at 13 frequencies from 0.8 to 3.2 MHz, and DC sweeps of +-150 mV for the cubics. The fit uses ideal VB
 sources: the VB buffers' output impedance is not in the model (about 0.4 % of the tt centre error). The
 model agrees with the transistors on the centre frequency within 0.44 to 0.75 % at the five corners (run E,
 limit 3 %, target 1.5 %); its image rejection reads 33.7 to 40.3 dB against the transistors' 34.1 to 39.4.

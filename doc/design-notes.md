@@ -279,9 +279,10 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   Where the mismatch acts was found on the schematic, each block's devices at four times the area (W and
   L doubled: the same draws, half the sigma), on the four worst samples (8, 4, 9, 2; ngspice on copies of
   the runs), worse output against 29.24, 31.43, 30.99 and 31.81 dB:
-  1. The couplers' Z- NMOS mirror at 4u x 1u a finger (its sigma of VT, 2.8 mV a pair, is the largest of the
-     cell): 30.26 dB worst of the twelve, +1.2 dB on their mean. Not taken alone: its pole falls four times
-     and the I/Q lag balance (above) would have to be set again.
+  1. The couplers' Z- NMOS mirror, drawn at 2u/0.5u a finger (ip/doccii.sp; its sigma of VT, 2.8 mV a
+     pair, is the largest of the cell), taken to 4u/1u a finger: 30.26 dB worst of the twelve, +1.2 dB on
+     their mean. Not taken alone: its pole falls four times and the I/Q lag balance (above) would have to
+     be set again.
   2. The error amplifiers (tail, pair, folds, cascodes): -0.3 to +0.5 dB. The VB buffers, reference and
      bias: -0.9 to -0.1 dB (three samples; the fourth run did not finish its operating point). The
      class-AB control: -0.3 to +1.9 dB.
