@@ -31,6 +31,7 @@ Vvb vb 0 {vdd/2}
 .param cx_m1 = 71.2f              ; X of M1: 61.2 fF extracted (xI) + 10 fF F2-to-section-1 wire (filter.sp Cw_x1I)
 .param cx_k1 = 53.2f              ; X of K1: 53.2 fF extracted (xkQ)
 .param cx_est = 60f               ; X of an undrawn CCII (M2, M3, K2, K3, F2, F3): estimate, the size of section 1's
+.param a1 = 2 bn1 = 4 bp1 = 2                                    ; section 1's copy and Z- mirror scales, as ip/cint1.sp
 .param ainj = 1m
 * (the .control lines write ainj as 1e-3)
 
@@ -47,7 +48,7 @@ Vi   x xf dc 0 ac {av}
 Ii   0 x dc 0 ac {ai}
 Vy   ys vb dc {dy}
 Ry   ys y 1k                                                    ; the bench's input source
-Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=3.5
+Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=3.5 a={a1}
 XRx  x vb 0 rppd w=2u l=57.93u b=0                              ; R_X = Ro/2
 Cwx  x 0 {cx_m1}                                                ; X of M1, extracted
 XF   vb xf2 x opf onf en enb vbn vbp vcn vcp vdd 0 ccii k=1     ; F2, Y at VB
@@ -99,7 +100,7 @@ Vy   y vb dc {dy}
 Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=1
 XRx  x vb 0 rppd w=2u l=116.13u b=0
 Cwx  x 0 {cx_est}                                               ; X of F2, estimate
-XM   vb z vb opm onm en enb vbn vbp vcn vcp vdd 0 ccii k=3.5    ; M1
+XM   vb z vb opm onm en enb vbn vbp vcn vcp vdd 0 ccii k=3.5 a={a1} ; M1
 XRm  z vb 0 rppd w=2u l=57.93u b=0
 Cwm  z 0 {cx_m1}                                                ; X of M1, extracted
 .ends lp_f2
@@ -118,13 +119,13 @@ Cwm  z 0 {cx_est}                                               ; X of M2, estim
 .ends lp_f3
 
 * ---- k1, k3: the coupler doccii, R_IF,k; Z- into N_k (with its loss Ro), Z+ into VB ----
-.subckt lp_kl pdr vb en enb vdd dy=0 av=0 ai=0 k=1 cx=60f
+.subckt lp_kl pdr vb en enb vdd dy=0 av=0 ai=0 k=1 cx=60f a=1 bn=1 bp=1
 Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
 Vi   x xf dc 0 ac {av}
 Ii   0 x dc 0 ac {ai}
 Vy   y vb dc {dy}
-Xd   y x xf vb op on en enb vbn vbp vcn vcp vdd 0 ccii_core k={k}   ; Z+ into VB
-XZN  op on z vcn vcp vdd 0 doccii_zn k={k}                         ; Z- into N_k
+Xd   y x xf vb op on en enb vbn vbp vcn vcp vdd 0 ccii_core k={k} a={a} ; Z+ into VB
+XZN  op on z vcn vcp vdd 0 doccii_zn k={k} a={a} bn={bn} bp={bp}   ; Z- into N_k
 XRx  x vb 0 rppd w=2u l=60.20u b=0                                 ; R_IF1 = R_IF3
 Cwx  x 0 {cx}                                                   ; X: cx_k1 (K1) or cx_est (K3)
 Cn   z 0 10.5p                                                     ; N1 or N3
@@ -213,12 +214,12 @@ Xf3_hi_i pdr vb en enb vdd lp_f3 dy={s_n3} av=0 ai={ainj}
 Xf3_lo_v pdr vb en enb vdd lp_f3 dy={-s_n3} av=1 ai=0
 Xf3_lo_i pdr vb en enb vdd lp_f3 dy={-s_n3} av=0 ai={ainj}
 
-Xk1_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=2.5 cx={cx_k1}
-Xk1_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=2.5 cx={cx_k1}
-Xk1_hi_v pdr vb en enb vdd lp_kl dy={s_n1} av=1 ai=0 k=2.5 cx={cx_k1}
-Xk1_hi_i pdr vb en enb vdd lp_kl dy={s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1}
-Xk1_lo_v pdr vb en enb vdd lp_kl dy={-s_n1} av=1 ai=0 k=2.5 cx={cx_k1}
-Xk1_lo_i pdr vb en enb vdd lp_kl dy={-s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1}
+Xk1_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
+Xk1_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
+Xk1_hi_v pdr vb en enb vdd lp_kl dy={s_n1} av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
+Xk1_hi_i pdr vb en enb vdd lp_kl dy={s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
+Xk1_lo_v pdr vb en enb vdd lp_kl dy={-s_n1} av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
+Xk1_lo_i pdr vb en enb vdd lp_kl dy={-s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
 
 Xk2_q_v pdr vb en enb vdd lp_k2 dy=0 av=1 ai=0
 Xk2_q_i pdr vb en enb vdd lp_k2 dy=0 av=0 ai={ainj}
