@@ -108,8 +108,8 @@ Vdp  vdd  vddp 0
 Vyp  ysp  vb   dc 0 ac 1
 Ryp  ysp  yp   1k
 XSp  pdr vbnp vbpp vcnp vcpp en enb vdd chbias
-XP   yp xp zpp znp en enb vbnp vbpp vcnp vcpp vddp 0 doccii k=2.5
-XRXP xp   vb   0 rppd w=2u l=60.20u b=0                          ; R_IF1
+XP   yp xp zpp znp en enb vbnp vbpp vcnp vcpp vddp 0 doccii k=2.5 a=2 bn=4 bp=2 lag=5
+XRXP xp   vb   0 rppd w=2u l=62.00u b=0                          ; R_IF1
 Vzpp zpp  vb   0
 Vznp znp  vb   0
 * ---- Q: its Z- output admittance (Y at VB through 1 kOhm, Z- driven, Z+ into VB) ----

@@ -49,13 +49,13 @@ Ii   0 x dc 0 ac {ai}
 Vy   ys vb dc {dy}
 Ry   ys y 1k                                                    ; the bench's input source
 Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=3.5 a={a1}
-XRx  x vb 0 rppd w=2u l=57.93u b=0                              ; R_X = Ro/2
+XRx  x vb 0 rppd w=2u l=56.80u b=0                              ; R_X of section 1 (ip/cint1.sp)
 Cwx  x 0 {cx_m1}                                                ; X of M1, extracted
 XF   vb xf2 x opf onf en enb vbn vbp vcn vcp vdd 0 ccii k=1     ; F2, Y at VB
 XRf  xf2 vb 0 rppd w=2u l=116.13u b=0                           ; its Ro
 Cwf  xf2 0 {cx_est}                                             ; X of F2, estimate
 Cn   z 0 10.5p                                                  ; N1
-XRo  z vb 0 rppd w=2u l=116.13u b=0                             ; loss Ro
+XRo  z vb 0 rppd w=2u l=95.00u b=0                              ; section 1's loss (ip/cint1.sp)
 Lh   z vb 1k                                                    ; DC hold at VB
 .ends lp_m1
 
@@ -101,7 +101,7 @@ Xd   y x xf z op on en enb vbn vbp vcn vcp vdd 0 ccii_core k=1
 XRx  x vb 0 rppd w=2u l=116.13u b=0
 Cwx  x 0 {cx_est}                                               ; X of F2, estimate
 XM   vb z vb opm onm en enb vbn vbp vcn vcp vdd 0 ccii k=3.5 a={a1} ; M1
-XRm  z vb 0 rppd w=2u l=57.93u b=0
+XRm  z vb 0 rppd w=2u l=56.80u b=0                              ; M1's R_X
 Cwm  z 0 {cx_m1}                                                ; X of M1, extracted
 .ends lp_f2
 
@@ -119,17 +119,17 @@ Cwm  z 0 {cx_est}                                               ; X of M2, estim
 .ends lp_f3
 
 * ---- k1, k3: the coupler doccii, R_IF,k; Z- into N_k (with its loss Ro), Z+ into VB ----
-.subckt lp_kl pdr vb en enb vdd dy=0 av=0 ai=0 k=1 cx=60f a=1 bn=1 bp=1
+.subckt lp_kl pdr vb en enb vdd dy=0 av=0 ai=0 k=1 cx=60f a=1 bn=1 bp=1 lo=116.13u ri=60.20u
 Xb   pdr vbn vbp vcn vcp en enb vdd lpbias
 Vi   x xf dc 0 ac {av}
 Ii   0 x dc 0 ac {ai}
 Vy   y vb dc {dy}
 Xd   y x xf vb op on en enb vbn vbp vcn vcp vdd 0 ccii_core k={k} a={a} ; Z+ into VB
 XZN  op on z vcn vcp vdd 0 doccii_zn k={k} a={a} bn={bn} bp={bp}   ; Z- into N_k
-XRx  x vb 0 rppd w=2u l=60.20u b=0                                 ; R_IF1 = R_IF3
+XRx  x vb 0 rppd w=2u l={ri} b=0                                  ; R_IF3, or section 1's R_IF1
 Cwx  x 0 {cx}                                                   ; X: cx_k1 (K1) or cx_est (K3)
 Cn   z 0 10.5p                                                     ; N1 or N3
-XRo  z vb 0 rppd w=2u l=116.13u b=0                                ; loss Ro
+XRo  z vb 0 rppd w=2u l={lo} b=0                                   ; loss: Ro (N3) or section 1's (N1)
 Lh   z vb 1k
 .ends lp_kl
 
@@ -214,12 +214,12 @@ Xf3_hi_i pdr vb en enb vdd lp_f3 dy={s_n3} av=0 ai={ainj}
 Xf3_lo_v pdr vb en enb vdd lp_f3 dy={-s_n3} av=1 ai=0
 Xf3_lo_i pdr vb en enb vdd lp_f3 dy={-s_n3} av=0 ai={ainj}
 
-Xk1_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
-Xk1_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
-Xk1_hi_v pdr vb en enb vdd lp_kl dy={s_n1} av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
-Xk1_hi_i pdr vb en enb vdd lp_kl dy={s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
-Xk1_lo_v pdr vb en enb vdd lp_kl dy={-s_n1} av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
-Xk1_lo_i pdr vb en enb vdd lp_kl dy={-s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1}
+Xk1_q_v pdr vb en enb vdd lp_kl dy=0 av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1} lo=95.00u ri=62.00u
+Xk1_q_i pdr vb en enb vdd lp_kl dy=0 av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1} lo=95.00u ri=62.00u
+Xk1_hi_v pdr vb en enb vdd lp_kl dy={s_n1} av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1} lo=95.00u ri=62.00u
+Xk1_hi_i pdr vb en enb vdd lp_kl dy={s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1} lo=95.00u ri=62.00u
+Xk1_lo_v pdr vb en enb vdd lp_kl dy={-s_n1} av=1 ai=0 k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1} lo=95.00u ri=62.00u
+Xk1_lo_i pdr vb en enb vdd lp_kl dy={-s_n1} av=0 ai={ainj} k=2.5 cx={cx_k1} a={a1} bn={bn1} bp={bp1} lo=95.00u ri=62.00u
 
 Xk2_q_v pdr vb en enb vdd lp_k2 dy=0 av=1 ai=0
 Xk2_q_i pdr vb en enb vdd lp_k2 dy=0 av=0 ai={ainj}

@@ -30,7 +30,7 @@ XB   ib en enb vbn vbp vcn vcp vdd 0 bias
 Ry   vy y 1k                                                     ; source impedance
 XD   y x z op on en enb vbn vbp vcn vcp vdd 0 ccii k=3.5 a={a}
 Vx   x xr 0
-XRx  xr vb 0 rppd w=2u l=57.93u b=0                              ; R_X = Ro/2, as in cint1
+XRx  xr vb 0 rppd w=2u l=56.80u b=0                              ; R_X, as in cint1
 Vz   z vb 0
 .ends cs_main
 
@@ -39,7 +39,7 @@ Vz   z vb 0
 Ry   vy y 1k
 XD   y x zp zn en enb vbn vbp vcn vcp vdd 0 doccii k=2.5 a={a} bn={bn} bp={bp} lag={lag}
 Vx   x xr 0
-XRx  xr vb 0 rppd w=2u l=60.20u b=0                              ; R_IF1, as in cint1
+XRx  xr vb 0 rppd w=2u l=62.00u b=0                              ; R_IF1, as in cint1
 Vzp  zp vb 0
 Vzn  zn vb 0
 .ends cs_coup
