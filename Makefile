@@ -36,16 +36,26 @@ flow:
 	$(PYTHON) flow/seq_flow.py $(BUILD)/flow
 
 # The drawn core, complex integrator section 1: layout/cint1.py places the kit's PCells and wires them.
-# build/layout/cint1.gds is what signoff/cint1.toml checks; it is rebuilt, never committed.
+# build/layout/cint1.gds is what signoff/cint1.toml checks; it is rebuilt, never committed. signoff does
+# not judge antennas, so the kit's antenna deck runs here on the new GDS, which is kept only when the deck
+# ran and found nothing: the count of violations is printed, and any, or a deck that gave no report, fails.
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE   ?= python3
+ANTENNA_DECK := $(KLAYOUT_PATH)/tech/drc/run_drc.py
 
 .PHONY: layout
 layout: $(BUILD)/layout/cint1.gds
 
 $(BUILD)/layout/cint1.gds: layout/cint1.py
-	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/cint1.py $@
+	@rm -f $@; mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/cint1.py $(@D)/new/cint1.gds
+	@rm -rf $(@D)/antenna; $(PYTHON_EXE) $(ANTENNA_DECK) --path=$(@D)/new/cint1.gds --topcell=cint1 --antenna_only \
+	  --run_mode=flat --run_dir=$(@D)/antenna > $(@D)/antenna.log 2>&1; st=$$?; \
+	  db=$$(ls $(@D)/antenna/*_antenna.lyrdb 2>/dev/null); \
+	  if [ -z "$$db" ]; then echo "antenna: the deck gave no report (exit $$st, $(@D)/antenna.log)"; exit 1; fi; \
+	  n=$$(grep -c '<item>' $$db); echo "antenna: $$n violations ($$db)"; \
+	  if [ $$n -ne 0 ] || [ $$st -ne 0 ]; then grep -o "<category>'[^<]*" $$db | sort | uniq -c; exit 1; fi
+	mv $(@D)/new/cint1.gds $@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff

@@ -10,95 +10,113 @@
 (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout.) The schematic is ip/cint1.sp with ip/ccii.sp,
 ip/doccii.sp and ip/pchsw.sp. Every size comes from the tables below; placement and wiring follow them.
 
-Floor plan, left to right. The CCII column: MI, KQ, MQ, KI from the top (translated copies of two cells,
-so that the I pair {MI, KI} and the Q pair {MQ, KQ} share one centroid whatever the cells' heights), the
-precharge switches under it. A channel of vertical Metal3 lines, one per net between the parts; the
-cells' Metal4 tracks come in from the left, the passives' Metal2 stubs from the right. The passives: the
-four C1 units in a cross-coupled quad (I top left and bottom right) with a grounded TopMetal1 cross
-between the plates, over a row of resistor stripes in which each path's parts of Ro, R_X and R_IF sit
-mirrored about the row's centre, with dummies at the ends.
+Floor plan, left to right. The CCII column: MI, MQ, KI, KQ from the top, like cells adjacent and each
+pair mirrored about the horizontal axis between its two cells (MQ and KQ are the cells of MI and KI
+flipped, their NMOS rows facing across the axis), so that a gradient along the axis moves I and Q alike
+and one across it moves them by mirror images; the cells end where the channel starts (the mains,
+narrower, leave room at their left), the precharge switches under the column. A channel of vertical
+Metal3 lines, one per net between the parts; the cells' Metal4 tracks come in from the left, the
+passives' Metal2 stubs from the right. The passives: the four C1 units in a cross-coupled quad (I top
+left and bottom right) with a grounded TopMetal1 cross between the plates, over a row of resistor
+stripes in which each path's parts of Ro, R_X and R_IF sit mirrored about the row's centre, I and Q
+interleaved, with dummies at the ends.
 A CCII cell is a pair of device rows (NMOS below, PMOS above, each with its tap strip) around a channel of
 Metal4 tracks, one per net; every device terminal has a Metal2 bar and reaches its track by a Metal3 drop
 at a slot of its own. Left of the rows: the Miller MIMs over the channel and the nulling resistor.
+Matching inside a cell: copies that share a gate and a source are one diffusion (INTERLEAVE): push X, Z
+(and the couplers' Z- copy C), pull X, Z (C), and the couplers' Z- mirror pairs D, O (NMOS and PMOS).
+Each drain strip, with the two fingers beside it, is one copy's, in the order whose copies' centroids
+agree best; at the scales below, by strips: mains' push and pull X Z X Z Z X Z X; couplers' push and pull
+C X Z X Z C Z C X; NMOS mirror D O D O D O O D O D O D; PMOS mirror D O D O O D (3 + 3 strips can't
+share a centroid: 0.92 um apart). A dummy finger, gate and both sides on the rail, closes each end, so
+that every copy's fingers have inner neighbours alike (the kit's rules ask for no dummy). A kit antenna
+diode (dantenna) sits on the en and the enb track of each CCII cell, where the power-down gates (0.3 by
+0.13 um) hang on long tracks (Ant.b); `make layout` runs the kit's antenna deck.
 """
+import itertools
 import math
 import os
 import sys
 
 # =================================================================================================
-# The table: every device of the section (um). Fingers may be written in np = ceil(k) and lag (the Z
-# copy's lag-capacitor fingers per push finger: 1 in the mains, LAG_COUPLER in the couplers).
+# Section 1's scales, as ip/cint1.sp sets them (the netlists in ip/ are the judge: LVS)
 # =================================================================================================
-K_MAIN, K_COUPLER = 3.5, 2.5          # ccii k of the mains and of the couplers (ip/cint1.sp)
-LAG_COUPLER = 2                       # lag of the couplers' ccii (ip/doccii.sp)
+K_MAIN, K_COUPLER = 3.5, 2.5   # ccii k: np = ceil(k) push and pull fingers a copy (16 and 21 uA peak)
+A = 2                          # copy scale of mains and couplers: X/Z copies at 4x area, M1's copies set the image
+BN, BP = 4, 2                  # couplers' Z- mirrors: NMOS pair 16x area (their largest error), PMOS 4x
+LAG_COUPLER = 5                # couplers' Z+ lag units: Z+ lags as their longer, slower Z- mirrors
+# rppd w, l (um) and the parts drawn in series (even: each path's parts sit mirrored about the row's
+# centre; each part adds two heads of rzspec/w)
+R_X = (2.0, 56.80, 2)          # X of a main to its VB: Ro/2 less 2 % (noise against the extra loss)
+R_IF1 = (2.0, 62.00, 2)        # X of a coupler to the other path's VB: 3 % long (centre with the lagging cross terms)
+R_O = (2.0, 95.00, 4)          # loss, node to VB: Ro less the cross terms' lag (peak gain at ff_hot)
+C1_UNIT = 58.59                # cap_cmim side; two units a path (node to vss)
 
-# MOS of ccii_core (ip/ccii.sp): name, type, finger width, fingers, L, drain, gate, source. The bulk
-# is vss for n and vdd for p.
+# MOS of ccii_core (ip/ccii.sp): name, type, finger width, fingers, L, drain, gate, source; fingers and L
+# in np, a, lag (and bn, bp below). The bulk is vss for n and vdd for p.
 CCII_MOS = [
-    ("MO1",  "n", 0.3, "1",    0.13, "on",  "enb", "vss"),
-    ("MO2",  "n", 0.3, "1",    0.13, "f1",  "enb", "vss"),
-    ("MO3",  "n", 0.3, "1",    0.13, "vgn", "enb", "vss"),
-    ("BP",   "n", 2.0, "1",    1.0,  "vgp", "vbn", "vss"),
-    ("DNA",  "n", 4.0, "1",    1.0,  "dna", "dna", "vss"),
-    ("DNB",  "n", 2.0, "4",    1.0,  "vgn", "vgn", "dna"),
-    ("MFN",  "n", 2.0, "2",    1.0,  "op",  "vgn", "on"),
-    ("MN1",  "n", 1.0, "2",    0.5,  "f1",  "f1",  "vss"),
-    ("MN2",  "n", 1.0, "2",    0.5,  "on",  "f1",  "vss"),
-    ("MT",   "n", 2.0, "3",    2.0,  "tl",  "vbn", "vss"),
-    ("M1",   "n", 5.0, "4",    0.5,  "p1",  "x",   "tl"),
-    ("M2",   "n", 5.0, "4",    0.5,  "p2",  "y",   "tl"),
-    ("MNX",  "n", 4.0, "np",   1.0,  "xn",  "on",  "vss"),
-    ("MNXC", "n", 2.0, "2*np", 1.0,  "x",   "vcn", "xn"),
-    ("MNZC", "n", 2.0, "2*np", 1.0,  "z",   "vcn", "zn"),
-    ("MNZ",  "n", 4.0, "np",   1.0,  "zn",  "on",  "vss"),
-    ("CDP",  "n", 2.0, "lag*np", 1.5,  "vss", "zp",  "vss"),
-    ("MO4",  "p", 0.3, "1",    0.13, "op",  "en",  "vdd"),
-    ("MO5",  "p", 0.3, "1",    0.13, "vgp", "en",  "vdd"),
-    ("BN",   "p", 6.0, "1",    1.0,  "vgn", "vbp", "vdd"),
-    ("DPA",  "p", 6.0, "1",    0.5,  "dpa", "dpa", "vdd"),
-    ("DPB",  "p", 6.0, "4",    0.5,  "vgp", "vgp", "dpa"),
-    ("MFP",  "p", 6.0, "2",    0.5,  "on",  "vgp", "op"),
-    ("MP1",  "p", 6.0, "2",    1.0,  "p1",  "vbp", "vdd"),
-    ("MC1",  "p", 3.0, "2",    0.3,  "f1",  "vcp", "p1"),
-    ("MC2",  "p", 3.0, "2",    0.3,  "op",  "vcp", "p2"),
-    ("MP2",  "p", 6.0, "2",    1.0,  "p2",  "vbp", "vdd"),
-    ("MPX",  "p", 6.0, "np",   0.5,  "xp",  "op",  "vdd"),
-    ("MPXC", "p", 6.0, "2*np", 1.0,  "x",   "vcp", "xp"),
-    ("MPZC", "p", 6.0, "2*np", 1.0,  "z",   "vcp", "zp"),
-    ("MPZ",  "p", 6.0, "np",   0.5,  "zp",  "op",  "vdd"),
-    ("CDN",  "p", 3.0, "lag*np", 2.0,  "vdd", "zn",  "vdd"),
+    ("MO1",  "n", 0.3, "1",      "0.13",  "on",  "enb", "vss"),
+    ("MO2",  "n", 0.3, "1",      "0.13",  "f1",  "enb", "vss"),
+    ("MO3",  "n", 0.3, "1",      "0.13",  "vgn", "enb", "vss"),
+    ("BP",   "n", 2.0, "1",      "1",     "vgp", "vbn", "vss"),
+    ("DNA",  "n", 4.0, "a",      "1*a",   "dna", "dna", "vss"),
+    ("DNB",  "n", 2.0, "4",      "1",     "vgn", "vgn", "dna"),
+    ("MFN",  "n", 2.0, "2",      "1",     "op",  "vgn", "on"),
+    ("MN1",  "n", 1.0, "2",      "0.5",   "f1",  "f1",  "vss"),
+    ("MN2",  "n", 1.0, "2",      "0.5",   "on",  "f1",  "vss"),
+    ("MT",   "n", 2.0, "3",      "2",     "tl",  "vbn", "vss"),
+    ("M1",   "n", 5.0, "4",      "0.5",   "p1",  "x",   "tl"),
+    ("M2",   "n", 5.0, "4",      "0.5",   "p2",  "y",   "tl"),
+    ("MNX",  "n", 4.0, "a*np",   "1*a",   "xn",  "on",  "vss"),
+    ("MNXC", "n", 2.0, "2*np",   "1",     "x",   "vcn", "xn"),
+    ("MNZC", "n", 2.0, "2*np",   "1",     "z",   "vcn", "zn"),
+    ("MNZ",  "n", 4.0, "a*np",   "1*a",   "zn",  "on",  "vss"),
+    ("CDP",  "n", 2.0, "lag*np", "1.5",   "vss", "zp",  "vss"),
+    ("MO4",  "p", 0.3, "1",      "0.13",  "op",  "en",  "vdd"),
+    ("MO5",  "p", 0.3, "1",      "0.13",  "vgp", "en",  "vdd"),
+    ("BN",   "p", 6.0, "1",      "1",     "vgn", "vbp", "vdd"),
+    ("DPA",  "p", 6.0, "a",      "0.5*a", "dpa", "dpa", "vdd"),
+    ("DPB",  "p", 6.0, "4",      "0.5",   "vgp", "vgp", "dpa"),
+    ("MFP",  "p", 6.0, "2",      "0.5",   "on",  "vgp", "op"),
+    ("MP1",  "p", 6.0, "2",      "1",     "p1",  "vbp", "vdd"),
+    ("MC1",  "p", 3.0, "2",      "0.3",   "f1",  "vcp", "p1"),
+    ("MC2",  "p", 3.0, "2",      "0.3",   "op",  "vcp", "p2"),
+    ("MP2",  "p", 6.0, "2",      "1",     "p2",  "vbp", "vdd"),
+    ("MPX",  "p", 6.0, "a*np",   "0.5*a", "xp",  "op",  "vdd"),
+    ("MPXC", "p", 6.0, "2*np",   "1",     "x",   "vcp", "xp"),
+    ("MPZC", "p", 6.0, "2*np",   "1",     "z",   "vcp", "zp"),
+    ("MPZ",  "p", 6.0, "a*np",   "0.5*a", "zp",  "op",  "vdd"),
+    ("CDN",  "p", 3.0, "lag*np", "2",     "vdd", "zn",  "vdd"),
 ]
 # MOS of doccii_zn (ip/doccii.sp), the Z- copy of the couplers; its output is zm.
 DOCCII_MOS = [
-    ("MNC",  "n", 4.0, "np",   1.0,  "nc",  "on",  "vss"),
-    ("MNCC", "n", 2.0, "2*np", 1.0,  "pd",  "vcn", "nc"),
-    ("MNDC", "n", 2.0, "4*np", 1.0,  "nd",  "vcn", "nds"),
-    ("MND",  "n", 2.0, "np",   0.5,  "nds", "nd",  "vss"),
-    ("MNO",  "n", 2.0, "np",   0.5,  "nos", "nd",  "vss"),
-    ("MNOC", "n", 2.0, "4*np", 1.0,  "zm",  "vcn", "nos"),
-    ("MPC",  "p", 6.0, "np",   0.5,  "pc",  "op",  "vdd"),
-    ("MPCC", "p", 6.0, "2*np", 1.0,  "nd",  "vcp", "pc"),
-    ("MPDC", "p", 6.0, "2*np", 1.0,  "pd",  "vcp", "pds"),
-    ("MPD",  "p", 6.0, "np",   0.5,  "pds", "pd",  "vdd"),
-    ("MPO",  "p", 6.0, "np",   0.5,  "pos", "pd",  "vdd"),
-    ("MPOC", "p", 6.0, "2*np", 1.0,  "zm",  "vcp", "pos"),
+    ("MNC",  "n", 4.0, "a*np",   "1*a",    "nc",  "on",  "vss"),
+    ("MNCC", "n", 2.0, "2*np",   "1",      "pd",  "vcn", "nc"),
+    ("MNDC", "n", 2.0, "4*np",   "1",      "nd",  "vcn", "nds"),
+    ("MND",  "n", 2.0, "bn*np",  "0.5*bn", "nds", "nd",  "vss"),
+    ("MNO",  "n", 2.0, "bn*np",  "0.5*bn", "nos", "nd",  "vss"),
+    ("MNOC", "n", 2.0, "4*np",   "1",      "zm",  "vcn", "nos"),
+    ("MPC",  "p", 6.0, "a*np",   "0.5*a",  "pc",  "op",  "vdd"),
+    ("MPCC", "p", 6.0, "2*np",   "1",      "nd",  "vcp", "pc"),
+    ("MPDC", "p", 6.0, "2*np",   "1",      "pd",  "vcp", "pds"),
+    ("MPD",  "p", 6.0, "bp*np",  "0.5*bp", "pds", "pd",  "vdd"),
+    ("MPO",  "p", 6.0, "bp*np",  "0.5*bp", "pos", "pd",  "vdd"),
+    ("MPOC", "p", 6.0, "2*np",   "1",      "zm",  "vcp", "pos"),
 ]
+# Copies drawn as one diffusion, drain strips interleaved, a dummy finger at each end (named by the first)
+INTERLEAVE = [("MPX", "MPZ", "MPC"), ("MNX", "MNZ", "MNC"), ("MND", "MNO"), ("MPD", "MPO")]
+ANTENNA = [("DEN", "en"), ("DENB", "enb")]   # dantenna on each power-down track of a CCII cell (Ant.b)
+DIODE = 0.78                                 # the kit's default dantenna, 0.61 um2 (Ant.g: at least 0.16)
 RZ_W, RZ_L, RZ_PARTS = "0.5*np", 15.0, 1     # Miller nulling rppd (x to xc), drawn as parts in series
 CC_W = 11.0                                  # Miller cap_cmim, square: op to xc and on to xc
 
-# Placement, left to right (a name not in the cell is skipped): the devices on Y, Z and Z- sit at the
-# channel's end of the rows, so that the tracks of the filter's nodes stay short.
-PLACE_N = ["MO1", "MO2", "MO3", "BP", "DNA", "DNB", "MFN", "MN1", "MN2", "MT", "MNX", "MNXC", "MNC", "MNCC",
-           "MNDC", "MND", "MNO", "M1", "M2", "CDP", "MNZ", "MNZC", "MNOC"]
-PLACE_P = ["MO4", "MO5", "BN", "DPA", "DPB", "MFP", "MP1", "MC1", "MC2", "MP2", "MPX", "MPXC", "MPC", "MPCC",
-           "MPDC", "MPD", "MPO", "CDN", "MPZ", "MPZC", "MPOC"]
+# Placement, left to right (a name not in the cell is skipped; a group by its first name): the devices on
+# Y, Z and Z- sit at the channel's end of the rows, so that the tracks of the filter's nodes stay short.
+PLACE_N = ["DEN", "DENB", "MO1", "MO2", "MO3", "BP", "DNA", "DNB", "MFN", "MN1", "MN2", "MT", "MNX", "MNXC",
+           "MNCC", "MNDC", "MND", "M1", "M2", "CDP", "MNZC", "MNOC"]
+PLACE_P = ["MO4", "MO5", "BN", "DPA", "DPB", "MFP", "MP1", "MC1", "MC2", "MP2", "MPX", "MPXC", "MPCC",
+           "MPDC", "MPD", "CDN", "MPZC", "MPOC"]
 
-# The section (ip/cint1.sp), per path: rppd w, l and the parts drawn in series (an even number, so
-# that each path's parts sit mirrored about the row's centre); each part adds two heads (rzspec/w).
-R_X = (2.0, 57.93, 2)                        # X of the main to its VB
-R_IF1 = (2.0, 60.20, 2)                      # X of the coupler to the other path's VB
-R_O = (2.0, 116.13, 4)                       # loss, node to VB
-C1_UNIT = 58.59                              # cap_cmim side; two units a path (node to vss)
 SW_MOS = [("n", 5.0, 1, 1.0), ("p", 5.0, 1, 1.0)]   # pchsw (ip/pchsw.sp): type, wf, ng, L; a-pre/preb-b
 DUMMY_R = 1                                  # dummy stripes (as an R_X part, shorted to vss) at each end
 
@@ -186,19 +204,20 @@ def um(v):
 # =================================================================================================
 # Devices
 # =================================================================================================
-def mos(c, kind, wf, ng, l, x, y):
-    """A MOS PCell with its active's lower left at (x, y). Gate: a poly bar over the fingers' upper ends,
-    contacted, with a Metal1 bar. Sources (even strips) and drains (odd strips) run down on Metal1 to
-    Via1 under the device. Returns the y of the source, drain and gate bars and the gate's x extent."""
-    ly = c.ly
+def mos(c, kind, wf, l, strips, dummy, x, y):
+    """A MOS PCell with its active's lower left at (x, y), a finger between each two strips. Gate: a poly
+    bar over the fingers' upper ends, contacted, with a Metal1 bar; with dummy, the end fingers get heads
+    of their own, tied on Metal1 to their outer strips. Each strip runs down on Metal1 to Via1 on its
+    net's Metal2 bar under the device (the first net nearest). Returns the bars' y, the gate's y and x."""
+    ly, ng = c.ly, len(strips) - 1
     p = l + 0.38                                    # strip pitch of the PCell
     c.put(pcell(ly, "nmos" if kind == "n" else "pmos", w=um(wf * ng), l=um(l), ng=str(ng)), x, y)
-    # gate bar
-    gx1, gx2 = x + 0.34, x + 0.34 + (ng - 1) * p + l
+    top = y + wf
+    first, last = (1, ng - 2) if dummy else (0, ng - 1)
+    gx1, gx2 = x + 0.34 + first * p, x + 0.34 + last * p + l
     if gx2 - gx1 < 0.30:
         mid = (gx1 + gx2) / 2
         gx1, gx2 = mid - 0.15, mid + 0.15
-    top = y + wf
     c.box("GatPoly", gx1, top + 0.10, gx2, top + 0.56)
     n = max(1, int((gx2 - gx1 - 0.14 + 0.20) // 0.36))
     c0 = (gx1 + gx2) / 2 - (n - 1) * 0.18
@@ -209,15 +228,34 @@ def mos(c, kind, wf, ng, l, x, y):
     if mx2 - mx1 < 0.4:                             # M1.d: 0.09 um2
         mx1, mx2 = (mx1 + mx2) / 2 - 0.2, (mx1 + mx2) / 2 + 0.2
     c.box("M1", mx1, yg - 0.13, mx2, yg + 0.13)
-    # source and drain strips down to their bars
-    ys, yd = y - 0.645, y - 1.355
-    for i in range(ng + 1):
-        sx = x + 0.15 + i * p
-        yb = ys if i % 2 == 0 else yd
+    if dummy:                                       # the end fingers' heads, on their outer strips (the rail)
+        for f, sx in ((0, x + 0.15), (ng - 1, x + 0.15 + ng * p)):
+            px = x + 0.34 + f * p
+            c.box("GatPoly", px, top + 0.10, px + l, top + 0.56)
+            c.sq("Cont", px + l / 2, yg, 0.16)
+            c.box("M1", sx - 0.08, top - 0.1, sx + 0.08, yg + 0.13)
+            c.box("M1", min(sx - 0.08, px + l / 2 - 0.13), yg - 0.13, max(sx + 0.08, px + l / 2 + 0.13), yg + 0.13)
+    # strips down to their bars
+    bars = {net: y - 0.645 - 0.71 * k for k, net in enumerate(dict.fromkeys(strips))}
+    for i, net in enumerate(strips):
+        sx, yb = x + 0.15 + i * p, bars[net]
         c.box("M1", sx - 0.08, yb, sx + 0.08, y + 0.1)
         c.sq("M1", sx, yb, 0.29)
         c.via(1, sx, yb, pads=False)
-    return {"ys": ys, "yd": yd, "yg": yg, "gx": (gx1, gx2)}
+    return {"bars": bars, "yg": yg, "gx": (gx1, gx2)}
+
+
+def interleave(drains, fingers, source):
+    """Strips of copies that share gate and source: each drain strip with its two fingers goes to one
+    copy, in the order whose copies' centroids agree best (then a palindrome, then fewest neighbours
+    alike); a dummy finger on the source closes each end."""
+    pool = [d for d, f in zip(drains, fingers) for _ in range(f // 2)]
+    def score(order):
+        mean = [sum(i for i, o in enumerate(order) if o == d) / order.count(d) for d in drains]
+        return (round(max(mean) - min(mean), 9), order != order[::-1],
+                sum(u == v for u, v in zip(order, order[1:])), order)
+    best = min(set(itertools.permutations(pool)), key=score)
+    return [source, source] + [s for d in best for s in (d, source)] + [source]
 
 
 def rppd(c, w, l, x, y):
@@ -244,25 +282,37 @@ def slots(x1, x2, offset):
 
 
 def place_row(c, devices, x0, y, offset):
-    """Places one row from x0; each device gets three slots (gate, source, drain) of its own."""
+    """Places one row from x0: devices (name, type, wf, l, gate, strips, dummy) and antenna diodes (name,
+    "d", side, side, None, [net], False); each terminal net gets a slot of its own, the gate one too."""
     x = x0
-    for name, kind, wf, ng, l, d, gnet, s in devices:
-        aw = 0.3 + ng * (l + 0.38)
+    for name, kind, wf, l, gnet, strips, dummy in devices:
+        nets = list(dict.fromkeys(strips))
+        need, inset = len(nets) + (gnet is not None), (0.69 if kind == "d" else 0.345)
+        aw = wf if kind == "d" else 0.3 + (len(strips) - 1) * (l + 0.38)
         width = aw + 0.6
-        while len(slots(x + 0.345, x + width - 0.345, offset)) < 3:
+        while len(slots(x + inset, x + width - inset, offset)) < need:
             width += 0.05
+        sl = slots(x + inset, x + width - inset, offset)
+        pick = [sl[round(i * (len(sl) - 1) / (need - 1))] for i in range(need)] if need > 1 else sl[len(sl) // 2:][:1]
+        if kind == "d":                             # dantenna: Via1 and the drop on its Metal1, grown by M1.c1
+            xd = pick[0]
+            c.put(pcell(c.ly, "dantenna", w=um(wf), l=um(wf)), xd - wf / 2, y)
+            c.box("M1", xd - wf / 2 + 0.09, y + 0.09, xd + wf / 2 - 0.09, y + wf - 0.09)
+            c.via(1, xd, y + wf / 2)
+            c.drops.append((nets[0], xd, y + wf / 2, 2))
+            x += width
+            continue
         ax = g(x + (width - aw) / 2)
-        geo = mos(c, kind, wf, ng, l, ax, y)
-        sl = slots(x + 0.345, x + width - 0.345, offset)
-        mid = len(sl) // 2
-        xg, xs_, xd = sl[mid], sl[0], sl[-1]
-        # bars across the device
-        for yb in (geo["ys"], geo["yd"]):
+        geo = mos(c, kind, wf, l, strips, dummy, ax, y)
+        xg = pick.pop(len(pick) // 2)
+        for net, xs in zip(nets, pick):             # bars across the device, a drop each
+            yb = geo["bars"][net]
             c.box("M2", x + 0.15, yb - W / 2, x + width - 0.15, yb + W / 2)
+            c.drops.append((net, xs, yb, 2))      # cut 2: onto Metal2
         c.box("M2", x + 0.15, geo["yg"] - 0.13, x + width - 0.15, geo["yg"] + 0.13)
         c.box("M1", min(geo["gx"][0], xg - 0.15), geo["yg"] - 0.13, max(geo["gx"][1], xg + 0.15), geo["yg"] + 0.13)
         c.via(1, xg, geo["yg"], pads=False)
-        c.drops += [(gnet, xg, geo["yg"], 2), (s, xs_, geo["ys"], 2), (d, xd, geo["yd"], 2)]   # cut 2: onto Metal2
+        c.drops.append((gnet, xg, geo["yg"], 2))
         x += width
     return x
 
@@ -301,27 +351,28 @@ def route(c, nets, y0, x_right, external):
 
 
 def row_cell(ly, name, nmos, pmos, external, extras=None):
-    """nmos, pmos: [(name, type, wf, ng, l, d, g, s)], left to right. external: the ports' tracks in
-    order ("" leaves a track empty), each run to the right edge. extras: the side column at x < 0, its
+    """nmos, pmos: [(name, type, wf, l, gate, strips, dummy)], left to right. external: the ports' tracks
+    in order ("" leaves a track empty), each run to the right edge. extras: the side column at x < 0, its
     nets and a function that draws it and adds its drops. Returns the cell."""
     c = Cell(ly, name)
     wn = max(d[2] for d in nmos)
     wp = max(d[2] for d in pmos)
-    yn = 3.1                                        # NMOS actives; ptap strip at 0..1
+    bars = [max(2, max(len(set(d[5])) for d in row)) - 2 for row in (nmos, pmos)]   # Metal2 bars past two
+    yn = g(3.1 + 0.71 * bars[0])                    # NMOS actives; ptap strip at 0..1
     xr0 = 1.2                                       # rows start here; tap risers at x = 0.3 and 0.85
     xn_end = place_row(c, nmos, xr0, yn, 0.0)
     # nets in track order: external first, then the others as they come
     nets = list(external)
     for d in nmos + pmos:
-        for net in (d[5], d[6], d[7]):
-            if net not in nets:
+        for net in [d[4]] + d[5]:
+            if net is not None and net not in nets:
                 nets.append(net)
     side_nets = extras["nets"] if extras else []
     for net in side_nets:
         if net not in nets:
             nets.append(net)
     yc0 = yn + wn + 0.56 + 0.6
-    yp = g(yc0 + len(nets) * TRACK + 0.6 + 1.5)
+    yp = g(yc0 + len(nets) * TRACK + 0.6 + 1.5 + 0.71 * bars[1])
     xp_end = place_row(c, pmos, xr0, yp, SLOT / 2)
     xr1 = g(max(xn_end, xp_end))
     if extras:
@@ -345,8 +396,27 @@ def row_cell(ly, name, nmos, pmos, external, extras=None):
 # =================================================================================================
 # The CCII cells
 # =================================================================================================
-def sized(table, np, lag=1):
-    return [(n, t, w, int(eval(f, {}, {"np": np, "lag": lag})), l, d, gn, s) for n, t, w, f, l, d, gn, s in table]
+def plain(name, kind, wf, ng, l, d, gate, s):
+    """A row item of one device: sources on the even strips, drains on the odd ones."""
+    return (name, kind, wf, l, gate, [d if i % 2 else s for i in range(ng + 1)], False)
+
+
+def sized(table, scale):
+    """Row items of a table at the scales (np, a, lag, bn, bp): INTERLEAVE's copies as one item each, by
+    the first name, and the antenna diodes."""
+    dev = {n: (n, t, w, int(eval(f, {}, scale)), g(eval(l, {}, scale)), d, gn, s) for n, t, w, f, l, d, gn, s in table}
+    items = {n: plain(*d) for n, d in dev.items()}
+    for group in INTERLEAVE:
+        copies = [dev[n] for n in group if n in dev]
+        if not copies:
+            continue
+        (n, t, w, _, l, _, gn, s) = copies[0]
+        assert all((c[1], c[2], c[4], c[6], c[7]) == (t, w, l, gn, s) for c in copies), f"{group}: not copies"
+        for c in copies:
+            del items[c[0]]
+        items[n] = (n, t, w, l, gn, interleave([c[5] for c in copies], [c[3] for c in copies], s), True)
+    items.update({n: (n, "d", DIODE, DIODE, None, [net], False) for n, net in ANTENNA})
+    return items
 
 
 def miller_column(k):
@@ -391,8 +461,8 @@ CCII_TRACKS = ["vss", "vbn", "", "y", "", "x", "", "z", "", "zm", "", "vcn", "en
 
 def ccii_cell(ly, name, k, coupler):
     """ccii (coupler = False) or doccii with its Z- output zm (coupler = True), at k."""
-    np = npf(k)
-    mos_ = {d[0]: d for d in sized(CCII_MOS + (DOCCII_MOS if coupler else []), np, LAG_COUPLER if coupler else 1)}
+    scale = {"np": npf(k), "a": A, "lag": LAG_COUPLER if coupler else 1, "bn": BN, "bp": BP}
+    mos_ = sized(CCII_MOS + (DOCCII_MOS if coupler else []), scale)
     tracks = CCII_TRACKS if coupler else CCII_TRACKS[:9] + CCII_TRACKS[11:]
     return row_cell(ly, name, [mos_[n] for n in PLACE_N if n in mos_], [mos_[n] for n in PLACE_P if n in mos_],
                     tracks, miller_column(k))
@@ -401,8 +471,8 @@ def ccii_cell(ly, name, k, coupler):
 def switch_cell(ly):
     """The two precharge switches (ip/pchsw.sp): a transmission gate from each node to its VB."""
     (tn, wn, gn, ln), (tp, wp, gp, lp) = SW_MOS
-    nmos = [(f"MN{p}", tn, wn, gn, ln, f"n{p}", "pre", f"vb{p.lower()}") for p in "IQ"]
-    pmos = [(f"MP{p}", tp, wp, gp, lp, f"n{p}", "preb", f"vb{p.lower()}") for p in "IQ"]
+    nmos = [plain(f"MN{p}", tn, wn, gn, ln, f"n{p}", "pre", f"vb{p.lower()}") for p in "IQ"]
+    pmos = [plain(f"MP{p}", tp, wp, gp, lp, f"n{p}", "preb", f"vb{p.lower()}") for p in "IQ"]
     return row_cell(ly, "cint1_sw", nmos, pmos, ["vss", "nI", "vbi", "pre", "preb", "vbq", "nQ", "vdd"])
 
 
@@ -414,11 +484,12 @@ PORTS = ["yI", "yQ", "xI", "xQ", "nI", "nQ", "vbi", "vbq", "pre", "preb", "en", 
 LINES = ["vss", "nI", "vbi", "xI", "yI", "xkI", "en", "enb", "vbn", "vbp", "vcn", "vcp", "pre", "preb",
          "xkQ", "yQ", "xQ", "vbq", "nQ", "vdd"]          # the channel, left to right: nI and nQ far apart
 WIDE = {"vss": 1.5, "vdd": 1.5}                                                   # line widths; others 0.5
-# CCII column from the top: I = {MI, KI} and Q = {MQ, KQ} share one centroid whatever the cells' heights
-STACK = [("MI", False, {"y": "yI", "x": "xI", "z": "nI"}),
-         ("KQ", True, {"y": "nI", "x": "xkQ", "z": "nQ", "zm": "vbq"}),
-         ("MQ", False, {"y": "yQ", "x": "xQ", "z": "nQ"}),
-         ("KI", True, {"y": "nQ", "x": "xkI", "z": "vbi", "zm": "nI"})]
+# CCII column from the top: name, coupler, flipped (mirrored about the pair's axis), ports. Like cells in
+# pairs, I over Q, each pair mirrored about the axis between its NMOS rows.
+STACK = [("MI", False, False, {"y": "yI", "x": "xI", "z": "nI"}),
+         ("MQ", False, True, {"y": "yQ", "x": "xQ", "z": "nQ"}),
+         ("KI", True, False, {"y": "nQ", "x": "xkI", "z": "vbi", "zm": "nI"}),
+         ("KQ", True, True, {"y": "nI", "x": "xkQ", "z": "nQ", "zm": "vbq"})]
 
 
 def stripes():
@@ -450,16 +521,15 @@ def section(ly):
     main = ccii_cell(ly, "cint1_main", K_MAIN, False)
     coupler = ccii_cell(ly, "cint1_coupler", K_COUPLER, True)
     sw = switch_cell(ly)
-    x0 = g(0.5 - min(c.cell.dbbox().left for c in (main, coupler)))
     left, right = [], []                            # (net, x, y): track ends from the left, stubs from the right
     y = 0.0
-    xc0 = g(max(x0 + c.width for c in (main, coupler)) + 1.5)      # the channel's left edge
-    for cell, nets in [(sw, {})] + [((coupler if k else main), m) for _, k, m in reversed(STACK)]:
-        bb = cell.cell.dbbox()
-        dx, dy = (g(xc0 - 1.5 - cell.width) if cell is sw else x0), g(y - bb.bottom)
-        top.put(cell.cell, dx, dy)
-        left += [(nets.get(n, n), dx + x, dy + t) for n, (x, t) in cell.pins.items()]
-        y = dy + bb.top + 1.0
+    xc0 = g(max(c.width - c.cell.dbbox().left for c in (main, coupler)) + 2.0)   # the channel's left edge
+    for cell, flip, nets in [(sw, False, {})] + [((coupler if k else main), f, m) for _, k, f, m in reversed(STACK)]:
+        bb, s = cell.cell.dbbox(), (-1 if flip else 1)
+        dx, dy = g(xc0 - 1.5 - cell.width), g(y - (-bb.top if flip else bb.bottom))   # tracks' ends at the channel
+        top.cell.insert(pya.DCellInstArray(cell.cell.cell_index(), pya.DTrans(pya.DTrans.M0 if flip else pya.DTrans.R0, dx, dy)))
+        left += [(nets.get(n, n), dx + x, dy + s * t) for n, (x, t) in cell.pins.items()]
+        y = dy + (-bb.bottom if flip else bb.top) + 1.0
     # the channel
     x, lx = xc0, {}
     for net in LINES:
