@@ -27,9 +27,9 @@ Vvb vb 0 {vdd/2}
 
 .param s_in = 0.1000 s_n1 = 0.1584 s_n2 = 0.1155 s_n3 = 0.1000
 * X wire loads. Extracted cint1 (the cells.spice of `signoff sim ... ac --corner tt`; every Cw on
-* the net summed): xI 61.2 fF, xQ 57.0; xkI 49.3, xkQ 53.2. The larger of I and Q is taken.
-.param cx_m1 = 71.2f              ; X of M1: 61.2 fF extracted (xI) + 10 fF F2-to-section-1 wire (filter.sp Cw_x1I)
-.param cx_k1 = 53.2f              ; X of K1: 53.2 fF extracted (xkQ)
+* the net summed): xI 60.8 fF, xQ 53.9; xkI 62.7, xkQ 57.4. The larger of I and Q is taken.
+.param cx_m1 = 70.8f              ; X of M1: 60.8 fF extracted (xI) + 10 fF F2-to-section-1 wire (filter.sp Cw_x1I)
+.param cx_k1 = 62.7f              ; X of K1: 62.7 fF extracted (xkI)
 .param cx_est = 60f               ; X of an undrawn CCII (M2, M3, K2, K3, F2, F3): estimate, the size of section 1's
 .param a1 = 2 bn1 = 4 bp1 = 2                                    ; section 1's copy and Z- mirror scales, as ip/cint1.sp
 .param ainj = 1m

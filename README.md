@@ -30,12 +30,16 @@ extracted). Runs E (model) and F (sequencer) are doc/datasheet.md's: `signoff si
 signoff/godualiffilter.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold`, and `seq_bench`, `seq_flow`.
 Run C: `signoff sim signoff/godualiffilter.toml noise --corner tt --schematic` (noise shares by block, which
 the flat extracted section does not keep). Run D: `signoff sim signoff/godualiffilter.toml cint --corner
-tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, ff_hot, ss_hot, ff_cold.
+tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). Run H: `signoff run signoff/cint1.toml`, 2026-12-24 00:37
+(SIGNOFF PASS), on section 1 redrawn for its matched cells (copies at a = 2, Z- mirrors at bn = 4, bp = 2,
+Z+ lag 5, loss 95 um; layout/cint1.py with antenna diodes); runs A to F predate those cells and have not
+been run again on them (the filter's ac at tt on the redrawn section, and its cross terms, are in
+doc/datasheet.md, section 8). The rows' corners: tt, ss_cold, ff_hot, ss_hot, ff_cold.
 
 | row | limit | tt | worst (corner) | netlist, run |
 |---|---|---|---|---|
 | centre frequency | 1.5 to 2.5 MHz | 1.903 | 1.557 (ss_cold), 2.371 (ff_hot) | extracted, A |
-| section 1's centre (I and Q nodes) | 1.5 to 2.5 MHz | 1.916 | 1.567 (ss_hot), 2.376 (ff_cold) | extracted, B |
+| section 1's centre (I and Q nodes) | 1.5 to 2.5 MHz | 1.906 | 1.557 (ss_hot), 2.364 (ff_cold) | extracted, H |
 | image rejection, worse output | >= 28 dB | 37.07 | 34.12 (ff_cold) | extracted, A |
 | the same, I against Q output | (within 2 dB) | 37.07 / 37.14 | 41.39 / 39.43 (ss_hot, 1.96 apart) | extracted, A |
 | image rejection, 12 mismatch samples | >= 28 dB | **27.96 (sample 10)** | **26.45 (ss_cold, sample 10): missed, pending** | extracted, A |
@@ -51,7 +55,7 @@ tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). The rows' corners: tt, ss_cold, f
 | CCII/CFOA loop phase margin | >= 45 deg | 62.6 | 56.9 (ff_cold) | schematic (single cells), A |
 | power-down current, 85 C (stretch) | <= 2 uA | 1.15 | **3.54 (ff_hot): missed, pending** | extracted, A |
 | cross terms: gain, phase apart | (plan 0.5 %, 1 deg) | 0.28 %, 0.33 deg | 0.55 % (ff_cold), 0.37 deg (ss_cold) | extracted, D |
-| section 1: DRC, LVS, area | 0 errors, match | | PASS, 61133 um2 | B |
+| section 1: DRC, LVS, area | 0 errors, match | | PASS, 440.28 x 194.17 um, 85489 um2; antenna deck 0 | H (2026-12-24 00:37) |
 | model's centre against the transistors | <= 3 % | 0.73 % | 0.75 % (ff_cold) | model, E |
 | in-band two-tone SFDR (stretch) | >= 40 dB | 42.0 | **30.4 (ff_hot): missed, pending; transistors 38.79 (ff_hot), 33.67 (ss_hot)** | model, E |
 | sequencer bench: failures | 0 | 0 of 39,810 checks | | RTL, F |

@@ -12,8 +12,13 @@ section 1 or the Verilog-A model. The runs:
 | E | `signoff sim signoff/godualiffilter.toml model --corner C --samples 0`, each corner | 16:49 | model against transistors (section 1 extracted) |
 | F | `signoff sim signoff/godualiffilter.toml seq_bench` and `seq_flow` | 16:42 | RTL (Icarus) and the stock OpenROAD flow |
 | G | `signoff sim signoff/godualiffilter.toml ac --corner C --samples 0` (five corners), `thd --corner ss_hot`, `wake --corner tt`; plots by `make datasheet-plots` | 16:10 to 16:35 | section 1 extracted |
+| H | `signoff run signoff/cint1.toml`, section 1 redrawn for its matched cells (layout/cint1.py, ip/cint1.sp as committed) | 2026-12-24 00:37 to 00:44 | section 1 alone, extracted |
+| I | `signoff sim signoff/godualiffilter.toml ac --corner tt --samples 0`; `cint --corner C --samples 0`, each of the five corners, and at ss_hot and ff_cold with `--schematic`; `cfoa_loop --corner tt` and `--corner ff_cold` | 2026-12-24 00:46 to 00:52 | section 1 extracted (as run H); cfoa_loop: schematic copies with its X loads |
 
-Run A's figures are those of the design as committed: CI's `signoff run` on a clean clone (2026-12-23
+Runs A to G predate section 1's matched cells (the copies at a = 2, the couplers' Z- mirrors at bn = 4 and
+bp = 2, Z+ lag 5, loss 95 um) and its redraw; runs H and I are on them. The filter's rows have not been
+run again on the redrawn section, except the ac bench at tt (run I, section 8). Run A's figures are those
+of the design as committed then: CI's `signoff run` on a clean clone (2026-12-23
 17:30) gave the same for every row, and runs E's and F's for the model and the sequencer (README). "Schematic" means junction areas on every device and estimated wire loads on the upper levels.
 
 ## 1. Description
@@ -112,7 +117,8 @@ ss_cold** on sample 10, against 28 dB: missed, pending (section 10). Its cause i
 mismatch (doc/design-notes.md).
 
 Section 1 alone (run B): centre of its I and Q nodes 1.567 (ss_hot) to 2.376 MHz (ff_cold), 1.916 at tt;
-DRC 0, LVS match.
+DRC 0, LVS match. Redrawn for its matched cells (run H): 1.557 (ss_hot) to 2.364 MHz (ff_cold), 1.906 at
+tt; DRC 0, LVS match (section 8).
 
 The response at the five corners (run G), the image run drawn at negative frequency:
 
@@ -182,11 +188,36 @@ low at ff_hot and 0.9 dB high at ss_hot (doc/design-notes.md).
 ## 8. Layout of section 1
 
 Section 1 (both paths: mains, couplers, R_X, R_IF1, loss Ro, C1, switches) is drawn from the kit's PCells
-by layout/cint1.py: 329.29 x 185.65 um, 61133 um2 (run B, DRC 0, LVS match). The four CCIIs sit in one
-column sharing a centroid by pairs; the MIM and rppd units are interleaved I/Q. Its extracted netlist
-(capacitance) is what every filter bench simulates. Not judged by signoff: the kit's antenna deck flags
-the 20 power-down gates on en and enb (Ant.b); a diode on each line where the level above drives them is
-not drawn yet.
+by layout/cint1.py: 440.28 x 194.17 um, 85489 um2 (run H: SIGNOFF PASS, DRC 0, LVS match, the planted
+open Miller node caught by LVS). Like cells sit in adjacent pairs, I over Q (MI and MQ, then KI and KQ),
+each pair mirrored about the axis between its two NMOS rows, so that a gradient along the axis moves I
+and Q alike. Inside each cell the copies that share a gate and a source are one diffusion, each drain
+strip with its two fingers one copy's, in an order whose centroids agree: push and pull X and Z, with
+the couplers' Z- copies, and the couplers' Z- mirror pairs (the PMOS pair's 3 + 3 strips 0.92 um apart);
+a dummy finger on the rail closes each end. The MIM and rppd units are interleaved I/Q. A kit antenna
+diode (dantenna, 0.61 um2) on the en and the enb track of each CCII cell, in ip/cint1.sp too, clears the
+20 power-down gates (Ant.b): `make layout` runs the kit's antenna deck (run_drc.py --antenna_only) and
+fails on any violation (0; 80 without the diodes). The area grew from 61133 um2: with the copies at
+a = 2, the Z- mirrors' 2 um fingers at bn = 4 and 15 lag fingers, the couplers' NMOS row is 250 um long.
+
+Its extracted netlist (capacitance) is what every filter bench simulates. Run H, section bench: centre of
+the I and Q nodes 1.906 and 1.903 MHz at tt, 1.578 / 1.576 (ss_cold), 2.342 / 2.340 (ff_hot), 1.560 /
+1.557 (ss_hot, the lowest), 2.364 / 2.362 (ff_cold, the highest); limit 1.5 to 2.5. X wire (every Cw on
+the net, run I, ac at tt): xI 60.8 fF, xQ 53.9, xkI 62.7, xkQ 57.4 (benches/cfoa_loop.sp carries 70.8
+and 62.7: cfoa_loop's worst margin stays 60.29 degrees at tt and 54.06 at ff_cold, both M2's; K1's is
+60.43 and 57.10). Cross terms of section 1 (run I, bench cint), I against Q at 2 MHz:
+
+| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gain apart, xgain_err_pct_1 (%; plan 0.5) | 0.08 | 0.22 | 0.15 | -0.44 | 0.46 |
+| phase apart, xphase_err_deg_1 (deg; plan 1) | 0.06 | 0.13 | -0.17 | -0.08 | 0.07 |
+| cross terms' lag, xlag_i / xlag_q_deg_1 (deg) | 3.17 / 3.23 | 2.00 / 2.13 | 5.06 / 4.89 | 4.84 / 4.77 | 2.22 / 2.29 |
+| mains' lag, lag_i / lag_q_deg_1 (deg) | 1.33 / 1.42 | 0.33 / 0.42 | 2.66 / 2.74 | 2.35 / 2.44 | 0.76 / 0.84 |
+
+The schematic gives the same gain apart (-0.446 % at ss_hot, 0.467 % at ff_cold; run I with
+--schematic): the drawing adds under 0.01 %. The filter at tt with the redrawn section (run I, ac):
+centre 1.922 MHz, image rejection 36.68 dB (worse output), -3 dB width 1.881 MHz, passband gain 0.66 dB,
+7 MHz attenuation 42.3 dB; its other corners and the mismatch samples are not run yet.
 
 ![section 1](cint1-layout.png)
 
@@ -219,7 +250,6 @@ signoff/pending lists every item not met, each printed by CI. Of the specificati
 - powerdown_current (stretch) at ff_hot, 85 C: 3.54 uA against 2.
 - passband gain at two crossings outside the locked corners (ff_hot at 1.08 V: 3.28 dB; ss with bcs
   passives at 85 C: 3.47 dB; limit 3; doc/crossings.md).
-- section 1's antennas (Ant.b on en and enb), not judged by signoff.
 - plan budgets inside the limits: THD -45.2 dBc at tt against -50; noise 215 against 210 uVrms;
   mismatch 30 dB target on the extracted section; cross terms 0.55 % against 0.5 %; VB Z_out 25.6 ohm and
   noise 12.2 nV/rtHz at ss_hot against 20 and 10; CCII r_X, Z noise and Z output resistance.
@@ -308,7 +338,7 @@ at the operating point (within 20 mV of VDD/2).
   et al.: T = (Tv Ti - 1) / (Tv + Ti + 2)) at every distinct X load (the mains with the feedback CCII's Z
   on their X, the feedback CCIIs into a main's X, the couplers into the nodes) and the W loop on 2 pF,
   each at VB and at both ends of the swing of the node its Y reads (N1 158.4 mV, N2 115.5, N3 100.0 for
-  100 mV in). The X nodes carry section 1's extracted wire (M1 71.2 fF with its filter wire, K1 53.2) and
+  100 mV in). The X nodes carry section 1's extracted wire (M1 70.8 fF with its filter wire, K1 62.7; run I) and
   60 fF, an estimate, where the CCII is not drawn. A check circuit of known return ratio stops the run if
   T is off by 0.01 dB or 0.1 degree.
   A loop read at -22 degrees there, closed and kicked in a transient, rang at 138 MHz, where the bench put

@@ -48,6 +48,9 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   (an estimate of that size) on the X of every CCII not drawn yet. Worst margin 62.61 to 60.29 degrees at
   tt and 56.89 to 54.06 at ff_cold, M2 at VB + 158 mV in both (`signoff sim signoff/godualiffilter.toml
   cfoa_loop --corner tt` and `--corner ff_cold`, 2026-12-23, before and after); limit 45.
+  With section 1 redrawn for its matched cells (2026-12-24): xI 60.8, xQ 53.9, xkI 62.7, xkQ 57.4 fF;
+  the copies carry 70.8 and 62.7 fF, and the worst margin is unchanged (60.29 at tt, 54.06 at ff_cold,
+  M2's; K1's 60.43 and 57.10).
 
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
@@ -257,15 +260,27 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   about the resistor row's centre (one part per path can share no centroid). Each part adds two heads of
   rzspec/w, 17.5 ohm at 2 um: +35 ohm on R_X and R_IF1 (0.45 %), +105 ohm on Ro (0.7 %). LVS compares the
   summed l, which equals the schematic's; the extracted netlist carries the heads.
-- **The CCIIs share a centroid by pairs only.** With one cell per path, MI and MQ cannot share a centroid;
-  the column MI, KQ, MQ, KI (translated copies) gives {MI, KI} and {MQ, KQ} one centroid whatever the two
-  cells' heights. C1 (cross-coupled quad) and the resistors share it part by part.
+- **Like cells were not common-centroid (column MI, KQ, MQ, KI of translated copies; design review M10).**
+  {MI, KI} and {MQ, KQ} shared a centroid, but MI and MQ (and KI and KQ) sat a cell apart, so a gradient
+  moved the two paths' mains, whose Z/X copies set the image, apart; and each copy was a device of its
+  own, X beside Z. Fix (section 1 redrawn for the matched cells, 2026-12-24, run H): the column MI, MQ,
+  KI, KQ, each pair one cell and its mirror image about the axis between their NMOS rows; inside a cell
+  the copies that share gate and source are one diffusion, each drain strip (two fingers) one copy's, in
+  the order whose centroids agree (the couplers' PMOS mirror, 3 + 3 strips, can't: 0.92 um apart), with a
+  dummy finger on the rail at each end. The cost is area: the copies at a = 2, the NMOS Z- mirror at
+  bn = 4 (2 um fingers, 24 of them at L = 2 um) and 15 lag fingers make the couplers' NMOS row 250 um
+  long: 85489 um2 against 61133. C1 (cross-coupled quad) and the resistors share their centroid part by
+  part as before.
 - **Extracted against schematic (bench section, signoff/cint1.toml):** the centre falls by 1.3 to 1.7 %,
   mostly from the node wiring: 1.892 against 1.921 MHz at tt, 1.548 against 1.569 at ss_hot (the lowest),
   2.346 against 2.387 at ff_cold (the highest). The row holds at every corner.
-- **Antennas (not judged by signoff).** The kit's antenna deck (run_drc.py --antenna_only) flags the 20
-  power-down gates on en and enb (0.3 by 0.13 um each) against their Metal4 tracks and Metal3 lines
-  (Ant.b). Open: a diode where the level above drives en and enb, or one on each line in the schematic.
+- **Antennas (Ant.b; signoff does not judge them).** The kit's antenna deck (run_drc.py --antenna_only)
+  flagged the 20 power-down gates on en and enb (0.3 by 0.13 um each, no diffusion on either net) against
+  their Metal4 tracks and Metal3 lines: 80 markers, Metal4 to TopMetal2. A diode planned at the level
+  above was never drawn, and nothing ran the deck. Fix: a kit dantenna (0.78 by 0.78 um, 0.61 um2, in the
+  NMOS row) on the en and the enb track of each CCII cell, the eight diodes in ip/cint1.sp too (LVS
+  merges them by net, so a missing one fails it); `make layout` runs the deck on the new GDS and keeps
+  the GDS only at 0 violations, printing the count (0 now, 80 with the diodes left out).
 
 ## Image rejection with mismatch (row image_rejection_mismatch, limit 28 dB; revision target 30)
 - **26.45 dB at ss_cold, sample 10 (27.96 at tt, 28.41 at ff_cold; the Q output), once the couplers' lag
