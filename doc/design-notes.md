@@ -291,8 +291,38 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
      21 to 34 dB, so the halves have to change together with the translinear stacks.
   The fix is the third: X and Z copy devices of four times the area (the Z/X current ratio sets each
   integrator's gain), with the translinear stacks scaled alike and the loop, THD, the lag balance and
-  section 1's drawing checked again. Not done in this revision; the row stands in signoff/pending with
-  26.45 dB.
+  section 1's drawing checked again.
+- **Section 1's cells drawn for matching (ip/ccii.sp a, ip/doccii.sp bn, bp; ip/cint1.sp).** Only section
+  1's four cells: its copies carry most of the image variance (M1 64 %, K1's Z- 28 %). a = 2 draws push
+  and pull of X and Z, and the stack diodes that set their idle, as a fingers of a times the L (four
+  times the area, the same W/L and so the same gm/I: at ss_cold the X stage sits at 18 to 21 /V, weak
+  inversion, where only area lowers the copy error); the couplers' Z- mirrors take bn = 4 (NMOS, 16x
+  area) and bp = 2 (PMOS, 4x; the PMOS sigma is 2.2 against 3.9 mV um). The copy spread, bench
+  copy_spread (24 mains and 24 couplers each with its own draw, ss_cold, four samples: `signoff sim
+  campaigns/godualiffilter.toml copy_spread --corner ss_cold --samples 4`, 2026-12-24; the plain cells
+  with `--at a=1 --at bn=1 --at bp=1 --at lag=2`), sd of |i_Z/i_X| - 1 over the 24 cells, per sample:
+  mains 0.93 to 1.25 % plain, 0.48 to 0.62 % drawn; Z+ 1.13 to 1.67 against 0.56 to 0.85; Z- 2.07 to
+  3.32 against 0.72 to 1.24. Against the targets (mains 0.6 %, Z- 1.2 %) three of the four samples are
+  inside for each; sample 4's mains (0.617) and sample 2's Z- (1.236) are not. bn = bp = 4 gave Z- 0.70
+  to 1.16 and bn = 3, bp = 1.5 0.84 to 1.43 (the same bench, earlier runs); bn = 4, bp = 2 was kept for
+  the PMOS mirror's lag.
+- **The larger gates lag: peak gain 4.04 dB at ff_hot (row passband_gain, at most 3).** Each side of the
+  X stage at a = 2 adds about 0.75 degree to the main's lag at 2 MHz (ss_hot: 1.00 plain, 1.75 with the
+  pull or the push alone, 2.50 with both; bench cint on copies); halving the Miller MIMs' area moved it
+  by 0.2 degree only, so it is not the X-Y loop's crossover. The couplers lag 2.2 to 3.6 degrees more
+  (copies 2.15, Z- mirrors with their balancing Z+ lag 1.5, at ss_hot). Cross terms that lag alike keep
+  the image away but add G_IF sin(phi) of negative conductance at N1: the filter's peak gain went from
+  2.56 to 4.04 dB at ff_hot, THD at ss_hot from -42.03 to -41.38 dBc (schematic runs). Fix: section 1's
+  loss resistor from 116.13 to 95 um (4.04 to 2.59 dB at ff_hot); that cost 0.5 dB of in-band gain and
+  took the input noise to 226.8 uVrms (tt), so R_X went 2 % shorter (56.80 um: 223.8 uVrms, 2.74 dB at
+  ff_hot); the lag and the loss also moved section 1's centre up 2.4 % (2.477 MHz at ff_cold against
+  2.5), so R_IF1 went 3 % longer (62.00 um: 2.405 MHz). Schematic figures of the result (`signoff sim
+  signoff/godualiffilter.toml BENCH --corner C --samples 0 --schematic`, 2026-12-24): peak gain 0.66 (tt)
+  to 2.74 dB (ff_hot), centre 1.572 (ss_cold) to 2.423 MHz (ff_hot), section 1's centre 1.577 (ss_hot)
+  to 2.405 (ff_cold), THD -42.28 dBc at ss_hot, noise 223.8 uVrms, nominal image rejection 33.68 dB at
+  ff_cold (33.91 with the plain cells, the same bench), cross terms within 0.47 % and 0.16 degree at
+  every corner, loop margins 51.8 degrees or more at the five corners and 45.65 at ss_bcs_cold (f2,
+  unchanged cells with their 60 fF estimated X loads).
 
 ## Model (model/godualiffilter.va, model/fit_model.py; bench model)
 - **The bench took 2 min 37 s at tt.** Cause: each of the characterisation deck's 16 analyses solved its
