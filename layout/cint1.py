@@ -33,7 +33,6 @@ that every copy's fingers have inner neighbours alike (the kit's rules ask for n
 diode (dantenna) sits on the en and the enb track of each CCII cell, where the power-down gates (0.3 by
 0.13 um) hang on long tracks (Ant.b); `make layout` runs the kit's antenna deck.
 """
-import itertools
 import math
 import os
 import sys
@@ -249,12 +248,18 @@ def interleave(drains, fingers, source):
     """Strips of copies that share gate and source: each drain strip with its two fingers goes to one
     copy, in the order whose copies' centroids agree best (then a palindrome, then fewest neighbours
     alike); a dummy finger on the source closes each end."""
-    pool = [d for d, f in zip(drains, fingers) for _ in range(f // 2)]
+    def orders(left):                               # every distinct order of the strips
+        if not any(left.values()):
+            yield ()
+        for d, k in left.items():
+            if k:
+                yield from ((d,) + rest for rest in orders({**left, d: k - 1}))
+
     def score(order):
         mean = [sum(i for i, o in enumerate(order) if o == d) / order.count(d) for d in drains]
         return (round(max(mean) - min(mean), 9), order != order[::-1],
                 sum(u == v for u, v in zip(order, order[1:])), order)
-    best = min(set(itertools.permutations(pool)), key=score)
+    best = min(orders({d: f // 2 for d, f in zip(drains, fingers)}), key=score)
     return [source, source] + [s for d in best for s in (d, source)] + [source]
 
 

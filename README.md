@@ -31,7 +31,7 @@ signoff/godualiffilter.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold`, an
 Run C: `signoff sim signoff/godualiffilter.toml noise --corner tt --schematic` (noise shares by block, which
 the flat extracted section does not keep). Run D: `signoff sim signoff/godualiffilter.toml cint --corner
 tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). Run H: `signoff run signoff/cint1.toml`, 2026-12-24 00:37
-(SIGNOFF PASS), on section 1 redrawn for its matched cells (copies at a = 2, Z- mirrors at bn = 4, bp = 2,
+(SIGNOFF PASS; again at 00:53 on the committed sources, the same figures), on section 1 redrawn for its matched cells (copies at a = 2, Z- mirrors at bn = 4, bp = 2,
 Z+ lag 5, loss 95 um; layout/cint1.py with antenna diodes); runs A to F predate those cells and have not
 been run again on them (the filter's ac at tt on the redrawn section, and its cross terms, are in
 doc/datasheet.md, section 8). The rows' corners: tt, ss_cold, ff_hot, ss_hot, ff_cold.

@@ -12,7 +12,7 @@ section 1 or the Verilog-A model. The runs:
 | E | `signoff sim signoff/godualiffilter.toml model --corner C --samples 0`, each corner | 16:49 | model against transistors (section 1 extracted) |
 | F | `signoff sim signoff/godualiffilter.toml seq_bench` and `seq_flow` | 16:42 | RTL (Icarus) and the stock OpenROAD flow |
 | G | `signoff sim signoff/godualiffilter.toml ac --corner C --samples 0` (five corners), `thd --corner ss_hot`, `wake --corner tt`; plots by `make datasheet-plots` | 16:10 to 16:35 | section 1 extracted |
-| H | `signoff run signoff/cint1.toml`, section 1 redrawn for its matched cells (layout/cint1.py, ip/cint1.sp as committed) | 2026-12-24 00:37 to 00:44 | section 1 alone, extracted |
+| H | `signoff run signoff/cint1.toml`, section 1 redrawn for its matched cells (layout/cint1.py, ip/cint1.sp as committed) | 2026-12-24 00:37 to 00:44; again 00:53 to 01:00 on the committed sources, the same figures | section 1 alone, extracted |
 | I | `signoff sim signoff/godualiffilter.toml ac --corner tt --samples 0`; `cint --corner C --samples 0`, each of the five corners, and at ss_hot and ff_cold with `--schematic`; `cfoa_loop --corner tt` and `--corner ff_cold` | 2026-12-24 00:46 to 00:52 | section 1 extracted (as run H); cfoa_loop: schematic copies with its X loads |
 
 Runs A to G predate section 1's matched cells (the copies at a = 2, the couplers' Z- mirrors at bn = 4 and
