@@ -42,6 +42,14 @@ CMIM_CA = 1.5e-3               # F/m2
 CMIM_CP = 40e-12               # F/m
 CMIM_MAX_SIDE = 75e-6          # kit range 7 to 75 um
 
+# Section 1 as drawn (ip/cint1.sp): its cells are drawn large for matching (a = 2, Z- mirrors bn = 4,
+# bp = 2), and their extra lag at 2 MHz is taken back by simulation, not by this model's equations: the
+# loss shorter (the cross terms' lag adds G_IF sin(phi) of negative conductance at N1), R_X 2 % shorter
+# (the in-band gain, and so the input noise, that the loss cost), R_IF1 3 % longer (section 1's centre).
+# Body lengths in metres, and the fraction each may stand from this model's value (tests/test_sizing.py).
+SECTION1_DRAWN = {"r_x": 56.80e-6, "r_if": 62.00e-6, "loss": 95.00e-6}
+SECTION1_RESET = {"r_x": (-0.03, 0.0), "r_if": (0.0, 0.04), "loss": (-0.20, 0.0)}
+
 # Estimated parasitic load of each integrating node, farads. Each N_k carries: one precharge switch
 # (transmission gate drain, about 10 fF), the Y gates of the CFOAs that read it (about 30 fF each with
 # gate-bulk not bootstrapped), the Z outputs that drive it (cascode drains, about 15 fF each) and wire

@@ -105,6 +105,8 @@ def _section_errors(text: str, k: int) -> list:
     want = {round(sizing.rppd_length(r) * 1e6, 2) for r in (r_x, sizing.drawn_r_if(s)[k])}
     if k != 1:
         want.add(round(sizing.rppd_length(s.ro) * 1e6, 2))   # loss Ro of the terminations
+    if k == 0:                                                # section 1 as re-set by simulation
+        want = {round(v * 1e6, 2) for v in sizing.SECTION1_DRAWN.values()}
     got = {float(v) for v in re.findall(r"rppd w=2u l=([0-9.]+)u", text)}
     if got != want:
         errors.append(f"rppd lengths {sorted(got)} against {sorted(want)}")
@@ -121,8 +123,18 @@ def test_section_netlists_match_sizing(k):
 def test_section_check_catches_a_wrong_length():
     # R_IF1 drawn 1 % long, and one MIM unit left out: both must be seen
     text = (Path(__file__).resolve().parents[1] / "ip" / "cint1.sp").read_text()
-    good = f"l={round(sizing.rppd_length(sizing.drawn_r_if(sizing.size())[0]) * 1e6, 2):.2f}u"
+    good = f"l={sizing.SECTION1_DRAWN['r_if'] * 1e6:.2f}u"
     assert good in text
-    assert _section_errors(text.replace(good, "l=60.80u"), 0)
+    assert _section_errors(text.replace(good, "l=62.62u"), 0)
     first_mim = next(line for line in text.splitlines() if "cap_cmim" in line)
     assert _section_errors(text.replace(first_mim + "\n", ""), 0)
+
+
+def test_section1_reset_stays_near_the_model():
+    # section 1's lengths re-set by simulation stand within their stated fractions of the model's
+    s = sizing.size()
+    model = {"r_x": sizing.rppd_length(s.r_in), "r_if": sizing.rppd_length(sizing.drawn_r_if(s)[0]),
+             "loss": sizing.rppd_length(s.ro)}
+    for name, drawn in sizing.SECTION1_DRAWN.items():
+        lo, hi = sizing.SECTION1_RESET[name]
+        assert model[name] * (1 + lo) <= drawn <= model[name] * (1 + hi), name
