@@ -262,6 +262,14 @@ pull gates of the X stage, and Z is a copy of the X stage. The error amplifier a
 fF) are the same for every k, so the loop's crossover gm1/Cc stays put; k sets np = ceil(k) push and pull
 fingers at 5 uA idle, about 10 uA of peak X current per unit of k. The Z copy carries lag capacitors (lag
 fingers per push finger) so that the couplers' Z+ (lag = 2) lags like their two-stage Z- mirrors.
+Section 1's cells are drawn for matching (their copy error sets the image rejection over mismatch): a = 2
+draws push and pull of X and Z, and the stack diodes that set their idle, as a fingers of a times the L
+(four times the area at the same W/L), and its couplers' Z- mirrors take bn = 4 (NMOS, 2u/2u a finger)
+and bp = 2 (PMOS, 6u/1u) with lag = 5 on Z+. The copy spread at ss_cold (bench copy_spread, 24 cells
+each with its own draw, four samples, campaigns/godualiffilter.toml, 2026-12-24): mains 0.48 to 0.62 %
+against 0.93 to 1.25 % for the plain cell, Z- 0.72 to 1.24 % against 2.07 to 3.32 %. The larger gates
+lag: section 1's cross terms 2.0 to 5.1 degrees at 2 MHz (bench cint, extracted), which its loss, R_X and
+R_IF1 (ip/cint1.sp) are re-set to take back (doc/design-notes.md).
 
 **Dual-output CCII (ip/doccii.sp).** The CCII with a Z- on the same push and pull gates. Both couplers of a
 section are this cell, so that they match: the I one injects by Z-, the Q one by Z+, each sending its
