@@ -97,6 +97,50 @@ datasheet-plots: setup rtl layout
 	$(PYTHON) -m measure.plot_datasheet wake doc/datasheet-wake.png $(BUILD)/sheet_wake/spec/wake/tt
 	$(PYTHON) -m measure.plot_datasheet thd doc/datasheet-thd.png $(BUILD)/sheet_thd/spec/thd/ss_hot
 
+# The mismatch campaign, outside CI: bench ac with 48 fixed-seed samples (seeds 1 to 48; CI's 12 are
+# seeds 1 to 12) at tt and ss_cold on MISMATCH_JOBS cores, log in build/mismatch.log, then its table
+# (measure/mismatch.py: per corner and output the mean, sd, worst and the counts under 28 and 31 dB) in
+# build/mismatch.md, headed by the start time and commit (build/mismatch.started), for doc/mismatch.md.
+# A sample under the row's limit is a finding, not a stop: it stays in every figure of the table, and
+# signoff exits 1 with the row missed. A run that gave no figure, or any other error, stops here; so does
+# a missing sample or figure, or a garbled file, in measure/mismatch.py.
+MISMATCH_CORNERS := tt,ss_cold
+MISMATCH_SAMPLES := 48
+MISMATCH_JOBS    ?= 3
+MISMATCH_RUN      = $(SIGNOFF) sim signoff/godualiffilter.toml ac --corner $(MISMATCH_CORNERS) \
+                    --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(BUILD)/mismatch
+
+.PHONY: mismatch
+mismatch: setup rtl layout
+	@echo "$$(date -u '+%Y-%m-%d %H:%M') UTC, design at $$(git describe --always --dirty)" > $(BUILD)/mismatch.started
+	@$(MISMATCH_RUN) > $(BUILD)/mismatch.log 2>&1; st=$$?; \
+	  echo "== mismatch campaign: exit $$st"; grep '^row ' $(BUILD)/mismatch.log; \
+	  if [ $$st -ne 0 ] && { [ $$st -ne 1 ] || ! grep -q '^row .*, missed' $(BUILD)/mismatch.log || \
+	    grep -q 'not measured\|gave no value' $(BUILD)/mismatch.log; }; then cat $(BUILD)/mismatch.log; exit 1; fi
+	$(PYTHON) -m measure.mismatch $(BUILD)/mismatch --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  --title "Campaign started $$(cat $(BUILD)/mismatch.started)" --run "\`$(MISMATCH_RUN)\`" > $(BUILD)/mismatch.md
+	@cat $(BUILD)/mismatch.md
+
+# The copy spread of section 1's cells over mismatch, outside CI (campaigns/godualiffilter.toml, bench
+# copy_spread): 24 mains and 24 couplers, each its own draw, at ss_cold; each sample is one seed (1 to
+# COPY_SAMPLES), log in build/copy_spread.log. signoff prints only the range over the samples, so each
+# sample's nine figures (m_, zp_, zn_ mean_pct, sd_pct, far_pct) are printed here from its run log; a run
+# that failed, or a sample short of its nine figures, stops here.
+COPY_SAMPLES := 2
+COPY_FIGURES := ^(m|zp|zn)_(mean|sd|far)_pct = [-+0-9.]
+
+.PHONY: copy-spread
+copy-spread: setup
+	@mkdir -p $(BUILD)
+	@$(SIGNOFF) sim campaigns/godualiffilter.toml copy_spread --corner ss_cold --samples $(COPY_SAMPLES) \
+	  --out $(BUILD)/copy_spread > $(BUILD)/copy_spread.log 2>&1; st=$$?; \
+	  echo "== copy_spread at ss_cold, $(COPY_SAMPLES) samples: exit $$st"; \
+	  if [ $$st -ne 0 ]; then cat $(BUILD)/copy_spread.log; exit 1; fi
+	@for k in $$(seq 1 $(COPY_SAMPLES)); do log=$(BUILD)/copy_spread/spec/copy_spread/ss_cold_sample_$$k/run.log; \
+	  n=$$(grep -cE '$(COPY_FIGURES)' $$log 2>/dev/null); \
+	  if [ "$$n" != 9 ]; then echo "copy_spread sample $$k: $${n:-no} figures of 9 in $$log"; exit 1; fi; \
+	  echo "sample $$k (seed $$k): $$(grep -E '$(COPY_FIGURES)' $$log | tr '\n' ' ')"; done
+
 # The crossings, outside CI: each block's shortest bench at the corners of crossings/godualiffilter.toml
 # beyond the locked five (fast and hot at 1.08 V; passives against transistors), and slow and cold (the
 # locked ss_cold) for the benches that carry no row there. One `signoff sim` per bench and corner (one
