@@ -11,7 +11,7 @@
 .include $ROOT/ip/cint3.sp
 .include $ROOT/ip/filter.sp
 .include $ROOT/ip/core.sp
-.csparam opguard = 1
+.csparam opguard = 2
 .csparam oppoint = 1
 
 Venl enl 0 {vdd}                           ; enabled

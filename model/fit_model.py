@@ -225,7 +225,7 @@ CLQ outQ 0 2p
 def tr_ac_deck(env: dict) -> str:
     return f"""model tr_ac: wanted response of the analog core on transistors (as benches/ac.sp)
 {includes(env, ('cint2.sp', 'cint3.sp', 'filter.sp', 'core.sp'))}
-.csparam opguard = 1
+.csparam opguard = 2
 .csparam oppoint = 1
 Venl enl 0 {{vdd}}
 Vprel prel 0 0

@@ -1,0 +1,157 @@
+# ==================================================================================================
+# test_opguard.py: the operating-point guard of benches/bench.inc on a stand-in core
+# ==================================================================================================
+"""The .control block of benches/bench.inc (operating point and its guard), run by ngspice on a stand-in
+of the analog core made of DC sources: the references refi and refq inside instance xdut, the filter's
+nodes inside xdut.xflt and the outputs outi and outq, each placed at a known offset from its path's VB.
+No kit is needed, so each run takes a fraction of a second.
+
+Known answers: offsets under the bound pass and are echoed with their values and signs; an offset over it,
+of either sign, in either path, fails and names the node; each node is read against its own path's VB;
+a reference off VDD/2 fails; a node or reference that is not there fails (an `if` on a vector that ngspice
+could not read is false, which would pass silently); opguard 1 and 0 leave the nodes out."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+INC = ROOT / "benches" / "bench.inc"
+VDD = 1.2
+NODES_I = ("n1i", "n2i", "n3i")
+NODES_Q = ("n1q", "n2q", "n3q")
+
+
+def guard_block() -> str:
+    """The .control ... .endc block of bench.inc, as the decks include it."""
+    text = INC.read_text()
+    m = re.search(r"^\.control\n.*?^\.endc\n", text, flags=re.M | re.S)
+    assert m, "bench.inc has no .control block"
+    return m.group(0)
+
+
+def deck(offsets=None, vbi=0.60, vbq=0.60, refi=None, refq=None, opguard=2, rename=None) -> str:
+    """Stand-in core: offsets (mV) of n1i .. n3q, outi, outq from their path's VB; references in V
+    (VDD/2 unless given); rename = {node: new name} takes a node away from where the guard looks."""
+    off = {n: 0.0 for n in NODES_I + NODES_Q + ("outi", "outq")}
+    off.update(offsets or {})
+    name = {n: n for n in list(off) + ["refi", "refq"]}
+    name.update(rename or {})
+    refi = VDD / 2 if refi is None else refi
+    refq = VDD / 2 if refq is None else refq
+    flt = [f"V{n} {name[n]} {'vbi' if n.endswith('i') else 'vbq'} {off[n] * 1e-3:.6g}"
+           for n in NODES_I + NODES_Q]
+    return "\n".join([
+        "opguard stand-in",
+        f".csparam opguard = {opguard}",
+        ".csparam oppoint = 1",
+        f"vdd vdd 0 {VDD}",
+        f"Vvbi vbi 0 {vbi}",
+        f"Vvbq vbq 0 {vbq}",
+        ".subckt flt vbi vbq",
+        *flt,
+        *[f"R{n} {name[n]} 0 1meg" for n in NODES_I + NODES_Q],
+        ".ends flt",
+        ".subckt core vbi vbq",
+        f"Vrefi {name['refi']} 0 {refi}",
+        f"Vrefq {name['refq']} 0 {refq}",
+        "Xflt vbi vbq flt",
+        ".ends core",
+        "Xdut vbi vbq core",
+        f"Voi {name['outi']} vbi {off['outi'] * 1e-3:.6g}",
+        f"Voq {name['outq']} vbq {off['outq'] * 1e-3:.6g}",
+        f"Roi {name['outi']} 0 1meg",
+        f"Roq {name['outq']} 0 1meg",
+        guard_block(),
+        ".end",
+        ""])
+
+
+def run(tmp_path, **kw):
+    ng = shutil.which("ngspice")
+    assert ng, "ngspice is not on PATH: the guard cannot be tested"
+    p = tmp_path / "guard.sp"
+    p.write_text(deck(**kw))
+    r = subprocess.run([ng, "-b", str(p)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    return r.returncode, r.stdout + r.stderr
+
+
+def echoed(out: str) -> dict:
+    """{node: mV} from the guard's lines `operating point: NODE - VB = X mV`."""
+    return {m.group(1).split(".")[-1]: float(m.group(2))
+            for m in re.finditer(r"^operating point: (\S+) - vb[iq] = (\S+) mV$", out, flags=re.M)}
+
+
+def test_healthy_offsets_pass_and_are_echoed(tmp_path):
+    offs = {"n1i": 10, "n2i": -8, "n3i": 3, "outi": -2.5, "n1q": -6.4, "n2q": 9.8, "n3q": 0.5, "outq": -3}
+    rc, out = run(tmp_path, offsets=offs)
+    assert rc == 0, out
+    got = echoed(out)
+    assert set(got) == set(offs)
+    for n, v in offs.items():
+        assert got[n] == pytest.approx(v, abs=1e-3), n           # value and sign
+    assert "operating point off" not in out
+
+
+@pytest.mark.parametrize("node,mv", [("n1q", 60), ("n1q", -60), ("n2i", 60), ("outi", -60), ("outq", 60),
+                                     ("n3i", -60)])
+def test_over_the_bound_fails_and_names_the_node(tmp_path, node, mv):
+    rc, out = run(tmp_path, offsets={node: mv})
+    assert rc != 0, out
+    assert re.search(rf"operating point off: \S*{node} is 60(\.\d*)? mV from its VB \(bound 50 mV\)", out), out
+
+
+def test_bound_between_45_and_60_mv(tmp_path):
+    rc, out = run(tmp_path, offsets={"n2q": 45, "outi": -45})
+    assert rc == 0, out
+    rc, out = run(tmp_path, offsets={"n2q": 45, "outi": -55})
+    assert rc != 0, out
+    assert "outi is 55" in out
+
+
+@pytest.mark.parametrize("vbi,vbq", [(0.60, 0.66), (0.66, 0.60)])
+def test_each_path_against_its_own_vb(tmp_path, vbi, vbq):
+    # the two VBs 60 mV apart, every node 5 mV from its own: read against the other VB, each would be
+    # 55 or 65 mV off and fail
+    offs = {n: 5 for n in NODES_I + NODES_Q + ("outi", "outq")}
+    rc, out = run(tmp_path, offsets=offs, vbi=vbi, vbq=vbq)
+    assert rc == 0, out
+    assert all(v == pytest.approx(5, abs=1e-3) for v in echoed(out).values())
+
+
+@pytest.mark.parametrize("refi,refq", [(0.63, 0.60), (0.60, 0.57)])
+def test_reference_off_fails(tmp_path, refi, refq):
+    rc, out = run(tmp_path, refi=refi, refq=refq)
+    assert rc != 0, out
+    assert "operating point off: ref" in out
+    rc, out = run(tmp_path, refi=0.61, refq=0.59)                 # 10 mV: within 20
+    assert rc == 0, out
+
+
+@pytest.mark.parametrize("node", ["n3i", "n2q", "outq", "refi"])
+def test_missing_node_fails(tmp_path, node):
+    rc, out = run(tmp_path, rename={node: node + "x"})
+    assert rc != 0, out
+    assert "not found" in out
+
+
+def test_opguard_1_reads_references_only_and_0_nothing(tmp_path):
+    rc, out = run(tmp_path, offsets={"n1q": 120}, opguard=1)
+    assert rc == 0, out
+    assert echoed(out) == {}
+    assert "refi - vdd/2" in out
+    rc, out = run(tmp_path, refi=0.5, offsets={"n1q": 120}, opguard=0)
+    assert rc == 0, out
+    assert "operating point" not in out
+
+
+def test_everything_read_is_echoed_before_the_stop(tmp_path):
+    # a reference 40 mV low and N1Q 120 mV off: both named, and all eight nodes echoed first
+    rc, out = run(tmp_path, refi=0.56, offsets={"n1q": 120})
+    assert rc != 0, out
+    assert "operating point off: refi" in out
+    assert "n1q is 120" in out
+    assert len(echoed(out)) == 8
