@@ -3,15 +3,22 @@
 * ==================================================================================================
 * top level, sequencer through d_cosim (build/seq.vvp); ip/seq.sp included like the upper levels
 * inputs    at VB_I, VB_Q through 1 kOhm; outputs into 2 pF
-* clk       32 MHz through 50 Ohm, 1 ns edges;  rst_n at 50 ns;  count = 47 (1.5 us of precharge)
+* clk       32 MHz through 50 Ohm, 1 ns edges, 136 periods (to 4.25 us: past the row's 4 us from en), then
+*           low: after ready the sequencer holds its outputs, and the rest of the run only settles
+*           the analog core (at tt the same figures as with the clock running to 8.2 us, in 55 %
+*           of the time);  rst_n at 50 ns;  count = 47 (1.5 us of precharge)
 * en        enl at 200 ns, 5 ns edge, through the include's kit buffer; t_en where en crosses vdd/2
 * figures, from en (us):
-*   settle_us      both outputs within 10 mV of final (last 0.5 us), the worse output (row wake_time)
+*   settle_us      both outputs within 10 mV of final (average over the run's last 1 us), the worse
+*                  output (row wake_time)
 *   vb_settle_us   VB_I and VB_Q within 1 mV of final
 *   ready_us       ready rising
 *   vb_release_mv  (info) largest VB kick after the switches open
+*   drift_mv       (info) the larger output move over the last 1 us: its average over the last 0.25 us
+*                  less that over the first 0.25 us of that microsecond
 * waveform  wake_wave.txt: outI, outQ, VB_I, VB_Q, pre, ready, en (the datasheet's plot)
-* A failed measure, or an output outside its band at the end, prints ERROR and leaves its figure out.
+* A failed measure, an output outside its band at the end, or an output that moves more than 1 mV over
+* the last 1 us (still settling: its final value would be wrong) prints ERROR and leaves its figure out.
 * opguard = 0: the core is off at the operating point.
 
 .include $ROOT/benches/bench.inc
@@ -25,7 +32,7 @@
 
 .csparam opguard = 0
 .csparam oppoint = 0
-.param tend = 4.2u                ; 4 us after en (0.2 us), the row's limit; the last 0.5 us gives the final value
+.param tend = 8.2u                ; 8 us after en (0.2 us), twice the row's limit; the last 1 us gives the final value
 
 * inputs at VB through 1 kOhm
 Rini vbi inI 1k
@@ -36,8 +43,8 @@ Cloutq outQ 0 2p
 * ready: one gate of the digital next door
 Cready ready 0 10f
 
-* 32 MHz clock, 50 Ohm source, 1 ns edges
-Vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 14.625n 31.25n)
+* 32 MHz clock, 50 Ohm source, 1 ns edges; 136 periods, then low
+Vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 14.625n 31.25n 136)
 Rclk clk_s clk 50
 * reset released before en
 Vrst rst_s 0 pwl(0 0 50n 0 55n {vdd})
@@ -70,8 +77,8 @@ if t_en lt 0
   echo "ERROR: en never rose"
   let fail = 1
 end
-* final values: averages over the last 0.5 us
-let t_fin = tend - 0.5u
+* final values: averages over the last 1 us
+let t_fin = tend - 1u
 let fin_i = -1
 let fin_q = -1
 let fin_vbi = -1
@@ -84,7 +91,7 @@ if (fin_i lt 0) or (fin_q lt 0) or (fin_vbi lt 0) or (fin_vbq lt 0)
   echo "ERROR: final averages failed"
   let fail = 1
 end
-* distances from final; each must be inside its band over the whole last 0.5 us
+* distances from final; each must be inside its band over the whole last 1 us
 let e_i = abs(v(outI) - fin_i)
 let e_q = abs(v(outQ) - fin_q)
 let e_vbi = abs(v(vbi) - fin_vbi)
@@ -103,6 +110,32 @@ if (tail_i lt 0) or (tail_i ge 10m) or (tail_q lt 0) or (tail_q ge 10m)
 end
 if (tail_vbi lt 0) or (tail_vbi ge 1m) or (tail_vbq lt 0) or (tail_vbq ge 1m)
   echo "ERROR: a VB is still outside its 1 mV band at the end of the run"
+  let fail = 1
+end
+* drift: each output's average over the last 0.25 us against that over the first 0.25 us of the last
+* 1 us; at most 1 mV
+let t_d1 = t_fin + 0.25u
+let t_d2 = tend - 0.25u
+let d1_i = -1
+let d2_i = -1
+let d1_q = -1
+let d2_q = -1
+meas tran d1_i AVG v(outI) FROM=$&t_fin TO=$&t_d1
+meas tran d2_i AVG v(outI) FROM=$&t_d2 TO=$&tend
+meas tran d1_q AVG v(outQ) FROM=$&t_fin TO=$&t_d1
+meas tran d2_q AVG v(outQ) FROM=$&t_d2 TO=$&tend
+if (d1_i lt 0) or (d2_i lt 0) or (d1_q lt 0) or (d2_q lt 0)
+  echo "ERROR: drift averages failed"
+  let fail = 1
+end
+let drift_i = abs(d2_i - d1_i)
+let drift_q = abs(d2_q - d1_q)
+let drift_mv = drift_i / 1m
+if drift_q gt drift_i
+  let drift_mv = drift_q / 1m
+end
+if drift_mv gt 1
+  echo "ERROR: an output moves $&drift_mv mV over the last 1 us (bound 1 mV): not settled"
   let fail = 1
 end
 let t_rdy = -1
@@ -174,6 +207,7 @@ if fail eq 0
   echo "vb_settle_us = $&vb_settle_us"
   echo "ready_us = $&ready_us"
   echo "vb_release_mv = $&vb_release_mv"
+  echo "drift_mv = $&drift_mv"
 else
   echo "ERROR: wake bench failed; no figures"
   quit 1

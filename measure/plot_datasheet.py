@@ -13,7 +13,7 @@ extracted cint1. A missing or garbled file, or a figure missing from a run's log
 
 response  the wanted run at +f and the image run at -f (the image bench drives Q at +90 degrees, so
           its output is the filter's response at -f) on one linear axis, -10 to +10 MHz
-wake      outI, outQ, VB_I, VB_Q, their distance from the final value (the last 0.5 us), pre, ready and
+wake      outI, outQ, VB_I, VB_Q, their distance from the final value (the last 1 us), pre, ready and
           en against time from en rising (en at half its high level), with the bench's own settle_us and
           ready_us from its log
 thd       the FFT of outI over the last 8 whole periods of the 2 MHz tone, in dBc, as measure/thd.py
@@ -44,7 +44,7 @@ WAKE_LIMIT_US = 4.0      # row wake_time
 WAKE_FIGURES = ("settle_us", "vb_settle_us", "ready_us", "vb_release_mv")
 WAKE_VECTORS = ("outI", "outQ", "vbi", "vbq", "pre", "ready", "en")
 READY_MATCH_US = 0.02    # ready from the waveform against ready_us from the log
-FINAL_SPAN = 0.5e-6      # the deck's final value: the average over the run's last 0.5 us
+FINAL_SPAN = 1.0e-6      # the deck's final value: the average over the run's last 1 us
 OUT_BAND_MV = 10.0       # the outputs' settling band
 
 

@@ -174,10 +174,12 @@ def test_extracted_flag(tmp_path):
     assert not pd.extracted(str(tmp_path))
 
 
-def test_final_value_is_the_last_half_microsecond():
-    # 0 V up to 3.7 us, then 1 V: the last 0.5 us (3.7 to 4.2 us) averages 1 V; a step at 3.95 us gives 0.5
-    t = np.linspace(0, 4.2e-6, 4201)
-    assert pd.final_value(t, (t >= 3.7e-6).astype(float)) == pytest.approx(1.0, abs=2e-3)
-    assert pd.final_value(t, (t >= 3.95e-6).astype(float)) == pytest.approx(0.5, abs=2e-3)
+def test_final_value_is_the_last_microsecond():
+    # 0 V up to 7.2 us, then 1 V: the last 1 us (7.2 to 8.2 us) averages 1 V; a step at 7.7 us gives 0.5,
+    # and one at 7.95 us 0.25 (a last 0.5 us would read 1.0 and 0.5)
+    t = np.linspace(0, 8.2e-6, 8201)
+    assert pd.final_value(t, (t >= 7.2e-6).astype(float)) == pytest.approx(1.0, abs=2e-3)
+    assert pd.final_value(t, (t >= 7.7e-6).astype(float)) == pytest.approx(0.5, abs=2e-3)
+    assert pd.final_value(t, (t >= 7.95e-6).astype(float)) == pytest.approx(0.25, abs=2e-3)
     with pytest.raises(MeasureError):
-        pd.final_value(t[:300], t[:300])
+        pd.final_value(t[:1000], t[:1000])
