@@ -93,9 +93,11 @@ def run(folder: Path, deck: str, name: str, outputs) -> None:
     for o in outputs:
         (folder / o).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    # ROOT: benches/bench.inc includes benches/opguard.inc from $ROOT, which signoff fills in its own decks
+    # and ngspice takes from the environment here
     with open(folder / f"{name}.log", "w") as log:
         p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                           stderr=subprocess.STDOUT)
+                           stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
     text = (folder / f"{name}.log").read_text(errors="replace")
     bad = [l for l in text.splitlines() if ERROR_LINE.search(l)]
     if p.returncode != 0 or bad:

@@ -1,15 +1,17 @@
 # ==================================================================================================
 # test_opguard.py: the operating-point guard of benches/bench.inc on a stand-in core
 # ==================================================================================================
-"""The .control block of benches/bench.inc (operating point and its guard), run by ngspice on a stand-in
-of the analog core made of DC sources: the references refi and refq inside instance xdut, the filter's
-nodes inside xdut.xflt and the outputs outi and outq, each placed at a known offset from its path's VB.
-No kit is needed, so each run takes a fraction of a second.
+"""The operating point and its guard (the .control block of benches/bench.inc and benches/opguard.inc, which
+it includes), run by ngspice on a stand-in of the analog core made of DC sources: the references refi and
+refq inside instance xdut, the filter's nodes inside xdut.xflt and the outputs outi and outq, each placed at
+a known offset from its path's VB. No kit is needed, so each run takes a fraction of a second.
 
 Known answers: offsets under the bound pass and are echoed with their values and signs; an offset over it,
 of either sign, in either path, fails and names the node; each node is read against its own path's VB;
 a reference off VDD/2 fails; a node or reference that is not there fails (an `if` on a vector that ngspice
-could not read is false, which would pass silently); opguard 1 and 0 leave the nodes out."""
+could not read is false, which would pass silently); opguard 1 and 0 leave the nodes out. With oppoint = 2
+the guard reads the operating point that the deck's first analysis kept, fails a vector left out of the
+deck's save list, and returns to the analysis's plot when it passes."""
 
 import re
 import shutil
@@ -26,14 +28,24 @@ NODES_Q = ("n1q", "n2q", "n3q")
 
 
 def guard_block() -> str:
-    """The .control ... .endc block of bench.inc, as the decks include it."""
+    """The .control ... .endc block of bench.inc, as the decks include it ($ROOT filled in)."""
     text = INC.read_text()
     m = re.search(r"^\.control\n.*?^\.endc\n", text, flags=re.M | re.S)
     assert m, "bench.inc has no .control block"
-    return m.group(0)
+    assert "$ROOT/benches/opguard.inc" in m.group(0)
+    return m.group(0).replace("$ROOT", str(ROOT))
 
 
-def deck(offsets=None, vbi=0.60, vbq=0.60, refi=None, refq=None, opguard=2, rename=None) -> str:
+def deck_control(oppoint: int, save: str) -> list:
+    """The deck's own .control block for oppoint = 2: its first analysis, then the guard."""
+    if oppoint != 2:
+        return []
+    return [".control", *([f"save {save}"] if save else []), "ac lin 2 1k 2k",
+            f".include {ROOT}/benches/opguard.inc", 'echo "after the guard: $curplot"', ".endc"]
+
+
+def deck(offsets=None, vbi=0.60, vbq=0.60, refi=None, refq=None, opguard=2, rename=None, oppoint=1,
+         save="") -> str:
     """Stand-in core: offsets (mV) of n1i .. n3q, outi, outq from their path's VB; references in V
     (VDD/2 unless given); rename = {node: new name} takes a node away from where the guard looks."""
     off = {n: 0.0 for n in NODES_I + NODES_Q + ("outi", "outq")}
@@ -47,7 +59,7 @@ def deck(offsets=None, vbi=0.60, vbq=0.60, refi=None, refq=None, opguard=2, rena
     return "\n".join([
         "opguard stand-in",
         f".csparam opguard = {opguard}",
-        ".csparam oppoint = 1",
+        f".csparam oppoint = {oppoint}",
         f"vdd vdd 0 {VDD}",
         f"Vvbi vbi 0 {vbi}",
         f"Vvbq vbq 0 {vbq}",
@@ -66,6 +78,7 @@ def deck(offsets=None, vbi=0.60, vbq=0.60, refi=None, refq=None, opguard=2, rena
         f"Roi {name['outi']} 0 1meg",
         f"Roq {name['outq']} 0 1meg",
         guard_block(),
+        *deck_control(oppoint, save),
         ".end",
         ""])
 
@@ -155,3 +168,26 @@ def test_everything_read_is_echoed_before_the_stop(tmp_path):
     assert "operating point off: refi" in out
     assert "n1q is 120" in out
     assert len(echoed(out)) == 8
+
+
+ALL_NODES = ("v(vdd) v(vbi) v(vbq) v(xdut.refi) v(xdut.refq) v(outi) v(outq) "
+             + " ".join(f"v(xdut.xflt.{n})" for n in NODES_I + NODES_Q))
+
+
+def test_oppoint_2_reads_the_analysis_point_and_returns_to_its_plot(tmp_path):
+    offs = {"n1i": 12, "outq": -7}
+    rc, out = run(tmp_path, offsets=offs, oppoint=2, save=ALL_NODES)
+    assert rc == 0, out
+    got = echoed(out)
+    assert got["n1i"] == pytest.approx(12, abs=1e-3) and got["outq"] == pytest.approx(-7, abs=1e-3)
+    assert "after the guard: ac1" in out
+    rc, out = run(tmp_path, offsets={"n3q": -70}, oppoint=2, save=ALL_NODES)
+    assert rc != 0, out
+    assert "n3q is 70" in out and "after the guard" not in out
+
+
+def test_oppoint_2_fails_a_node_left_out_of_the_save_list(tmp_path):
+    rc, out = run(tmp_path, oppoint=2, save=ALL_NODES.replace(" v(xdut.xflt.n2i)", ""))
+    assert rc != 0, out
+    assert "xdut.xflt.n2i or vbi not found" in out
+    assert "after the guard" not in out
