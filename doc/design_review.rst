@@ -271,3 +271,60 @@ Round 5: the model, the sequencer as logic and the last planted faults
      - hold at the fast corner with the stock flow's one-corner repair
      - CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns (flow/config.mk)
      - bench seq_flow (row sequencer_hold_slack): 0.109 ns (run F)
+
+Round 6: the third review, on the built design
+----------------------------------------------
+
+The third round of the design review (three readers on the built design and a clean-clone CI run), its
+numbering kept; a row is added here as each finding is answered. "Run A" is the README's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - failing case
+     - fix
+     - covered by
+   * - R11
+     - cfoa_phase_margin used 5 to 10 fF of X wire; the extracted section 1 has 49 to 71 fF there (2.4 to
+       2.7 degrees lost at ff_cold), and the undrawn sections will lose as much
+     - the loop copies carry section 1's extracted X loads (M1 71.2 fF with its filter wire, K1 53.2 fF)
+       and 60 fF, an estimate, on the X of every CCII not drawn (benches/cfoa_loop.sp); since section 1's
+       copies were drawn for matching, its loop copies also carry a = 2, bn = 4, bp = 2
+     - bench cfoa_loop (row cfoa_phase_margin): 60.23 degrees worst at tt (``signoff sim
+       signoff/godualiffilter.toml cfoa_loop --corner tt -j 1``, 2026-12-24, section 1's scales in);
+       62.61 to 60.29 at tt and 56.89 to 54.06 at ff_cold when the loads went in (doc/design-notes.md,
+       benches)
+   * - R12
+     - the wake bench ended at 4.2 us and took the final value from its own last 0.5 us: a drift of up to
+       20 mV would pass unseen
+     - run to 8.2 us (8 us after en), final value from the last 1 us, and an output that moves more than
+       1 mV over that microsecond fails the run (drift_mv printed beside the row); the clock runs 136
+       periods (to 4.25 us, past the row's 4 us) and stops: the outputs' last 4 us only settle the core,
+       with the same figures at tt as with the clock running to the end, in 55 % of the time
+     - bench wake (row wake_time; drift_mv beside it): 0.3737 us at tt and 0.4748 at ss_cold, drift
+       0.007 and 0.0038 mV (``signoff sim signoff/godualiffilter.toml wake --corner tt`` and ``--corner
+       ss_cold``, section 1 extracted, 2026-12-24); the 4.2 us deck gave 0.3732 at tt, its final values
+       0.05 mV low (doc/design-notes.md, benches)
+   * - R13
+     - seven of CI's ac mismatch runs, the row's worst among them, reach their operating point only
+       through the transient fallback, and the guard read the two references alone
+     - benches/opguard.inc: N1, N2, N3 of each path and both outputs against their own path's VB, within
+       50 mV (healthy: 9.4 mV at most at the five corners, 24.4 mV over 26 mismatch samples; a fallback
+       cut to 10 us leaves 128 mV), in ac, thd, noise and the model bench's transistor AC; a node that
+       cannot be read fails the run; in ac the guard reads the operating point of the first AC run itself
+     - tests/test_opguard.py (the guard on a stand-in core: offsets either side of the bound in both
+       paths and signs, each path against its own VB, a reference off, a missing node, the analysis's
+       own operating point); bench ac at tt and ss_cold with samples 1 and 2 (``signoff sim ... ac
+       --schematic``, 2026-12-24): 9.8 mV at most, sample 2 through the fallback; the fallback forced and
+       cut to 10 and 3 us at ss_cold (ngspice on copies of the run): 128 and 316 mV on N1Q, both over the
+       bound
+   * - M9
+     - the coupler mirror was described as 4u x 1u in the design notes (the netlist has 2u/0.5u); the
+       datasheet left ff_hot's THD blank and said eight fit frequencies (13 in the code); the transistor
+       two-tone figures come from an uncommitted deck
+     - notes and datasheet corrected: the mirror drawn at 2u/0.5u a finger and tried at 4u/1u, ff_hot's
+       THD -45.9 dBc (run A), 13 fit frequencies; the two-tone bench goes with R8, not yet committed
+     - doc/datasheet.md (sections 4 and 11), doc/design-notes.md (image rejection with mismatch); run A
+       for the THD figure; the two-tone deck: open, with R8

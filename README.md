@@ -69,6 +69,13 @@ failures), and section 1's layout fault by lvs. signoff's own tables call the fi
 because the filter's top has no layout; its section 1 is the extracted netlist all the same.
 doc/response.png: `make sim` (the filter at tt, section 1 extracted).
 
+CI time since that run: the wake bench now runs 8.2 us (review R12), which alone would have added about a
+fifth to the filter's `signoff run` (1592 s in the last CI). The ac deck solves two operating points a run
+instead of three and the core's decks skip a Newton start that never converged on them; the wake bench's
+clock stops after 136 periods. From single runs of each bench (doc/design-notes.md, CI time; the rows'
+figures the same within 0.01 dB), the filter's run costs about 20 % less than before R12, some 320 s off
+CI's 1592 s. `.ci/run` has not been run on this since.
+
 ## Use
 
     make sim     # set-up, then the filter at typical: AC table and doc/response.png (wanted and image)

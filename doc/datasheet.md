@@ -285,8 +285,11 @@ limit 3 %, target 1.5 %); its image rejection reads 33.7 to 40.3 dB against the 
 
 All benches drive I and Q from 1 kOhm sources at VDD/2 (5 ns edges on steps), load each output with 2 pF,
 take the 10 uA reference from vdd through a kit PMOS mirror that follows en, and make en, enb, pre and
-preb with kit cells (benches/bench.inc). Where the analog core is the device, its references are checked
-at the operating point (within 20 mV of VDD/2).
+preb with kit cells (benches/bench.inc). Where the analog core is the device (ac, thd, noise and the model
+bench's transistor AC), the operating point that the figures come from is checked first
+(benches/opguard.inc): the references within 20 mV of VDD/2, and N1, N2, N3 of each path and both outputs
+within 50 mV of their own path's VB (healthy runs: 9.4 mV at most at the five corners, 24.4 mV over 26
+mismatch samples); a node that cannot be read fails the run.
 
 - **ac**: Q at -90 degrees (wanted) and at +90 (image); centre = mean of the half-power edges (3.0103
   dB), image rejection = wanted gain at +2 MHz less the image run's gain there, the worse output judged.
@@ -295,8 +298,9 @@ at the operating point (within 20 mV of VDD/2).
 - **noise**: .noise at each output (the sources' 1 kOhm included, a conservative choice) and an AC run
   for H_w on the same grid; the referral of section 7.
 - **wake**: the top level with its sequencer; rst_n at 50 ns, en at 200 ns, count 47, inputs at VB
-  through 1 kOhm; settle = last crossing of the 10 mV band about the final value (the run's last 0.5 us),
-  worse output; VB settling to 1 mV; ready.
+  through 1 kOhm, the 32 MHz clock for 136 periods (to 4.25 us); 8.2 us in all; settle = last crossing of
+  the 10 mV band about the final value (the average over the run's last 1 us), worse output; an output
+  that moves more than 1 mV over that last 1 us fails the run (drift_mv); VB settling to 1 mV; ready.
 - **idd, pd**: the top level; supply current averaged over 2.7 to 3.2 us after en (ready at about 1.8
   us), and over the last 1 us of 2 us with en low at 85 C.
 - **vb_loop**: five buffers on one reference: the loop broken at the feedback gate by Tian's double

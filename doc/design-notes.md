@@ -49,6 +49,59 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   tt and 56.89 to 54.06 at ff_cold, M2 at VB + 158 mV in both (`signoff sim signoff/godualiffilter.toml
   cfoa_loop --corner tt` and `--corner ff_cold`, 2026-12-23, before and after); limit 45.
 
+- **The operating-point guard read the two references alone, while seven of CI's ac mismatch runs, the
+  row's worst among them, reached their operating point only through the transient fallback (design
+  review, R13).** A fallback that stops short leaves the core off its point with the references nearly
+  right. Fix: the guard (benches/opguard.inc) also reads N1, N2, N3 of each path and both outputs against
+  their own path's VB, bound 50 mV. Healthy offsets, bench ac on the schematic (`signoff sim ... ac
+  --corner tt` and `--corner ss_cold --samples 2 --schematic`, 2026-12-24, and the operating point alone on
+  copies of those runs for seeds 1 to 12 at tt and 3 to 12 at ss_cold and the other three corners): at most
+  9.4 mV at the five corners and 24.4 mV over the 26 samples (tt sample 9, N2Q), five of them through the
+  fallback (ss_cold samples 2, 5, 10, 11, 12). The fallback forced and cut to 10 us at ss_cold left N1Q 128
+  mV off with the references 94 mV low, cut to 3 us 316 mV with them at 41 % of VDD/2 (ngspice on a copy
+  of the run): both over the bound. The extracted section keeps the names (`signoff sim ... ac --corner
+  tt`, section 1 extracted: the same eight lines, 5.7 mV at most).
+- **A node that the guard could not read passed it.** Cause: ngspice leaves a failed `let` unset, and an
+  `if` on an unset vector is false: a renamed net or a vector left out of a save list would have passed
+  silently (the references' guard had the same gap). Fix: every value starts at 9 V, and a value still
+  there fails the run as not found; tests/test_opguard.py runs the guard on a stand-in core of DC sources.
+- **The wake bench took its final value from its own last 0.5 us and ended at 4.2 us (R12).** Cause: a slow
+  drift would move the final value with the run. Fix: 8.2 us, the final value from the last 1 us, and an
+  output that moves more than 1 mV over that microsecond fails the run (drift_mv: 0.007 mV at tt, 0.0038 at
+  ss_cold, section 1 extracted). The old deck's final values were 0.05 mV low (outputs and VB still creeping
+  up): settle_us 0.373219 to 0.373652 at tt, vb_settle_us 0.50995 to 0.513797, vb_release_mv 4.4548 to
+  4.50718 (`signoff sim signoff/godualiffilter.toml wake --corner tt` on both decks, 2026-12-24). The longer
+  run took 960 s at tt, the clock's edges costing about 50 time steps each. The clock now stops after 136
+  periods (4.25 us, past the row's 4 us from en): the sequencer holds its outputs after ready and nothing
+  else in the bench reads the clock, so the last 4 us only settle the core. At tt every figure is the same
+  as with the clock running to 8.2 us (the four above, and the final values to 7 digits; ngspice on a copy
+  of the run), in 531 s against 960 (the machine loaded as in CI); side by side, the old 4.2 us deck took
+  555 s and the new one 578 s. settle_us at ss_cold: 0.4748 (`signoff sim ... wake --corner ss_cold`).
+- **Every analysis of a deck solved its own operating point: the ac bench's op, wanted and image runs did gmin
+  stepping three times, and a sample through the fallback ran its 30 us transient three times (193 s against
+  26 s for a sample that converges, ss_cold, schematic; about 375 s against 45 s extracted).** Cause:
+  ngspice solves the point again for each analysis, from scratch. Fix: the ac deck (oppoint = 2) keeps the
+  point that its wanted run solved (option keepopinfo) and the guard reads that one, the point the figures
+  come from; and the core's decks skip the direct iteration, which failed on every run of the core (gmin
+  stepping restarts from zero after it). Bench ac at tt, section 1 extracted: 50 s to 25 s, every figure the
+  same to the printed digits, as on ss_cold's nominal run and sample 1 (schematic); thd and noise keep their
+  own op (keepopinfo renames the noise deck's plots). A run through the fallback moves a little: ss_cold
+  sample 4 (ngspice on copies of campaign 1's run, doc/mismatch.md) reads 31.2688 dB before and 31.2718
+  after on the worse output (the row), 48.5735 and 48.5913 on the I output, the same with the direct
+  iteration kept: the fallback's end point depends on the state that the analysis before it left (the
+  explicit op, before), and is itself 0.01 to 0.04 dB from settled (below). Tried and dropped: a fallback
+  that starts with precharge on (references charged through the bypass, 5 us): its own operating point was
+  settled, but each AC run's own fallback took the precharge source's DC value and started cold, and gave a
+  peak gain of -38 dB.
+- **The 30 us transient fallback is not quite settled at ss_cold (references 2 to 3 mV short; time
+  constant about 6 us).** On ss_cold sample 2 (schematic) the worse output reads 35.340 dB with a 20 us
+  fallback, 35.4295 with 30 us and 35.4434 with 60 us (ngspice on copies of the run). Kept at 30 us: a
+  shorter one moves the figure by 0.09 dB, and 30 us is within 0.014 dB of the settled point.
+- **Fewer AC points were weighed and dropped.** ngspice spreads the 170 points of `ac dec 100 200k 10Meg`
+  evenly over 1.7 decades, so 2 MHz falls between 1.978 and 2.025 MHz and the image rejection is
+  interpolated; every other point (dec 50) moves it by up to 0.065 dB (ss_cold sample 2), more than the
+  0.01 dB allowed. The AC sweeps cost about 7 s of an ac run; the operating points cost the rest.
+
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
   buffer PMOS gates hang on vbp and vcp, and the PMOS reference branch carried one 5 uA unit. Fix: the
@@ -321,3 +374,38 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   32.5 dB (ss_hot). Fix (model): cubics from a held-node two-tone at the working swing, a two-tone W term, the
   cubic on the summed X current; not built. Fix (circuit): the W stage's and couplers' distortion at the hot
   corners; not done. Listed in signoff/pending (sfdr_inband_model).
+
+## CI time (target: `.ci/run` within 27 min on 8 cores)
+The last CI's `signoff run signoff/godualiffilter.toml` spent 1592 s on the filter's rows, before the wake
+bench's doubled length (R12). Neither `.ci/run` nor a whole `signoff run` was run for the figures below:
+each bench ran once alone (`signoff sim signoff/godualiffilter.toml BENCH --corner tt --samples 0 -j 1`,
+section 1 extracted, 2026-12-24, the machine 6 to 8 of its 8 cores busy as in CI), and a run's cost in
+`signoff run` is its time (ngspice, or the command's) times its runs (corners, samples, and the planted
+faults' reruns), over 8 cores. Benches with no row (cint, ccii_char, bias_char, pchsw; 25, 39, 4 and 1 s)
+are left out. Where a change was timed, the run before and the run after ran side by side.
+
+| bench | runs | one run before, s | cost before, core-s | one run after, s | cost after, core-s |
+|---|---|---|---|---|---|
+| ac, operating point converges | 58 | 50 | 2900 | 25 | 1450 |
+| ac, through the transient fallback (ss_cold sample 4) | 7 | 394 | 2758 | 250 | 1750 |
+| wake | 5 | 555 (4.2 us); 1045 at 8.2 us with the clock running | 2775; 5225 | 578 (8.2 us) | 2890 |
+| thd | 5 | 133 | 665 | 133 | 665 |
+| idd | 1 | 414 | 414 | 414 | 414 |
+| pd (85 C) | 3 | 233 | 699 | 233 | 699 |
+| cfoa_loop | 5 | 104 | 520 | 104 | 520 |
+| model (and its fault) | 10 | 50 | 500 | 50 | 500 |
+| vb_loop (and its fault) | 10 | 23 | 230 | 23 | 230 |
+| noise | 1 | 88 | 88 | 70 | 70 |
+| seq_flow (two threads) | 1 | 74 | 148 | 74 | 148 |
+| seq_bench (and its fault) | 2 | 1 | 2 | 1 | 2 |
+| sum over 8 cores | | | 1462 s (1769 s with R12 as first written) | | 1167 s |
+
+The times: ac 50 and 25 s alone, 47 and 27 s side by side, every figure the same to the printed digits (tt;
+ss_cold nominal and sample 1 on the schematic); the fallback sample, ngspice on copies of campaign 1's run
+(doc/mismatch.md) with the old and the new control blocks, side by side, two of its three 30 us transients
+left (its worse output 31.2688 and 31.2718 dB, in Benches above); wake 555 s for the old 4.2 us deck and 578
+s for the new one side by side, and 960 s with the clock running to 8.2 us against 531 s with it stopped
+(tt, 2026-12-24 00:10 and 00:38, ngspice on a copy of the run for the second), the 1045 s above scaled from
+those; noise 88 and 70 s. The model from these single runs gives 1462 s for the filter before the changes,
+against the 1592 s CI measured (scheduling and start-up), and 1167 s after: 20 % less than before R12 and 34
+% less than R12 as first written, about 320 s off CI's 1592 s at the same ratio.
