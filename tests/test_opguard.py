@@ -36,16 +36,20 @@ def guard_block() -> str:
     return m.group(0).replace("$ROOT", str(ROOT))
 
 
-def deck_control(oppoint: int, save: str) -> list:
-    """The deck's own .control block for oppoint = 2: its first analysis, then the guard."""
-    if oppoint != 2:
-        return []
-    return [".control", *([f"save {save}"] if save else []), "ac lin 2 1k 2k",
-            f".include {ROOT}/benches/opguard.inc", 'echo "after the guard: $curplot"', ".endc"]
+def deck_control(oppoint: int, save: str, print_op: bool) -> list:
+    """The deck's own .control block: for oppoint = 2 its first analysis, then the guard; print_op prints
+    the operating-point plot whole afterwards."""
+    lines = []
+    if oppoint == 2:
+        lines += [*([f"save {save}"] if save else []), "ac lin 2 1k 2k",
+                  f".include {ROOT}/benches/opguard.inc", 'echo "after the guard: $curplot"']
+    if print_op:
+        lines += ["setplot op1", "print all"]
+    return [".control", *lines, ".endc"] if lines else []
 
 
 def deck(offsets=None, vbi=0.60, vbq=0.60, refi=None, refq=None, opguard=2, rename=None, oppoint=1,
-         save="") -> str:
+         save="", print_op=False) -> str:
     """Stand-in core: offsets (mV) of n1i .. n3q, outi, outq from their path's VB; references in V
     (VDD/2 unless given); rename = {node: new name} takes a node away from where the guard looks."""
     off = {n: 0.0 for n in NODES_I + NODES_Q + ("outi", "outq")}
@@ -78,7 +82,7 @@ def deck(offsets=None, vbi=0.60, vbq=0.60, refi=None, refq=None, opguard=2, rena
         f"Roi {name['outi']} 0 1meg",
         f"Roq {name['outq']} 0 1meg",
         guard_block(),
-        *deck_control(oppoint, save),
+        *deck_control(oppoint, save, print_op),
         ".end",
         ""])
 
@@ -107,6 +111,7 @@ def test_healthy_offsets_pass_and_are_echoed(tmp_path):
     for n, v in offs.items():
         assert got[n] == pytest.approx(v, abs=1e-3), n           # value and sign
     assert "operating point off" not in out
+    assert not re.search(r"^Error", out, flags=re.M), out
 
 
 @pytest.mark.parametrize("node,mv", [("n1q", 60), ("n1q", -60), ("n2i", 60), ("outi", -60), ("outq", 60),
@@ -191,3 +196,14 @@ def test_oppoint_2_fails_a_node_left_out_of_the_save_list(tmp_path):
     assert rc != 0, out
     assert "xdut.xflt.n2i or vbi not found" in out
     assert "after the guard" not in out
+
+
+@pytest.mark.parametrize("opguard", [0, 1, 2])
+def test_a_passing_guard_leaves_the_operating_point_plot_as_ngspice_wrote_it(tmp_path, opguard):
+    # decks print the operating point whole (the model bench makes .nodeset lines of it)
+    rc, out = run(tmp_path, opguard=opguard, print_op=True)
+    assert rc == 0, out
+    assert "xflt.n1i" in out                                      # the plot was printed
+    for name in ("op_bad", "vmid_op", "vrefi_op", "dv_op", "opnode_worst"):
+        assert name not in out, name
+    assert not re.search(r"^Error", out, flags=re.M), out
