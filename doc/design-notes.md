@@ -61,6 +61,13 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   mV off with the references 94 mV low, cut to 3 us 316 mV with them at 41 % of VDD/2 (ngspice on a copy
   of the run): both over the bound. The extracted section keeps the names (`signoff sim ... ac --corner
   tt`, section 1 extracted: the same eight lines, 5.7 mV at most).
+- **The model bench's .nodeset lines took in the guard's own vectors (op_bad) once the guard ran in
+  every deck that solves its operating point in bench.inc.** Cause: `let` adds a vector to the current
+  plot, and model/fit_model.py prints the operating point whole to make its nodesets. Fix: the guard reads
+  and adds nothing where opguard = 0 and removes its vectors when it passes (tests/test_opguard.py); model
+  at tt: 0.728669 %, as before. With the planted fault filter_feedback_crossed the guard passes (offsets
+  5 mV at most) and the row still catches it: 15.85 % at tt, 14.80 % at ff_cold (`signoff sim ... model`
+  on a patched copy, 2026-12-24).
 - **A node that the guard could not read passed it.** Cause: ngspice leaves a failed `let` unset, and an
   `if` on an unset vector is false: a renamed net or a vector left out of a save list would have passed
   silently (the references' guard had the same gap). Fix: every value starts at 9 V, and a value still
