@@ -48,6 +48,9 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   (an estimate of that size) on the X of every CCII not drawn yet. Worst margin 62.61 to 60.29 degrees at
   tt and 56.89 to 54.06 at ff_cold, M2 at VB + 158 mV in both (`signoff sim signoff/godualiffilter.toml
   cfoa_loop --corner tt` and `--corner ff_cold`, 2026-12-23, before and after); limit 45.
+  With section 1 redrawn for its matched cells (2026-12-24): xI 60.8, xQ 53.9, xkI 62.7, xkQ 57.4 fF;
+  the copies carry 70.8 and 62.7 fF, and the worst margin is unchanged (60.29 at tt, 54.06 at ff_cold,
+  M2's; K1's 60.43 and 57.10).
 
 - **The operating-point guard read the two references alone, while seven of CI's ac mismatch runs, the
   row's worst among them, reached their operating point only through the transient fallback (design
@@ -317,15 +320,27 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   about the resistor row's centre (one part per path can share no centroid). Each part adds two heads of
   rzspec/w, 17.5 ohm at 2 um: +35 ohm on R_X and R_IF1 (0.45 %), +105 ohm on Ro (0.7 %). LVS compares the
   summed l, which equals the schematic's; the extracted netlist carries the heads.
-- **The CCIIs share a centroid by pairs only.** With one cell per path, MI and MQ cannot share a centroid;
-  the column MI, KQ, MQ, KI (translated copies) gives {MI, KI} and {MQ, KQ} one centroid whatever the two
-  cells' heights. C1 (cross-coupled quad) and the resistors share it part by part.
+- **Like cells were not common-centroid (column MI, KQ, MQ, KI of translated copies; design review M10).**
+  {MI, KI} and {MQ, KQ} shared a centroid, but MI and MQ (and KI and KQ) sat a cell apart, so a gradient
+  moved the two paths' mains, whose Z/X copies set the image, apart; and each copy was a device of its
+  own, X beside Z. Fix (section 1 redrawn for the matched cells, 2026-12-24, run H): the column MI, MQ,
+  KI, KQ, each pair one cell and its mirror image about the axis between their NMOS rows; inside a cell
+  the copies that share gate and source are one diffusion, each drain strip (two fingers) one copy's, in
+  the order whose centroids agree (the couplers' PMOS mirror, 3 + 3 strips, can't: 0.92 um apart), with a
+  dummy finger on the rail at each end. The cost is area: the copies at a = 2, the NMOS Z- mirror at
+  bn = 4 (2 um fingers, 24 of them at L = 2 um) and 15 lag fingers make the couplers' NMOS row 250 um
+  long: 85489 um2 against 61133. C1 (cross-coupled quad) and the resistors share their centroid part by
+  part as before.
 - **Extracted against schematic (bench section, signoff/cint1.toml):** the centre falls by 1.3 to 1.7 %,
   mostly from the node wiring: 1.892 against 1.921 MHz at tt, 1.548 against 1.569 at ss_hot (the lowest),
   2.346 against 2.387 at ff_cold (the highest). The row holds at every corner.
-- **Antennas (not judged by signoff).** The kit's antenna deck (run_drc.py --antenna_only) flags the 20
-  power-down gates on en and enb (0.3 by 0.13 um each) against their Metal4 tracks and Metal3 lines
-  (Ant.b). Open: a diode where the level above drives en and enb, or one on each line in the schematic.
+- **Antennas (Ant.b; signoff does not judge them).** The kit's antenna deck (run_drc.py --antenna_only)
+  flagged the 20 power-down gates on en and enb (0.3 by 0.13 um each, no diffusion on either net) against
+  their Metal4 tracks and Metal3 lines: 80 markers, Metal4 to TopMetal2. A diode planned at the level
+  above was never drawn, and nothing ran the deck. Fix: a kit dantenna (0.78 by 0.78 um, 0.61 um2, in the
+  NMOS row) on the en and the enb track of each CCII cell, the eight diodes in ip/cint1.sp too (LVS
+  merges them by net, so a missing one fails it); `make layout` runs the deck on the new GDS and keeps
+  the GDS only at 0 violations, printing the count (0 now, 80 with the diodes left out).
 
 ## Image rejection with mismatch (row image_rejection_mismatch, limit 28 dB; revision target 30)
 - **26.45 dB at ss_cold, sample 10 (27.96 at tt, 28.41 at ff_cold; the Q output), once the couplers' lag
@@ -351,8 +366,38 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
      21 to 34 dB, so the halves have to change together with the translinear stacks.
   The fix is the third: X and Z copy devices of four times the area (the Z/X current ratio sets each
   integrator's gain), with the translinear stacks scaled alike and the loop, THD, the lag balance and
-  section 1's drawing checked again. Not done in this revision; the row stands in signoff/pending with
-  26.45 dB.
+  section 1's drawing checked again.
+- **Section 1's cells drawn for matching (ip/ccii.sp a, ip/doccii.sp bn, bp; ip/cint1.sp).** Only section
+  1's four cells: its copies carry most of the image variance (M1 64 %, K1's Z- 28 %). a = 2 draws push
+  and pull of X and Z, and the stack diodes that set their idle, as a fingers of a times the L (four
+  times the area, the same W/L and so the same gm/I: at ss_cold the X stage sits at 18 to 21 /V, weak
+  inversion, where only area lowers the copy error); the couplers' Z- mirrors take bn = 4 (NMOS, 16x
+  area) and bp = 2 (PMOS, 4x; the PMOS sigma is 2.2 against 3.9 mV um). The copy spread, bench
+  copy_spread (24 mains and 24 couplers each with its own draw, ss_cold, four samples: `signoff sim
+  campaigns/godualiffilter.toml copy_spread --corner ss_cold --samples 4`, 2026-12-24; the plain cells
+  with `--at a=1 --at bn=1 --at bp=1 --at lag=2`), sd of |i_Z/i_X| - 1 over the 24 cells, per sample:
+  mains 0.93 to 1.25 % plain, 0.48 to 0.62 % drawn; Z+ 1.13 to 1.67 against 0.56 to 0.85; Z- 2.07 to
+  3.32 against 0.72 to 1.24. Against the targets (mains 0.6 %, Z- 1.2 %) three of the four samples are
+  inside for each; sample 4's mains (0.617) and sample 2's Z- (1.236) are not. bn = bp = 4 gave Z- 0.70
+  to 1.16 and bn = 3, bp = 1.5 0.84 to 1.43 (the same bench, earlier runs); bn = 4, bp = 2 was kept for
+  the PMOS mirror's lag.
+- **The larger gates lag: peak gain 4.04 dB at ff_hot (row passband_gain, at most 3).** Each side of the
+  X stage at a = 2 adds about 0.75 degree to the main's lag at 2 MHz (ss_hot: 1.00 plain, 1.75 with the
+  pull or the push alone, 2.50 with both; bench cint on copies); halving the Miller MIMs' area moved it
+  by 0.2 degree only, so it is not the X-Y loop's crossover. The couplers lag 2.2 to 3.6 degrees more
+  (copies 2.15, Z- mirrors with their balancing Z+ lag 1.5, at ss_hot). Cross terms that lag alike keep
+  the image away but add G_IF sin(phi) of negative conductance at N1: the filter's peak gain went from
+  2.56 to 4.04 dB at ff_hot, THD at ss_hot from -42.03 to -41.38 dBc (schematic runs). Fix: section 1's
+  loss resistor from 116.13 to 95 um (4.04 to 2.59 dB at ff_hot); that cost 0.5 dB of in-band gain and
+  took the input noise to 226.8 uVrms (tt), so R_X went 2 % shorter (56.80 um: 223.8 uVrms, 2.74 dB at
+  ff_hot); the lag and the loss also moved section 1's centre up 2.4 % (2.477 MHz at ff_cold against
+  2.5), so R_IF1 went 3 % longer (62.00 um: 2.405 MHz). Schematic figures of the result (`signoff sim
+  signoff/godualiffilter.toml BENCH --corner C --samples 0 --schematic`, 2026-12-24): peak gain 0.66 (tt)
+  to 2.74 dB (ff_hot), centre 1.572 (ss_cold) to 2.423 MHz (ff_hot), section 1's centre 1.577 (ss_hot)
+  to 2.405 (ff_cold), THD -42.28 dBc at ss_hot, noise 223.8 uVrms, nominal image rejection 33.68 dB at
+  ff_cold (33.91 with the plain cells, the same bench), cross terms within 0.47 % and 0.16 degree at
+  every corner, loop margins 51.8 degrees or more at the five corners and 45.65 at ss_bcs_cold (f2,
+  unchanged cells with their 60 fF estimated X loads).
 
 ## Model (model/godualiffilter.va, model/fit_model.py; bench model)
 - **The bench took 2 min 37 s at tt.** Cause: each of the characterisation deck's 16 analyses solved its
