@@ -289,13 +289,14 @@ numbering kept; a row is added here as each finding is answered. "Run A" is the 
    * - R11
      - cfoa_phase_margin used 5 to 10 fF of X wire; the extracted section 1 has 49 to 71 fF there (2.4 to
        2.7 degrees lost at ff_cold), and the undrawn sections will lose as much
-     - the loop copies carry section 1's extracted X loads (M1 71.2 fF with its filter wire, K1 53.2 fF)
-       and 60 fF, an estimate, on the X of every CCII not drawn (benches/cfoa_loop.sp); since section 1's
-       copies were drawn for matching, its loop copies also carry a = 2, bn = 4, bp = 2
-     - bench cfoa_loop (row cfoa_phase_margin): 60.23 degrees worst at tt (``signoff sim
-       signoff/godualiffilter.toml cfoa_loop --corner tt -j 1``, 2026-12-24, section 1's scales in);
-       62.61 to 60.29 at tt and 56.89 to 54.06 at ff_cold when the loads went in (doc/design-notes.md,
-       benches)
+     - the loop copies carry section 1's extracted X loads (since its redraw M1 70.8 fF with its filter
+       wire, K1 62.7 fF; 71.2 and 53.2 before) and 60 fF, an estimate, on the X of every CCII not drawn
+       (benches/cfoa_loop.sp); section 1's loop copies carry its copy and mirror scales a = 2, bn = 4,
+       bp = 2
+     - bench cfoa_loop (row cfoa_phase_margin): 60.29 degrees worst at tt (``signoff sim
+       signoff/godualiffilter.toml cfoa_loop --corner tt -j 1``, 2026-12-24, section 1 redrawn; 60.23
+       before the redraw's loads); 62.61 to 60.29 at tt and 56.89 to 54.06 at ff_cold when the loads went
+       in (doc/design-notes.md, benches)
    * - R12
      - the wake bench ended at 4.2 us and took the final value from its own last 0.5 us: a drift of up to
        20 mV would pass unseen

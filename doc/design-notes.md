@@ -63,7 +63,7 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   fallback (ss_cold samples 2, 5, 10, 11, 12). The fallback forced and cut to 10 us at ss_cold left N1Q 128
   mV off with the references 94 mV low, cut to 3 us 316 mV with them at 41 % of VDD/2 (ngspice on a copy
   of the run): both over the bound. The extracted section keeps the names (`signoff sim ... ac --corner
-  tt`, section 1 extracted: the same eight lines, 5.7 mV at most).
+  tt`, section 1 extracted: the same eight lines, 5.7 mV at most; 6.5 mV on the redrawn section 1).
 - **The model bench's .nodeset lines took in the guard's own vectors (op_bad) once the guard ran in
   every deck that solves its operating point in bench.inc.** Cause: `let` adds a vector to the current
   plot, and model/fit_model.py prints the operating point whole to make its nodesets. Fix: the guard reads

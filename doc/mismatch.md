@@ -38,7 +38,8 @@ bandwidth row, held at tt alone, is judged at ss_cold too by `signoff sim` (1.56
 ### Campaign 2: section 1's copies drawn for matching (to come)
 
 Section 1's CCII copies at four times the area (a = 2), its couplers' Z- mirrors at bn = 4 and bp = 2 and
-their Z+ lag at 5 (commit 7033b70, ip/ccii.sp, ip/doccii.sp, ip/cint1.sp), on the same seeds 1 to 48 at tt
-and ss_cold: `make mismatch`, its table by measure/mismatch.py in this section. Not run yet: the campaign
-simulates the netlist extracted from layout/cint1.py, which still draws section 1 as in campaign 1, so it
-waits for the layout that draws the new copies.
+their Z+ lag at 5 (ip/ccii.sp, ip/doccii.sp, ip/cint1.sp), drawn by layout/cint1.py with like cells
+mirrored and their copies interleaved, on the same seeds 1 to 48 at tt and ss_cold: `make mismatch` on
+this design, its table by measure/mismatch.py in this section. Not run yet. Its bench ac guards the
+operating point on the filter's nodes too (benches/opguard.inc, 50 mV): a sample that campaign 1 would have
+taken and this guard stops ends the campaign without a table, as any run that gives no figure does.
