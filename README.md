@@ -96,7 +96,9 @@ SIGNOFF FAIL (an error exit) means something failed that is not listed there.
 
 While designing, one bench at one corner: `signoff sim signoff/godualiffilter.toml BENCH --corner tt`.
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
-ranges (doc/crossings.md).
+ranges (doc/crossings.md); `make mismatch` runs bench ac on 48 mismatch samples at tt and ss_cold and
+tables them (doc/mismatch.md); `make copy-spread` prints the Z/X copy spread of section 1's single cells
+for each of two samples at ss_cold (campaigns/godualiffilter.toml).
 
 ## Layout of the repository
 
@@ -108,8 +110,8 @@ ranges (doc/crossings.md).
 | ip/filter.sp, ip/core.sp, ip/godualiffilter.sp | the leapfrog; the analog core; the top with the sequencer |
 | ip/seq.sp, rtl/seq.sv | the sequencer in ngspice (d_cosim with Icarus, kit cells at transistor level) and its RTL |
 | layout/cint1.py, layout/cint1_png.py | section 1 drawn from the kit's PCells; its picture |
-| benches/ | plain ngspice decks, one per row, block characterisation (cint, ccii_char, bias_char, pchsw), the section bench, and bench.inc, the one include they share |
-| measure/ | measurement code of the benches (band edges, FFT, noise referral, worst of two outputs) |
+| benches/ | plain ngspice decks, one per row, block characterisation (cint, ccii_char, bias_char, pchsw), the section bench, copy_spread (a campaign), bench.inc, the one include they share, and opguard.inc, its operating-point guard |
+| measure/ | measurement code of the benches (band edges, FFT, noise referral, worst of two outputs) and the mismatch campaign's table |
 | model/sizing.py | Ro, R_IF,k, C_k, R_in, rppd and MIM geometry, trims, peak X currents |
 | model/godualiffilter.va, model/fit_model.py, model/fit.py | the Verilog-A model; its command bench (fit from block runs, model against the transistors) |
 | tests/seq/, flow/ | the sequencer's self-checking bench, reference model and reset test; its OpenROAD flow (`make seqtest`, `make flow`) |
