@@ -4,9 +4,15 @@
 * Supply, the logic levels of en and pre through kit cells, the 10 uA reference into ibias and the
 * operating point with its guard. The deck gives:
 *   enl, prel              logic sources, 0 or {vdd} (pwl for a wake-up); kit cells make en, enb, pre, preb
-*   .csparam oppoint = 1   the operating point is solved here, before the deck's analyses; 0 in decks that
-*                          run the sequencer (d_cosim's Icarus engine serves one analysis per process)
-*   .csparam opguard = 1   where the analog core is instance xdut: its VB references are checked, else 0
+*   .csparam oppoint = 1   the operating point is solved here, before the deck's analyses, and guarded;
+*            oppoint = 2   the deck's first analysis solves it and keeps it, and the deck includes
+*                          benches/opguard.inc right after that analysis (ac: the point its figures use)
+*            oppoint = 0   in decks that run the sequencer (d_cosim's Icarus engine serves one analysis
+*                          per process)
+*   .csparam opguard = 1   where instance xdut holds the VB references refi and refq: they are checked
+*            opguard = 2   where xdut is the analog core (gdcore) and its outputs are the deck's outI and
+*                          outQ: also the filter's six integrating nodes and the two outputs (ac, thd, noise)
+*            opguard = 0   nothing is checked (benches/opguard.inc: the guard and its bounds)
 * The reference: 10 uA out of vdd into ibias through a kit PMOS mirror, with real compliance; its diode
 * side runs from a bench supply, so that only the 10 uA is counted in vdd's current. A kit PMOS in series
 * opens it while en is low: the reference follows en, as the radio's does.
@@ -25,26 +31,25 @@ XPRS ibr   pdr vdd  vdd  sg13_lv_pmos w=6u l=2u    ng=1 as=2.04p ad=2.04p ps=12.
 XPRE ibias enb ibr  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u  ; follows en
 
 .control
-* ---- operating point: iteration, then (where it fails, as on some mismatch samples) a 30 us transient
-*      in 10 ns steps with the stepping skipped, long enough for the references' filters to settle
-if oppoint = 1
-  optran 1 1 1 10n 30u 0
-  op
+* ---- operating point: iteration, gmin stepping and source stepping; where all three fail (as on some
+*      mismatch samples) a transient of 30 us in steps of at most 10 ns from a cold start, long enough for
+*      the references' filters (time constant about 6 us at ss_cold) to settle. The analog core
+*      (opguard = 2) skips the iteration: it failed on every run of the core (its 100 steps cost a fifth of
+*      an ac run), and gmin stepping starts afresh after it, so the point found is the same.
+if oppoint > 0
+  if opguard = 2
+    optran 0 1 1 10n 30u 0
+  else
+    optran 1 1 1 10n 30u 0
+  end
 end
-* A transient fallback that stopped short leaves a reference's filter (several us) half charged and
-* every figure after it wrong: each reference must be within 20 mV of VDD/2 (5 mV of divider mismatch
-* was seen on a sample at ss_cold).
-if opguard = 1
-  let vmid_op = v(vdd) / 2
-  let vrefi_op = v(xdut.refi)
-  let vrefq_op = v(xdut.refq)
-  if abs(vrefi_op - vmid_op) > 20m
-    echo "operating point off: refi = $&vrefi_op V against $&vmid_op V"
-    quit 1
-  end
-  if abs(vrefq_op - vmid_op) > 20m
-    echo "operating point off: refq = $&vrefq_op V against $&vmid_op V"
-    quit 1
-  end
+* oppoint = 1: the operating point here, then its guard. oppoint = 2: the deck's first analysis solves it
+* and keeps it (plot op1); the deck includes benches/opguard.inc right after that analysis.
+if oppoint = 1
+  op
+.include $ROOT/benches/opguard.inc
+end
+if oppoint = 2
+  option keepopinfo
 end
 .endc

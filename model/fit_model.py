@@ -93,9 +93,11 @@ def run(folder: Path, deck: str, name: str, outputs) -> None:
     for o in outputs:
         (folder / o).unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck)
+    # ROOT: benches/bench.inc includes benches/opguard.inc from $ROOT, which signoff fills in its own decks
+    # and ngspice takes from the environment here
     with open(folder / f"{name}.log", "w") as log:
         p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                           stderr=subprocess.STDOUT)
+                           stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
     text = (folder / f"{name}.log").read_text(errors="replace")
     bad = [l for l in text.splitlines() if ERROR_LINE.search(l)]
     if p.returncode != 0 or bad:
@@ -225,7 +227,7 @@ CLQ outQ 0 2p
 def tr_ac_deck(env: dict) -> str:
     return f"""model tr_ac: wanted response of the analog core on transistors (as benches/ac.sp)
 {includes(env, ('cint2.sp', 'cint3.sp', 'filter.sp', 'core.sp'))}
-.csparam opguard = 1
+.csparam opguard = 2
 .csparam oppoint = 1
 Venl enl 0 {{vdd}}
 Vprel prel 0 0
