@@ -112,6 +112,19 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   interpolated; every other point (dec 50) moves it by up to 0.065 dB (ss_cold sample 2), more than the
   0.01 dB allowed. The AC sweeps cost about 7 s of an ac run; the operating points cost the rest.
 
+- **No operating point on two of CI's sixty ac samples once section 1 was redrawn (ff_cold sample 2,
+  ss_cold sample 12): gmin and source stepping failed, and the 30 us transient fallback stopped with
+  "timestep too small"** (`signoff run signoff/godualiffilter.toml -j 4`, 2026-12-24 01:54, stopped after
+  its ac bench; the guard then found no plot and failed the runs, as it should). Cause: the trapezoidal
+  rule in the fallback's transient, on the larger cells' cold start. A 1 us supply ramp got both runs
+  through, but into a wrong state that the guard's DC bounds did not see (ff_cold sample 2: node offsets
+  within 23 mV, yet the filter peaking by 41.5 dB at 0.48 MHz): not taken. Fix: the fallback integrates
+  by gear (every deck's own transient already did), with 1 TOhm from every node to ground
+  (benches/bench.inc): gear alone got ff_cold sample 2 through (centre 2.387 MHz, peak gain 0.58 dB,
+  image rejection 30.43 dB) but not ss_cold sample 12; with the shunts that one gives 1.583 MHz, -0.11 dB
+  and 37.18 dB (ngspice on copies of the runs, measure.ac). The guard's DC bounds do not catch a wrong
+  state whose nodes sit near VB; the figures do (open: a guard on the AC response's shape).
+
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
   buffer PMOS gates hang on vbp and vcp, and the PMOS reference branch carried one 5 uA unit. Fix: the
