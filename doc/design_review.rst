@@ -286,6 +286,36 @@ numbering kept; a row is added here as each finding is answered. "Run A" is the 
      - failing case
      - fix
      - covered by
+   * - R6 S
+     - image rejection over mismatch 26.45 dB at ss_cold, sample 10 (limit 28): section 1's I/Q input
+       gain, M1's Z/X copies 64 % of the image variance and K1's Z- mirror 28 %
+     - section 1's cells drawn for matching: copies at a = 2 (four times the area at the same W/L), the
+       couplers' Z- mirrors at bn = 4, bp = 2 and Z+ lag 5 (ip/ccii.sp, ip/doccii.sp, ip/cint1.sp); the
+       extra lag this brings taken back by section 1's loss (95 um), R_X (56.80 um) and R_IF1 (62.00 um)
+       (doc/design-notes.md)
+     - bench ac (row image_rejection_mismatch): 30.43 dB worst over CI's sixty samples (ff_cold, sample
+       2), from 26.45 (``signoff run signoff/godualiffilter.toml -j 4``, 2026-12-24 01:54, stopped after
+       its ac bench, with two samples settled on copies as in doc/design-notes.md); the 48-sample
+       campaigns at tt and ss_cold (doc/mismatch.md); bench copy_spread (doc/design-notes.md)
+   * - R7 S
+     - the model's distortion has no H2 and its H3 is 10 to 13 dB low at tt and ss_hot
+     - not built yet
+     - signoff/pending (review_r7_model_distortion)
+   * - R8 S
+     - the SFDR figure is fundamental less IM3, not the original's 2/3 (IIP3 - N_in)
+     - not built yet
+     - signoff/pending (review_r8_sfdr_definition)
+   * - R9 S
+     - the model's noise is a typed constant from a tt run
+     - not built yet
+     - signoff/pending (review_r9_model_noise)
+   * - R10 S
+     - antenna violations (Ant.b on the 20 power-down gates on en and enb) that signoff does not judge
+     - a kit dantenna diode on the en and the enb track of each of section 1's four CCII cells, in
+       ip/cint1.sp too; ``make layout`` runs the kit's antenna deck on the GDS and fails on a violation
+     - ``make layout``: 0 violations (80 with the diodes taken out, a copy); cint1's ``signoff run``
+       (run H, doc/datasheet.md): LVS match with the diodes, and a mismatch with one left out of the
+       schematic (a copy)
    * - R11
      - cfoa_phase_margin used 5 to 10 fF of X wire; the extracted section 1 has 49 to 71 fF there (2.4 to
        2.7 degrees lost at ff_cold), and the undrawn sections will lose as much
@@ -329,3 +359,10 @@ numbering kept; a row is added here as each finding is answered. "Run A" is the 
        THD -45.9 dBc (run A), 13 fit frequencies; the two-tone bench goes with R8, not yet committed
      - doc/datasheet.md (sections 4 and 11), doc/design-notes.md (image rejection with mismatch); run A
        for the THD figure; the two-tone deck: open, with R8
+   * - M10
+     - the CCII column centred I on Q, but like cells were not common-centroid, so gradients added into
+       the image
+     - like cells adjacent and mirrored (MI with MQ, KI with KQ, each pair about the axis between its NMOS
+       rows); the X and Z copies interleaved by drain strip within each cell, with end dummies
+       (layout/cint1.py)
+     - doc/cint1-layout.png; cint1's ``signoff run`` (run H); bench ac's mismatch row (R6)
