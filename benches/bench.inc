@@ -36,15 +36,14 @@ XPRE ibias enb ibr  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 *      the references' filters (time constant about 6 us at ss_cold) to settle. The analog core
 *      (opguard = 2) skips the iteration: it failed on every run of the core (its 100 steps cost a fifth of
 *      an ac run), and gmin stepping starts afresh after it, so the point found is the same.
-*      The transient integrates by gear, with 1 TOhm from every node to ground (1 pS, far below any
-*      conductance of the circuit): by the trapezoidal rule it stopped with "timestep too small" on two of
-*      CI's sixty samples of the redrawn section 1 (ff_cold sample 2, ss_cold sample 12); gear alone got
-*      the first through, gear with the shunts both, each at a point whose AC figures are sane (centre
-*      2.387 and 1.583 MHz; ngspice on copies of the runs). A 1 us supply ramp settled them too, but in a
-*      wrong state that the guard does not see (the filter peaking at 0.48 MHz): not taken. Every deck's
-*      own transient is gear already.
+*      Where the trapezoidal fallback stops with "timestep too small" (two of CI's sixty ac samples of the
+*      redrawn section 1: ff_cold sample 2, ss_cold sample 12), the deck solves again by gear with
+*      1 TOhm from every node to ground (1 pS, far below any conductance of the circuit), which settles
+*      both at points whose AC figures are sane (centre 2.387 and 1.583 MHz; ngspice on copies of the
+*      runs). Gear first is no cure: it stopped on three other CI samples that the trapezoidal rule
+*      settles (ss_cold 4 and 6, tt 5), and on 21 of 96 campaign samples. A 1 us supply ramp settled the two in a wrong state that
+*      the guard does not see (the filter peaking at 0.48 MHz): not taken.
 if oppoint > 0
-  option method=gear rshunt=1e12
   if opguard = 2
     optran 0 1 1 10n 30u 0
   else
@@ -55,6 +54,16 @@ end
 * and keeps it (plot op1); the deck includes benches/opguard.inc right after that analysis.
 if oppoint = 1
   op
+  set op_back = "$curplot"
+  setplot op1
+  strcmp op_cmp "$curplot" "op1"
+  if $op_cmp <> 0
+    echo "operating point: not found by the trapezoidal fallback; again by gear with 1 TOhm shunts"
+    option method=gear rshunt=1e12
+    op
+  else
+    setplot $op_back
+  end
 .include $ROOT/benches/opguard.inc
 end
 if oppoint = 2

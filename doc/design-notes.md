@@ -118,12 +118,14 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   its ac bench; the guard then found no plot and failed the runs, as it should). Cause: the trapezoidal
   rule in the fallback's transient, on the larger cells' cold start. A 1 us supply ramp got both runs
   through, but into a wrong state that the guard's DC bounds did not see (ff_cold sample 2: node offsets
-  within 23 mV, yet the filter peaking by 41.5 dB at 0.48 MHz): not taken. Fix: the fallback integrates
-  by gear (every deck's own transient already did), with 1 TOhm from every node to ground
-  (benches/bench.inc): gear alone got ff_cold sample 2 through (centre 2.387 MHz, peak gain 0.58 dB,
-  image rejection 30.43 dB) but not ss_cold sample 12; with the shunts that one gives 1.583 MHz, -0.11 dB
-  and 37.18 dB (ngspice on copies of the runs, measure.ac). The guard's DC bounds do not catch a wrong
-  state whose nodes sit near VB; the figures do (open: a guard on the AC response's shape).
+  within 23 mV, yet the filter peaking by 41.5 dB at 0.48 MHz): not taken. Gear with 1 TOhm from every
+  node to ground settled both (centre 2.387 MHz, peak gain 0.58 dB, image rejection 30.43 dB at ff_cold
+  sample 2; 1.583 MHz, -0.11 dB, 37.18 dB at ss_cold sample 12; ngspice on copies, measure.ac), but taken
+  for every run it stopped on others that the trapezoidal rule settles (three of CI's sixty: tt 5, ss_cold
+  4 and 6, in a CI run stopped for it; 21 of the 96 samples of a campaign run stopped for it). Fix: the
+  trapezoidal fallback first, and gear with the shunts only where it finds no point (benches/bench.inc,
+  benches/ac.sp). The guard's DC bounds do not catch a wrong state whose nodes sit near VB; the figures
+  do (open: a guard on the AC response's shape).
 
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
