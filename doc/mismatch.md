@@ -35,11 +35,27 @@ then read the two references alone (opguard = 1 at commit 9cd88ee); the guard on
 outputs came later (benches/opguard.inc). signoff exited 1: the row missed on two samples, and the
 bandwidth row, held at tt alone, is judged at ss_cold too by `signoff sim` (1.565 MHz).
 
-### Campaign 2: section 1's copies drawn for matching (to come)
+### Campaign 2: section 1's copies drawn for matching (two tries, neither complete)
 
 Section 1's CCII copies at four times the area (a = 2), its couplers' Z- mirrors at bn = 4 and bp = 2 and
-their Z+ lag at 5 (ip/ccii.sp, ip/doccii.sp, ip/cint1.sp), drawn by layout/cint1.py with like cells
-mirrored and their copies interleaved, on the same seeds 1 to 48 at tt and ss_cold: `make mismatch` on
-this design, its table by measure/mismatch.py in this section. Not run yet. Its bench ac guards the
-operating point on the filter's nodes too (benches/opguard.inc, 50 mV): a sample that campaign 1 would have
-taken and this guard stops ends the campaign without a table, as any run that gives no figure does.
+their Z+ lag at 5, its loss, R_X and R_IF1 re-set (ip/ccii.sp, ip/doccii.sp, ip/cint1.sp), drawn by
+layout/cint1.py with like cells mirrored and their copies interleaved, on the same seeds 1 to 48 at tt and
+ss_cold. The kit draws mismatch per device in netlist order, and the redrawn section has more devices, so
+a seed is not the same draw as in campaign 1 (doc/design-notes.md).
+
+Neither try ran to its end, so there is no table by measure/mismatch.py: each stopped for samples that
+found no operating point, the cause of which was then fixed (doc/design-notes.md, benches); the fixed
+decks (commit 6d048aa) have not run the campaign. What the two tries gave, read from their run folders
+(the worse output's image rejection of each sample that gave a figure; no sample left out otherwise):
+
+| try | design, command | corner | samples with a figure | worst, dB (sample) | under 28 dB | under 31 dB |
+|---|---|---|---|---|---|---|
+| 1 | commit 1a35612, `signoff sim signoff/godualiffilter.toml ac --corner tt,ss_cold --samples 48 -j 4`, 2026-12-24 01:18, stopped before its end | tt | 46 of 48 | 32.89 (14) | 0 | 0 |
+| 1 | | ss_cold | 26 of 48 | 32.06 (14) | 0 | 0 |
+| 2 | commit 12d4f4c, `make mismatch MISMATCH_JOBS=7`, 2026-12-24 03:15, stopped before its end | tt | 46 of 48 | 31.87 (2) | 0 | 0 |
+| 2 | | ss_cold | 30 of 48 | 31.97 (2) | 0 | 0 |
+
+Try 1 ran the ac deck before its operating point was kept from the first analysis; try 2 ran with the
+gear fallback for every run, which found no operating point on 21 samples (2 at tt, 19 at ss_cold;
+three of them among CI's seeds, which the trapezoidal rule settled in the filter's run of 01:54). Sample 10, the
+worst of campaign 1 (26.45 dB at ss_cold), gave 37.22 dB at ss_cold and 34.90 at tt in try 1.
