@@ -31,17 +31,6 @@ CLQ  outQ 0 2p
 save v(outI) v(outQ) v(vdd) v(vbi) v(vbq) v(xdut.refi) v(xdut.refq) v(xdut.xflt.n1i) v(xdut.xflt.n2i)
 + v(xdut.xflt.n3i) v(xdut.xflt.n1q) v(xdut.xflt.n2q) v(xdut.xflt.n3q)
 ac dec 100 200k 10Meg
-* no operating point from the trapezoidal fallback: again by gear with shunts (benches/bench.inc)
-set ac_back = "$curplot"
-setplot op1
-strcmp ac_opcmp "$curplot" "op1"
-if $ac_opcmp <> 0
-  echo "operating point: not found by the trapezoidal fallback; again by gear with 1 TOhm shunts"
-  option method=gear rshunt=1e12
-  ac dec 100 200k 10Meg
-else
-  setplot $ac_back
-end
 .include $ROOT/benches/opguard.inc
 wrdata ac_wanted.txt mag(v(outI)) mag(v(outQ))
 alter @VinQ[acphase] = 90

@@ -3,6 +3,8 @@
 * ==================================================================================================
 * Supply, the logic levels of en and pre through kit cells, the 10 uA reference into ibias and the
 * operating point with its guard. The deck gives:
+*   .param vdd_on = 0      (wake) the supply rises from 0 V over the first 100 ns of the transient, so that
+*                          the run starts from the unpowered circuit; default 1, the supply at vdd throughout
 *   enl, prel              logic sources, 0 or {vdd} (pwl for a wake-up); kit cells make en, enb, pre, preb
 *   .csparam oppoint = 1   the operating point is solved here, before the deck's analyses, and guarded;
 *            oppoint = 2   the deck's first analysis solves it and keeps it, and the deck includes
@@ -17,7 +19,8 @@
 * side runs from a bench supply, so that only the 10 uA is counted in vdd's current. A kit PMOS in series
 * opens it while en is low: the reference follows en, as the radio's does.
 
-vdd  vdd  0 {vdd}
+.param vdd_on = 1
+vdd  vdd  0 dc {vdd} pwl(0 {vdd*vdd_on} 100n {vdd})
 * ---- logic levels
 XBE  en   enl  vdd 0 sg13g2_buf_2
 XIE  enb  enl  vdd 0 sg13g2_inv_2
@@ -32,17 +35,15 @@ XPRE ibias enb ibr  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 
 .control
 * ---- operating point: iteration, gmin stepping and source stepping; where all three fail (as on some
-*      mismatch samples) a transient of 30 us in steps of at most 10 ns from a cold start, long enough for
+*      mismatch samples) a transient of 30 us in steps of at most 10 ns, long enough for
 *      the references' filters (time constant about 6 us at ss_cold) to settle. The analog core
 *      (opguard = 2) skips the iteration: it failed on every run of the core (its 100 steps cost a fifth of
 *      an ac run), and gmin stepping starts afresh after it, so the point found is the same.
-*      Where the trapezoidal fallback stops with "timestep too small" (two of CI's sixty ac samples of the
-*      redrawn section 1: ff_cold sample 2, ss_cold sample 12), the deck solves again by gear with
-*      1 TOhm from every node to ground (1 pS, far below any conductance of the circuit), which settles
-*      both at points whose AC figures are sane (centre 2.387 and 1.583 MHz; ngspice on copies of the
-*      runs). Gear first is no cure: it stopped on three other CI samples that the trapezoidal rule
-*      settles (ss_cold 4 and 6, tt 5), and on 21 of 96 campaign samples. A 1 us supply ramp settled the two in a wrong state that
-*      the guard does not see (the filter peaking at 0.48 MHz): not taken.
+*      The transient starts from the state that the failed stepping left (ngspice clears it only when
+*      it ramps the supplies, and a ramp settled two samples in a wrong state), so where it stops no
+*      second try in the same run can help: ngspice has printed its error, and the run is void. On the
+*      redrawn section 1 it stopped at two of CI's sixty ac samples on the kit dantenna diodes' internal
+*      nodes; with dpantenna diodes both settle (doc/design-notes.md, operating points).
 if oppoint > 0
   if opguard = 2
     optran 0 1 1 10n 30u 0
@@ -54,16 +55,6 @@ end
 * and keeps it (plot op1); the deck includes benches/opguard.inc right after that analysis.
 if oppoint = 1
   op
-  set op_back = "$curplot"
-  setplot op1
-  strcmp op_cmp "$curplot" "op1"
-  if $op_cmp <> 0
-    echo "operating point: not found by the trapezoidal fallback; again by gear with 1 TOhm shunts"
-    option method=gear rshunt=1e12
-    op
-  else
-    setplot $op_back
-  end
 .include $ROOT/benches/opguard.inc
 end
 if oppoint = 2

@@ -3,11 +3,15 @@
 * ==================================================================================================
 * top level, sequencer through d_cosim (build/seq.vvp); ip/seq.sp included like the upper levels
 * inputs    at VB_I, VB_Q through 1 kOhm; outputs into 2 pF
-* clk       32 MHz through 50 Ohm, 1 ns edges, 136 periods (to 4.25 us: past the row's 4 us from en), then
+* supply    rises from 0 V over the first 100 ns (vdd_on = 0, benches/bench.inc): the run starts from the
+*           unpowered circuit, whose operating point always converges, and the core powers up disabled
+*           before en (the disabled core's own operating point found none at ss_cold once section 1 was
+*           redrawn: gmin, source and transient stepping all stopped)
+* clk       32 MHz through 50 Ohm, 1 ns edges, 142 periods (to 4.45 us: past the row's 4 us from en), then
 *           low: after ready the sequencer holds its outputs, and the rest of the run only settles
-*           the analog core (at tt the same figures as with the clock running to 8.2 us, in 55 %
-*           of the time);  rst_n at 50 ns;  count = 47 (1.5 us of precharge)
-* en        enl at 200 ns, 5 ns edge, through the include's kit buffer; t_en where en crosses vdd/2
+*           the analog core (at tt the same figures as with the clock running to the end, in 55 %
+*           of the time);  rst_n at 150 ns;  count = 47 (1.5 us of precharge)
+* en        enl at 400 ns, 5 ns edge, through the include's kit buffer; t_en where en crosses vdd/2
 * figures, from en (us):
 *   settle_us      both outputs within 10 mV of final (average over the run's last 1 us), the worse
 *                  output (row wake_time)
@@ -32,7 +36,8 @@
 
 .csparam opguard = 0
 .csparam oppoint = 0
-.param tend = 8.2u                ; 8 us after en (0.2 us), twice the row's limit; the last 1 us gives the final value
+.param vdd_on = 0                 ; the supply rises over the first 100 ns
+.param tend = 8.4u                ; 8 us after en (0.4 us), twice the row's limit; the last 1 us gives the final value
 
 * inputs at VB through 1 kOhm
 Rini vbi inI 1k
@@ -43,22 +48,22 @@ Cloutq outQ 0 2p
 * ready: one gate of the digital next door
 Cready ready 0 10f
 
-* 32 MHz clock, 50 Ohm source, 1 ns edges; 136 periods, then low
-Vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 14.625n 31.25n 136)
+* 32 MHz clock, 50 Ohm source, 1 ns edges; 142 periods, then low
+Vclk clk_s 0 pulse(0 {vdd} 10n 1n 1n 14.625n 31.25n 142)
 Rclk clk_s clk 50
-* reset released before en
-Vrst rst_s 0 pwl(0 0 50n 0 55n {vdd})
+* reset released once the supply is up, before en
+Vrst rst_s 0 pwl(0 0 150n 0 155n {vdd})
 Rrst rst_s rst_n 1k
-* enable: 5 ns edge at 200 ns into the include's kit buffer; precharge comes from the sequencer
-Venl enl 0 pwl(0 0 200n 0 205n {vdd})
+* enable: 5 ns edge at 400 ns into the include's kit buffer; precharge comes from the sequencer
+Venl enl 0 pwl(0 0 400n 0 405n {vdd})
 Vprel prel 0 0                    ; unused: the sequencer makes pre
 
 * count = 47 = 101111, strapped at the pins
 XDUT vdd 0 inI inQ outI outQ vbi vbq ibias en clk rst_n vdd 0 vdd vdd vdd vdd ready godualiffilter
 
-* rshunt: 1 TOhm from every node to ground (pd moved by 0.1 nA at tt, 85 C). Without it the op with en
-* low fails at ss_cold once the include's kit buffer drives the en pin (gmin, source and transient
-* stepping all stop); with en through 1 kOhm from a source it converged.
+* rshunt: 1 TOhm from every node to ground (pd moved by 0.1 nA at tt, 85 C): a path besides leakage for
+* the nodes that float while the core is disabled (it was first added for the disabled core's operating
+* point at ss_cold, which now starts unpowered instead).
 .options method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(outI) v(outQ) v(vbi) v(vbq) v(en) v(ready) v(xdut.pre)
 .tran 2n {tend}
@@ -69,7 +74,7 @@ run
 wrdata wake_wave.txt v(outI) v(outQ) v(vbi) v(vbq) v(xdut.pre) v(ready) v(en)
 let fail = 0
 let tend = time[length(time)-1]
-let vh = v(vdd)[0] / 2
+let vh = v(vdd)[length(time)-1] / 2
 * en rising: the time origin
 let t_en = -1
 meas tran t_en WHEN v(en)=$&vh RISE=1

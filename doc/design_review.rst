@@ -330,9 +330,9 @@ numbering kept; a row is added here as each finding is answered. "Run A" is the 
    * - R12
      - the wake bench ended at 4.2 us and took the final value from its own last 0.5 us: a drift of up to
        20 mV would pass unseen
-     - run to 8.2 us (8 us after en), final value from the last 1 us, and an output that moves more than
-       1 mV over that microsecond fails the run (drift_mv printed beside the row); the clock runs 136
-       periods (to 4.25 us, past the row's 4 us) and stops: the outputs' last 4 us only settle the core,
+     - run to 8 us after en, final value from the last 1 us, and an output that moves more than
+       1 mV over that microsecond fails the run (drift_mv printed beside the row); the clock runs
+       past the row's 4 us from en and stops: the outputs' last 4 us only settle the core,
        with the same figures at tt as with the clock running to the end, in 55 % of the time
      - bench wake (row wake_time; drift_mv beside it): 0.3737 us at tt and 0.4748 at ss_cold, drift
        0.007 and 0.0038 mV (``signoff sim signoff/godualiffilter.toml wake --corner tt`` and ``--corner

@@ -126,6 +126,30 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   trapezoidal fallback first, and gear with the shunts only where it finds no point (benches/bench.inc,
   benches/ac.sp). The guard's DC bounds do not catch a wrong state whose nodes sit near VB; the figures
   do (open: a guard on the AC response's shape).
+- **The gear retry could not save a run, and CI stayed red on the wake bench: at ff_cold its transient
+  stopped at the enb edge (203.6 ns, "timestep too small ... trouble with node
+  xs1.x707.d1#internal", x707 being a dantenna on enb), and at ss_cold the disabled core found no
+  operating point (gmin, source and transient stepping all stopped)** (CI's run on commit 6d048aa,
+  2026-12-24 04:05, its wake runs' logs). Causes, from ngspice on copies of CI's runs (2026-12-24 05:45 to
+  07:45): (1) signoff voids a run on any ngspice error line, and a retry comes only after the first try
+  has printed one, so the retry of commit 6d048aa could never give a figure; (2) ngspice's transient
+  operating point starts from the state that the failed gmin and source stepping left (it clears it only
+  when it ramps the supplies), so whether it settles is a matter of that state: from a cleared state
+  (`optran 0 0 0`) both ac samples settled (30.4352 and 37.1805 dB, the same as the gear retry's), but
+  that costs 127 to 393 s a run at ss_cold and ff_cold and over 10 minutes at tt; `optran 0 1 0` (no
+  source stepping) stopped on ff_cold sample 5, which source stepping settles; a 10 us supply ramp left
+  N2Q 54.6 mV off (the guard failed the run); (3) the kit's dantenna model (three diodes with series
+  resistance, internal nodes, 700 ns transit time, "designed for reverse direction") is where the
+  solver stopped: with the eight diodes taken out of the extracted netlist the wake bench passed the
+  enb edge at ff_cold, and with each replaced by a dpantenna (transit time 1 ps, cathode on the NWell
+  at vdd) the wake bench passed it too and both ac samples settled without an error line (source
+  stepping at ff_cold sample 2: 30.4346 dB; the transient at ss_cold sample 12: 37.1813 dB). The
+  disabled core's operating point at ss_cold failed with the diodes out as well. Fixes: section 1's
+  antenna diodes are dpantenna (layout/cint1.py, ip/cint1.sp); the retry is gone (benches/bench.inc,
+  benches/ac.sp); the wake bench starts unpowered: its supply rises over the first 100 ns (vdd_on = 0
+  in benches/bench.inc), reset is released at 150 ns and en rises at 400 ns, so that its operating point
+  is that of the unpowered circuit (it converged at every corner tried) and the core powers up disabled
+  before en.
 
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
