@@ -311,11 +311,14 @@ numbering kept; a row is added here as each finding is answered. "Run A" is the 
      - signoff/pending (review_r9_model_noise)
    * - R10 S
      - antenna violations (Ant.b on the 20 power-down gates on en and enb) that signoff does not judge
-     - a kit dantenna diode on the en and the enb track of each of section 1's four CCII cells, in
-       ip/cint1.sp too; ``make layout`` runs the kit's antenna deck on the GDS and fails on a violation
+     - a kit dpantenna diode (anode on the track, cathode the PMOS row's NWell on vdd) on the en and the
+       enb track of each of section 1's four CCII cells, in ip/cint1.sp too (not dantenna: its model's
+       internal nodes and 700 ns transit time stopped the wake bench's transient at the enb edge);
+       ``make layout`` runs the kit's antenna deck on the GDS and fails on a violation
      - ``make layout``: 0 violations (80 with the diodes taken out, a copy); cint1's ``signoff run``
        (run H, doc/datasheet.md): LVS match with the diodes, and a mismatch with one left out of the
-       schematic (a copy)
+       schematic (a copy); with dpantenna (2026-12-24 06:21): SIGNOFF PASS, LVS match, and again a
+       mismatch with one left out (``--only lvs`` on a copy), 80 violations with none drawn (a copy)
    * - R11
      - cfoa_phase_margin used 5 to 10 fF of X wire; the extracted section 1 has 49 to 71 fF there (2.4 to
        2.7 degrees lost at ff_cold), and the undrawn sections will lose as much

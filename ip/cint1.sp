@@ -42,16 +42,18 @@ XLQ  nQ  vbq vss rppd w=2u l=95.00u b=0                         ; loss, as XLI
 XC1Q nQ  vss cap_cmim w=58.59u l=58.59u                         ; C1, unit 1 of 2
 XC2Q nQ  vss cap_cmim w=58.59u l=58.59u                         ; C1, unit 2 of 2
 XSQ  nQ  vbq pre preb vdd vss pchsw                             ; holds N1Q at VB while pre
-* ---- antenna diodes (kit dantenna, 0.61 um2, vss to the line): one on the en and one on the enb track
+* ---- antenna diodes (kit dpantenna, 0.61 um2, the line to vdd): one on the en and one on the enb track
 *      of each CCII cell as drawn (layout/cint1.py), where the power-down gates (0.3 by 0.13 um) hang on
 *      long Metal4 tracks and Metal3 lines (Ant.b). Here rather than in ip/ccii.sp: the undrawn sections'
-*      cells keep their schematics; each drawn block carries its own.
-XDEMI  vss en  dantenna w=0.78u l=0.78u
-XDEBMI vss enb dantenna w=0.78u l=0.78u
-XDEMQ  vss en  dantenna w=0.78u l=0.78u
-XDEBMQ vss enb dantenna w=0.78u l=0.78u
-XDEKI  vss en  dantenna w=0.78u l=0.78u
-XDEBKI vss enb dantenna w=0.78u l=0.78u
-XDEKQ  vss en  dantenna w=0.78u l=0.78u
-XDEBKQ vss enb dantenna w=0.78u l=0.78u
+*      cells keep their schematics; each drawn block carries its own. p+ in NWell, not the kit's dantenna:
+*      dantenna's model (three diodes with internal nodes, tt = 700 ns) stops the transient at the enb
+*      edge; dpantenna's cathode is the PMOS row's NWell, on vdd, and the line swings inside the rails.
+XDEMI  en  vdd dpantenna w=0.78u l=0.78u
+XDEBMI enb vdd dpantenna w=0.78u l=0.78u
+XDEMQ  en  vdd dpantenna w=0.78u l=0.78u
+XDEBMQ enb vdd dpantenna w=0.78u l=0.78u
+XDEKI  en  vdd dpantenna w=0.78u l=0.78u
+XDEBKI enb vdd dpantenna w=0.78u l=0.78u
+XDEKQ  en  vdd dpantenna w=0.78u l=0.78u
+XDEBKQ enb vdd dpantenna w=0.78u l=0.78u
 .ends cint1

@@ -30,8 +30,11 @@ agree best; at the scales below, by strips: mains' push and pull X Z X Z Z X Z X
 C X Z X Z C Z C X; NMOS mirror D O D O D O O D O D O D; PMOS mirror D O D O O D (3 + 3 strips can't
 share a centroid: 0.92 um apart). A dummy finger, gate and both sides on the rail, closes each end, so
 that every copy's fingers have inner neighbours alike (the kit's rules ask for no dummy). A kit antenna
-diode (dantenna) sits on the en and the enb track of each CCII cell, where the power-down gates (0.3 by
-0.13 um) hang on long tracks (Ant.b); `make layout` runs the kit's antenna deck.
+diode (dpantenna, p+ in NWell) sits on the en and the enb track of each CCII cell, where the power-down
+gates (0.3 by 0.13 um) hang on long tracks (Ant.b); `make layout` runs the kit's antenna deck. The diodes
+open the PMOS row, inside its NWell, so their cathode is that NWell, on vdd by the row's ntap strip (the
+PCell's own NWell has no tap). Not dantenna: its model (three diodes with internal nodes, tt = 700 ns)
+stops ngspice's transient at the en/enb edge.
 """
 import math
 import os
@@ -104,17 +107,18 @@ DOCCII_MOS = [
 ]
 # Copies drawn as one diffusion, drain strips interleaved, a dummy finger at each end (named by the first)
 INTERLEAVE = [("MPX", "MPZ", "MPC"), ("MNX", "MNZ", "MNC"), ("MND", "MNO"), ("MPD", "MPO")]
-ANTENNA = [("DEN", "en"), ("DENB", "enb")]   # dantenna on each power-down track of a CCII cell (Ant.b)
-DIODE = 0.78                                 # the kit's default dantenna, 0.61 um2 (Ant.g: at least 0.16)
+ANTENNA = [("DEN", "en"), ("DENB", "enb")]   # dpantenna on each power-down track of a CCII cell (Ant.b)
+DIODE = 0.78                                 # the kit's default dpantenna, 0.61 um2 (Ant.g: at least 0.16)
 RZ_W, RZ_L, RZ_PARTS = "0.5*np", 15.0, 1     # Miller nulling rppd (x to xc), drawn as parts in series
 CC_W = 11.0                                  # Miller cap_cmim, square: op to xc and on to xc
 
 # Placement, left to right (a name not in the cell is skipped; a group by its first name): the devices on
 # Y, Z and Z- sit at the channel's end of the rows, so that the tracks of the filter's nodes stay short.
-PLACE_N = ["DEN", "DENB", "MO1", "MO2", "MO3", "BP", "DNA", "DNB", "MFN", "MN1", "MN2", "MT", "MNX", "MNXC",
+# The antenna diodes open the PMOS row: their cathode is its NWell (vdd).
+PLACE_N = ["MO1", "MO2", "MO3", "BP", "DNA", "DNB", "MFN", "MN1", "MN2", "MT", "MNX", "MNXC",
            "MNCC", "MNDC", "MND", "M1", "M2", "CDP", "MNZC", "MNOC"]
-PLACE_P = ["MO4", "MO5", "BN", "DPA", "DPB", "MFP", "MP1", "MC1", "MC2", "MP2", "MPX", "MPXC", "MPCC",
-           "MPDC", "MPD", "CDN", "MPZC", "MPOC"]
+PLACE_P = ["DEN", "DENB", "MO4", "MO5", "BN", "DPA", "DPB", "MFP", "MP1", "MC1", "MC2", "MP2", "MPX", "MPXC",
+           "MPCC", "MPDC", "MPD", "CDN", "MPZC", "MPOC"]
 
 SW_MOS = [("n", 5.0, 1, 1.0), ("p", 5.0, 1, 1.0)]   # pchsw (ip/pchsw.sp): type, wf, ng, L; a-pre/preb-b
 DUMMY_R = 1                                  # dummy stripes (as an R_X part, shorted to vss) at each end
@@ -299,9 +303,9 @@ def place_row(c, devices, x0, y, offset):
             width += 0.05
         sl = slots(x + inset, x + width - inset, offset)
         pick = [sl[round(i * (len(sl) - 1) / (need - 1))] for i in range(need)] if need > 1 else sl[len(sl) // 2:][:1]
-        if kind == "d":                             # dantenna: Via1 and the drop on its Metal1, grown by M1.c1
-            xd = pick[0]
-            c.put(pcell(c.ly, "dantenna", w=um(wf), l=um(wf)), xd - wf / 2, y)
+        if kind == "d":                             # dpantenna: Via1 and the drop on its Metal1, grown by M1.c1;
+            xd = pick[0]                            # its 1.4 um NWell lies inside the PMOS row's (vdd)
+            c.put(pcell(c.ly, "dpantenna", w=um(wf), l=um(wf)), xd - wf / 2, y)
             c.box("M1", xd - wf / 2 + 0.09, y + 0.09, xd + wf / 2 - 0.09, y + wf - 0.09)
             c.via(1, xd, y + wf / 2)
             c.drops.append((nets[0], xd, y + wf / 2, 2))

@@ -195,9 +195,13 @@ and Q alike. Inside each cell the copies that share a gate and a source are one 
 strip with its two fingers one copy's, in an order whose centroids agree: push and pull X and Z, with
 the couplers' Z- copies, and the couplers' Z- mirror pairs (the PMOS pair's 3 + 3 strips 0.92 um apart);
 a dummy finger on the rail closes each end. The MIM and rppd units are interleaved I/Q. A kit antenna
-diode (dantenna, 0.61 um2) on the en and the enb track of each CCII cell, in ip/cint1.sp too, clears the
-20 power-down gates (Ant.b): `make layout` runs the kit's antenna deck (run_drc.py --antenna_only) and
-fails on any violation (0; 80 without the diodes). The area grew from 61133 um2: with the copies at
+diode (dpantenna, 0.61 um2, anode on the track, cathode the PMOS row's NWell on vdd) on the en and the enb
+track of each CCII cell, in ip/cint1.sp too, clears the 20 power-down gates (Ant.b): `make layout` runs
+the kit's antenna deck (run_drc.py --antenna_only) and fails on any violation (0; 80 without the
+diodes). It replaced the kit's dantenna, whose model (internal nodes, tt = 700 ns) stopped the wake
+bench's transient at the enb edge; with it the section is 436.97 x 194.17 um, 84846 um2
+(`signoff run signoff/cint1.toml`, 2026-12-24 06:21: SIGNOFF PASS, DRC 0, LVS match, the same section
+centres as run H to the third digit). The area grew from 61133 um2: with the copies at
 a = 2, the Z- mirrors' 2 um fingers at bn = 4 and 15 lag fingers, the couplers' NMOS row is 250 um long.
 
 Its extracted netlist (capacitance) is what every filter bench simulates. Run H, section bench: centre of

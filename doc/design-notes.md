@@ -356,6 +356,22 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   NMOS row) on the en and the enb track of each CCII cell, the eight diodes in ip/cint1.sp too (LVS
   merges them by net, so a missing one fails it); `make layout` runs the deck on the new GDS and keeps
   the GDS only at 0 violations, printing the count (0 now, 80 with the diodes left out).
+- **The wake bench's transient stopped at the enb edge on a dantenna's internal node.** At ff_cold ngspice
+  gave up at 203.6 ns: "Timestep too small; time = 2.03622e-07, timestep = 2.5e-21: trouble with node
+  d.xdut.xcore.xflt.xs1.x707.d1#internal" (x707 is an enb diode), so the bench gave no figure. Cause:
+  the kit's dantenna model (models/diodes.lib), three diodes with series resistance and internal nodes
+  and tt = 700 ns, made for the reverse direction; with the eight diodes taken out of the extracted
+  netlist, or each replaced by a dpantenna, the run passes the edge (ngspice on copies of the run,
+  2026-12-24). Fix: the kit's dpantenna (p+ in NWell, 0.78 by 0.78 um, tt = 1 ps) on the same tracks,
+  anode on the track and cathode on vdd (ip/cint1.sp: XDE* en/enb vdd dpantenna). The diodes now open
+  each CCII cell's PMOS row, inside its NWell, so the PCell's own 1.4 um NWell (which has no tap) merges
+  with the row's, on vdd by the row's ntap strip; no NWell spacing to the NMOS rows is added. Magic
+  extracts the device as dpantenna (pdiode, nwell) = (track, vdd). `make layout`: antenna deck 0
+  violations; 436.97 x 194.17 um (3.31 um narrower: the NMOS rows, which held the diodes, were the longer
+  rows). `signoff run signoff/cint1.toml` (2026-12-24 06:21): SIGNOFF PASS, DRC 0, LVS match, the planted
+  open Miller node caught by LVS, area 84846 um2; section centres I / Q: 1.906 / 1.903 MHz at tt, 1.578 /
+  1.576 (ss_cold), 2.342 / 2.340 (ff_hot), 1.560 / 1.557 (ss_hot, the lowest), 2.364 / 2.362 (ff_cold),
+  the same as run H to the third digit.
 
 ## Image rejection with mismatch (row image_rejection_mismatch, limit 28 dB; revision target 30)
 - **26.45 dB at ss_cold, sample 10 (27.96 at tt, 28.41 at ff_cold; the Q output), once the couplers' lag
