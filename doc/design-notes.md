@@ -371,7 +371,11 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   rows). `signoff run signoff/cint1.toml` (2026-12-24 06:21): SIGNOFF PASS, DRC 0, LVS match, the planted
   open Miller node caught by LVS, area 84846 um2; section centres I / Q: 1.906 / 1.903 MHz at tt, 1.578 /
   1.576 (ss_cold), 2.342 / 2.340 (ff_hot), 1.560 / 1.557 (ss_hot, the lowest), 2.364 / 2.362 (ff_cold),
-  the same as run H to the third digit.
+  the same as run H to the third digit. One diode left out of the schematic fails LVS, and none drawn
+  gives the antenna deck's 80 violations again (copies). The wake bench on the new extracted section
+  (`signoff sim signoff/godualiffilter.toml wake --corner ff_cold --samples 0 -j 1`, 2026-12-24, 12 min)
+  runs to its end: settle 0.301 us (row wake_time, at most 4), VB settle 0.409 us, ready 1.559 us, VB
+  kick 4.81 mV, drift 0.009 mV. Its other corners, and the other benches on the new netlist, were not run.
 
 ## Image rejection with mismatch (row image_rejection_mismatch, limit 28 dB; revision target 30)
 - **26.45 dB at ss_cold, sample 10 (27.96 at tt, 28.41 at ff_cold; the Q output), once the couplers' lag
