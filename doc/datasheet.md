@@ -248,15 +248,13 @@ Table 2) ran from 1.5 V with VB = 1 V on a 0.35 um process: centre and width 1.9
 
 signoff/pending lists every item not met, each printed by CI. Of the specification:
 
-- image_rejection_mismatch: 26.45 dB at ss_cold, sample 10 (limit 28). Cause: the CCIIs' X and Z copy
-  mismatch. X and Z stages of four times the area gave +3.0 to +4.2 dB on the schematic's worst samples;
-  not built (it needs the class-AB stacks scaled and the loop, THD, lag balance and layout checked again).
 - powerdown_current (stretch) at ff_hot, 85 C: 3.54 uA against 2.
 - passband gain at two crossings outside the locked corners (ff_hot at 1.08 V: 3.28 dB; ss with bcs
   passives at 85 C: 3.47 dB; limit 3; doc/crossings.md).
 - plan budgets inside the limits: THD -45.2 dBc at tt against -50; noise 215 against 210 uVrms;
-  mismatch 30 dB target on the extracted section; cross terms 0.55 % against 0.5 %; VB Z_out 25.6 ohm and
-  noise 12.2 nV/rtHz at ss_hot against 20 and 10; CCII r_X, Z noise and Z output resistance.
+  nominal image rejection 33.36 dB at ff_cold against the revision target of 34 (section 1's extra loss,
+  which takes back its matched cells' lag); VB Z_out 25.6 ohm and noise 12.2 nV/rtHz at ss_hot against 20
+  and 10; CCII r_X, Z noise and Z output resistance.
 
 ## 11. Blocks
 
