@@ -112,8 +112,9 @@ datasheet-plots: setup rtl layout
 # (measure/mismatch.py: per corner and output the mean, sd, worst and the counts under 28 and 31 dB) in
 # build/mismatch.md, headed by the start time and commit (build/mismatch.started), for doc/mismatch.md.
 # A sample under the row's limit is a finding, not a stop: it stays in every figure of the table, and
-# signoff exits 1 with the row missed. A run that gave no figure, or any other error, stops here; so does
-# a missing sample or figure, or a garbled file, in measure/mismatch.py.
+# signoff exits 1 with the row missed. A run that gave no figure is listed under the table with its
+# reason (its guard's line or ngspice's error) and the target exits 1 after printing the table; any other
+# error of signoff stops here, and a missing sample or figure, or a garbled file, stops measure/mismatch.py.
 MISMATCH_CORNERS := tt,ss_cold
 MISMATCH_SAMPLES := 48
 MISMATCH_JOBS    ?= 3
@@ -125,11 +126,11 @@ mismatch: setup rtl layout
 	@echo "$$(date -u '+%Y-%m-%d %H:%M') UTC, design at $$(git describe --always --dirty)" > $(BUILD)/mismatch.started
 	@$(MISMATCH_RUN) > $(BUILD)/mismatch.log 2>&1; st=$$?; \
 	  echo "== mismatch campaign: exit $$st"; grep '^row ' $(BUILD)/mismatch.log; \
-	  if [ $$st -ne 0 ] && { [ $$st -ne 1 ] || ! grep -q '^row .*, missed' $(BUILD)/mismatch.log || \
-	    grep -q 'not measured\|gave no value' $(BUILD)/mismatch.log; }; then cat $(BUILD)/mismatch.log; exit 1; fi
-	$(PYTHON) -m measure.mismatch $(BUILD)/mismatch --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
-	  --title "Campaign started $$(cat $(BUILD)/mismatch.started)" --run "\`$(MISMATCH_RUN)\`" > $(BUILD)/mismatch.md
-	@cat $(BUILD)/mismatch.md
+	  if [ $$st -ne 0 ] && { [ $$st -ne 1 ] || ! grep -q '^row .*, \(missed\|not measured\)' $(BUILD)/mismatch.log; }; \
+	    then cat $(BUILD)/mismatch.log; exit 1; fi
+	@$(PYTHON) -m measure.mismatch $(BUILD)/mismatch --corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  --title "Campaign started $$(cat $(BUILD)/mismatch.started)" --run "\`$(MISMATCH_RUN)\`" --unmeasured \
+	  > $(BUILD)/mismatch.md; st=$$?; cat $(BUILD)/mismatch.md; exit $$st
 
 # The copy spread of section 1's cells over mismatch, outside CI (campaigns/godualiffilter.toml, bench
 # copy_spread): 24 mains and 24 couplers, each its own draw, at ss_cold; each sample is one seed (1 to

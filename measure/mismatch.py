@@ -16,6 +16,12 @@ Every sample 1..N of every corner must be there with both figures: a missing fol
 that is not `name = number`, a figure printed twice, a sample beyond N, or a worse output that disagrees with
 signoff's own record (OUT/spec/values.csv, row image_rejection_mismatch, a line per sample) stops the
 table with an error.
+
+With --unmeasured, a sample whose run gave no figure (no post.log, and a run.log whose guard or ngspice
+says why: "operating point off: ..." or an "Error" line) is listed under the table with that reason, left
+out of the figures (the table's samples column counts those with a figure), and the exit code is 1. A
+run with neither a figure nor such a reason still stops the table. signoff writes the row's values only
+when every run gave one; where it wrote none, the cross-check is skipped and the output says so.
 """
 
 from __future__ import annotations
@@ -63,8 +69,23 @@ def read_figures(path: str) -> dict:
     return out
 
 
-def read_campaign(out: str, corners: list, samples: int) -> dict:
-    """{corner: {sample: {"I": dB, "Q": dB}}} for samples 1..samples of each corner."""
+def why_no_figure(folder: str) -> str:
+    """The reason a run gave no figure, from its run.log: the guard's line or the first ngspice error."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, errors="replace") as fh:
+        lines = [l.strip() for l in fh]
+    for mark in ("operating point off:", "operating point guard:", "Error", "ERROR"):
+        for l in lines:
+            if l.startswith(mark):
+                return l
+    raise MeasureError(f"{path}: no figure, and no guard or error line that says why")
+
+
+def read_campaign(out: str, corners: list, samples: int, unmeasured: bool = False) -> dict:
+    """{corner: {sample: {"I": dB, "Q": dB}}} for samples 1..samples of each corner; with unmeasured, a
+    sample whose run gave no figure is {"why": its reason} (why_no_figure)."""
     if samples < 2:
         raise MeasureError("a campaign needs 2 or more samples")
     base = os.path.join(out, "spec", BENCH)
@@ -83,6 +104,9 @@ def read_campaign(out: str, corners: list, samples: int) -> dict:
         res[c] = {}
         for k in range(1, samples + 1):
             path = os.path.join(base, f"{c}_sample_{k}", "post.log")
+            if unmeasured and not os.path.exists(path) and os.path.isdir(os.path.dirname(path)):
+                res[c][k] = {"why": why_no_figure(os.path.dirname(path))}
+                continue
             fig = read_figures(path)
             row = {}
             for o, name in FIGS.items():
@@ -107,16 +131,30 @@ def stats(values: dict) -> dict:
             "under_limit": sum(x < LIMIT_DB for x in xs), "under_margin": sum(x < MARGIN_DB for x in xs)}
 
 
+def measured(samples: dict) -> dict:
+    """The samples that gave both figures."""
+    return {k: v for k, v in samples.items() if "why" not in v}
+
+
 def per_output(samples: dict) -> dict:
-    """{"I": {sample: dB}, "Q": ..., "worse": {sample: the lower of I and Q}}."""
+    """{"I": {sample: dB}, "Q": ..., "worse": {sample: the lower of I and Q}}, samples with figures only."""
+    samples = measured(samples)
     out = {o: {k: v[o] for k, v in samples.items()} for o in FIGS}
     out["worse"] = {k: min(v.values()) for k, v in samples.items()}
     return out
 
 
-def check_values_csv(out: str, data: dict) -> None:
+def no_figure(data: dict) -> str:
+    """A line per sample that gave no figure, with its reason; "" where every sample gave one."""
+    return "".join(f"- {c}, sample {k}: no figure ({v['why']})\n"
+                   for c, samples in data.items() for k, v in samples.items() if "why" in v)
+
+
+def check_values_csv(out: str, data: dict) -> str:
     """signoff's own record of the row (spec/values.csv, a line per sample, where = "CORNER sample N")
-    must hold every sample of the table, and no other, with the worse output's figure."""
+    must hold every sample of the table, and no other, with the worse output's figure. Where a sample gave
+    no figure and signoff recorded no value of the row at all, nothing is compared and the returned
+    sentence says so; otherwise it returns ""."""
     path = os.path.join(out, "spec", "values.csv")
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
@@ -135,7 +173,10 @@ def check_values_csv(out: str, data: dict) -> None:
             seen[(m.group(1), int(m.group(2)))] = float(r["value"])
         except (TypeError, ValueError):
             raise MeasureError(f"{path}: {ROW} at {r['where']}: not a number: {r['value']!r}") from None
-    want = {(c, k): min(v.values()) for c, samples in data.items() for k, v in samples.items()}
+    want = {(c, k): min(v.values()) for c, samples in data.items() for k, v in measured(samples).items()}
+    if not seen and any("why" in v for samples in data.values() for v in samples.values()):
+        return (f"signoff recorded no value of {ROW} in {path} (a run gave none), so the figures were not "
+                "compared with its record. ")
     for key, mine in want.items():
         if key not in seen:
             raise MeasureError(f"{path}: no {ROW} at {key[0]} sample {key[1]}")
@@ -145,6 +186,7 @@ def check_values_csv(out: str, data: dict) -> None:
     extra = sorted(set(seen) - set(want))
     if extra:
         raise MeasureError(f"{path}: {ROW} at {extra[0][0]} sample {extra[0][1]}, not in the table")
+    return ""
 
 
 def table(data: dict) -> str:
@@ -171,16 +213,21 @@ def low_samples(data: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def report(out: str, corners: list, samples: int, title: str = "", run: str = "") -> str:
-    data = read_campaign(out, corners, samples)
-    check_values_csv(out, data)
+def report(out: str, corners: list, samples: int, title: str = "", run: str = "",
+           unmeasured: bool = False) -> str:
+    data = read_campaign(out, corners, samples, unmeasured)
+    skipped = check_values_csv(out, data)
+    missing = no_figure(data)
     head = f"### {title}\n\n" if title else ""
     src = f"Run: {run}. " if run else ""
+    counted = ("every sample with a figure counted, those under the limit included; the samples that gave "
+               "none are listed under the table" if missing else
+               "every sample counted, those under the limit included")
     return (head + "<!-- generated by measure/mismatch.py; edit the campaign, not this table -->\n"
             + f"{src}Generated by measure/mismatch.py from {out}: image rejection per sample "
             + "(image_rejection_db_i and _q of bench ac), worse = the lower of the two in each sample; "
-            + "sd with n - 1; every sample counted, those under the limit included.\n\n"
-            + table(data) + "\n" + low_samples(data))
+            + f"sd with n - 1; {counted}. {skipped}".rstrip() + "\n\n"
+            + table(data) + "\n" + low_samples(data) + missing)
 
 
 def main(argv=None) -> int:
@@ -190,12 +237,15 @@ def main(argv=None) -> int:
     ap.add_argument("--samples", required=True, type=int, help="samples per corner")
     ap.add_argument("--title", default="", help="heading of the section")
     ap.add_argument("--run", default="", help="the command and date that made the campaign")
+    ap.add_argument("--unmeasured", action="store_true",
+                    help="list the samples whose run gave no figure, with the reason, and exit 1")
     a = ap.parse_args(argv)
     corners = [c for c in a.corners.split(",") if c]
     if not corners:
         raise MeasureError("no corners")
-    sys.stdout.write(report(a.out, corners, a.samples, a.title, a.run))
-    return 0
+    text = report(a.out, corners, a.samples, a.title, a.run, a.unmeasured)
+    sys.stdout.write(text)
+    return 1 if "no figure (" in text else 0
 
 
 if __name__ == "__main__":

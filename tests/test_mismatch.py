@@ -154,3 +154,46 @@ def test_values_csv_must_agree(tmp_path):
     os.remove(csvp)
     with pytest.raises(MeasureError, match="missing"):
         mm.check_values_csv(str(run), data)
+
+
+def unmeasured_copy(tmp_path, reason="operating point off: xdut.xflt.n2q is 473.3 mV from its VB (bound 50 mV)"):
+    """The case with ss_cold sample 2's run giving no figure, as signoff leaves it: no post.log, a run.log
+    with the guard's line, and no value of the row in values.csv."""
+    run = copy(tmp_path)
+    folder = run / "spec" / "ac" / "ss_cold_sample_2"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text(f"No. of Data Rows : 170\n{reason}\nngspice-45 done\n")
+    csvp = run / "spec" / "values.csv"
+    csvp.write_text("".join(l for l in csvp.read_text().splitlines(True) if not l.startswith(mm.ROW + ",")))
+    return run
+
+
+def test_unmeasured_sample_stops_the_table_unless_asked(tmp_path):
+    run = unmeasured_copy(tmp_path)
+    with pytest.raises(MeasureError, match="ss_cold_sample_2"):
+        mm.read_campaign(str(run), ["tt", "ss_cold"], 3)
+    text = mm.report(str(run), ["tt", "ss_cold"], 3, unmeasured=True)
+    t = rows(text)
+    # ss_cold without sample 2: worse outputs 31 and 34
+    assert t[("ss_cold", "worse")] == ["2", "32.50", "2.12", "31.00 (1)", "0", "0"]
+    assert t[("tt", "worse")][0] == "3"
+    assert "- ss_cold, sample 2: no figure (operating point off: xdut.xflt.n2q is 473.3 mV" in text
+    assert "were not compared with its record" in text
+
+
+def test_unmeasured_needs_a_reason_and_a_folder(tmp_path):
+    run = unmeasured_copy(tmp_path, reason="No. of Data Rows : 1")
+    with pytest.raises(MeasureError, match="says why"):
+        mm.read_campaign(str(run), ["tt", "ss_cold"], 3, unmeasured=True)
+    shutil.rmtree(run / "spec" / "ac" / "ss_cold_sample_2")
+    with pytest.raises(MeasureError, match="ss_cold_sample_2"):
+        mm.read_campaign(str(run), ["tt", "ss_cold"], 3, unmeasured=True)
+
+
+def test_unmeasured_cli_exits_1(tmp_path):
+    run = unmeasured_copy(tmp_path)
+    r = subprocess.run([sys.executable, "-m", "measure.mismatch", str(run), "--corners", "tt,ss_cold",
+                        "--samples", "3", "--unmeasured"], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 1, r.stderr
+    assert "| ss_cold | worse | 2 |" in r.stdout
+    assert "sample 2: no figure" in r.stdout
