@@ -23,62 +23,49 @@ The datasheet, with pins, timing, plots and the changes from the 1.5 V original:
 
 ## Results
 
-Run A: `signoff run signoff/godualiffilter.toml`, 2026-12-23 09:10 (the design as committed; 22 min on 8
-cores): every block from its schematic except section 1, which is the netlist extracted from its layout
-("extracted" below). Run B: `signoff run signoff/cint1.toml` on the same design (section 1 alone,
-extracted). Runs E (model) and F (sequencer) are doc/datasheet.md's: `signoff sim
-signoff/godualiffilter.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold`, and `seq_bench`, `seq_flow`.
-Run C: `signoff sim signoff/godualiffilter.toml noise --corner tt --schematic` (noise shares by block, which
-the flat extracted section does not keep). Run D: `signoff sim signoff/godualiffilter.toml cint --corner
-tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted). Run H: `signoff run signoff/cint1.toml`, 2026-12-24 00:37
-(SIGNOFF PASS; again at 00:53 on the committed sources, the same figures), on section 1 redrawn for its matched cells (copies at a = 2, Z- mirrors at bn = 4, bp = 2,
-Z+ lag 5, loss 95 um; layout/cint1.py with antenna diodes); runs A to F predate those cells and have not
-been run again on them (the filter's ac at tt on the redrawn section, and its cross terms, are in
-doc/datasheet.md, section 8). The rows' corners: tt, ss_cold, ff_hot, ss_hot, ff_cold.
+Run J (doc/datasheet.md's run letters): `bash .ci/run` on a clean clone of main at commit ccceb25 beside ../shared with an empty HOME,
+2026-12-24 07:23 UTC, 2475 s of wall time on 8 cores (the machine shared with the mismatch campaign until
+07:57): its `signoff run signoff/godualiffilter.toml` (SIGNOFF PASS) and `signoff run signoff/cint1.toml`
+(SIGNOFF PASS). Every block is simulated from its schematic except section 1, the netlist extracted from its
+layout ("extracted" below), drawn with its cells matched (copies at a = 2, Z- mirrors at bn = 4, bp = 2) and
+its dpantenna diodes. Run C: `signoff sim signoff/godualiffilter.toml noise --corner tt --schematic` (noise
+shares by block, which the flat extracted section does not keep; before section 1's cells were matched).
+Run D: `signoff sim signoff/godualiffilter.toml cint --corner tt,ss_cold,ff_hot,ss_hot,ff_cold` (extracted,
+2026-12-24, the matched section before its dpantenna diodes). Run K: `signoff run signoff/cint1.toml`,
+2026-12-24 06:21, on the same layout as run J. The rows' corners: tt, ss_cold, ff_hot, ss_hot, ff_cold.
 
 | row | limit | tt | worst (corner) | netlist, run |
 |---|---|---|---|---|
-| centre frequency | 1.5 to 2.5 MHz | 1.903 | 1.557 (ss_cold), 2.371 (ff_hot) | extracted, A |
-| section 1's centre (I and Q nodes) | 1.5 to 2.5 MHz | 1.906 | 1.557 (ss_hot), 2.364 (ff_cold) | extracted, H |
-| image rejection, worse output | >= 28 dB | 37.07 | 34.12 (ff_cold) | extracted, A |
-| the same, I against Q output | (within 2 dB) | 37.07 / 37.14 | 41.39 / 39.43 (ss_hot, 1.96 apart) | extracted, A |
-| image rejection, 12 mismatch samples | >= 28 dB | **27.96 (sample 10)** | **26.45 (ss_cold, sample 10): missed, pending** | extracted, A |
-| attenuation at 7 MHz | >= 30 dB | 42.70 | 34.53 (ff_cold) | extracted, A |
-| THD, 100 mV per path | <= -40 dBc | -45.22 | -42.15 (ss_hot) | extracted, A |
-| wake-up time | <= 4 us | 0.373 | 0.495 (ss_hot) | extracted, A |
-| input noise, 1 to 3 MHz | <= 250 uVrms | 215.0 | (tt only) | extracted, A |
+| centre frequency | 1.5 to 2.5 MHz | 1.922 | 1.569 (ss_cold), 2.423 (ff_hot) | extracted, J |
+| section 1's centre (I and Q nodes) | 1.5 to 2.5 MHz | 1.906 | 1.557 (ss_hot), 2.364 (ff_cold) | extracted, K |
+| image rejection, worse output | >= 28 dB | 36.66 | 33.36 (ff_cold) | extracted, J |
+| the same, I against Q output | (within 2 dB) | 36.66 / 36.81 | 42.27 / 38.41 (ss_hot, 3.86 apart) | extracted, J |
+| image rejection, 12 mismatch samples | >= 28 dB | 33.70 (sample 12) | 30.71 (ff_cold, sample 11) | extracted, J |
+| attenuation at 7 MHz | >= 30 dB | 42.32 | 33.99 (ff_cold) | extracted, J |
+| THD, 100 mV per path | <= -40 dBc | -45.55 | -42.39 (ss_hot) | extracted, J |
+| wake-up time | <= 4 us | 0.376 | 0.500 (ss_hot) | extracted, J |
+| input noise, 1 to 3 MHz | <= 250 uVrms | 224.7 | (tt only) | extracted, J |
 | noise shares: CCIIs, resistors, VB buffers | | 202, 49, 50 uVrms | (tt only) | schematic, C |
-| supply current | <= 3.5 mA | 2.212 | (tt only) | extracted, A |
-| passband gain | -3 to 3 dB | 1.02 | 2.62 (ff_hot) | extracted, A |
-| bandwidth | 1.8 to 2.2 MHz | 1.930 | (tt only) | extracted, A |
-| VB buffer phase margin | >= 60 deg | 71.4 | 65.0 (ff_cold) | schematic (buffers with their load), A |
-| CCII/CFOA loop phase margin | >= 45 deg | 62.6 | 56.9 (ff_cold) | schematic (single cells), A |
-| power-down current, 85 C (stretch) | <= 2 uA | 1.15 | **3.54 (ff_hot): missed, pending** | extracted, A |
-| cross terms: gain, phase apart | (plan 0.5 %, 1 deg) | 0.28 %, 0.33 deg | 0.55 % (ff_cold), 0.37 deg (ss_cold) | extracted, D |
-| section 1: DRC, LVS, area | 0 errors, match | | PASS, 440.28 x 194.17 um, 85489 um2; antenna deck 0 | H (2026-12-24 00:37) |
-| model's centre against the transistors | <= 3 % | 0.73 % | 0.75 % (ff_cold) | model, E |
-| in-band two-tone SFDR (stretch) | >= 40 dB | 42.0 | **30.4 (ff_hot): missed, pending; transistors 38.79 (ff_hot), 33.67 (ss_hot)** | model, E |
-| sequencer bench: failures | 0 | 0 of 39,810 checks | | RTL, F |
-| sequencer reset: unknown outputs | 0 | 0 | | RTL, F |
-| sequencer flow: route violations, setup, hold slack | 0, >= 0, >= 0 ns | 0, 22.862, 0.109 | slow and fast, 5 % derate | OpenROAD, F |
+| supply current | <= 3.5 mA | 2.225 | (tt only) | extracted, J |
+| passband gain | -3 to 3 dB | 0.66 | 2.80 (ff_hot) | extracted, J |
+| bandwidth | 1.8 to 2.2 MHz | 1.881 | (tt only) | extracted, J |
+| VB buffer phase margin | >= 60 deg | 71.4 | 65.0 (ff_cold) | schematic (buffers with their load), J |
+| CCII/CFOA loop phase margin | >= 45 deg | 60.3 | 51.8 (ss_cold) | schematic cells, X loads from the extraction, J |
+| power-down current, 85 C (stretch) | <= 2 uA | 1.17 | **3.63 (ff_hot): missed, pending** | extracted, J |
+| cross terms: gain, phase apart | (plan 0.5 %, 1 deg) | 0.08 %, 0.06 deg | 0.46 % (ff_cold), 0.17 deg (ff_hot) | extracted, D |
+| section 1: DRC, LVS, area | 0 errors, match | | PASS, 436.97 x 194.17 um, 84846 um2; antenna deck 0 | K, J |
+| model's centre against the transistors | <= 3 % | 0.75 % | 0.81 % (ss_hot) | model, J |
+| in-band two-tone SFDR (stretch) | >= 40 dB | 42.4 | **30.8 (ff_hot): missed, pending**; 35.0 (ss_hot) | model, J |
+| sequencer bench: failures | 0 | 0 | | RTL, J |
+| sequencer reset: unknown outputs | 0 | 0 | | RTL, J |
+| sequencer flow: route violations, setup, hold slack | 0, >= 0, >= 0 ns | 0, 22.862, 0.109 | slow and fast, 5 % derate | OpenROAD, J |
 
-Run A printed SIGNOFF FAIL for the mismatch row, which signoff/pending now lists. CI's run of the design as
-committed (`bash .ci/run` on a clean clone, 2026-12-23 17:30, 1550 s on 8 cores, with the model bench, the
-sequencer's bench and flow, and the four planted faults) gave the same figures for every row above that run
-A holds, and runs E's and F's figures for the model and the sequencer; SIGNOFF OPEN for the filter (only the
-mismatch row open, with the two stretch rows printed as missed) and SIGNOFF PASS for section 1. Its faults:
-vb_nulling_resistor caught by vb_phase_margin (46.3 degrees at ff_cold), filter_feedback_crossed by
-model_centre_error (13.1 to 20.4 % at the five corners), seq_count_off_by_one by sequencer_bench (567
-failures), and section 1's layout fault by lvs. signoff's own tables call the figures "on the schematic"
-because the filter's top has no layout; its section 1 is the extracted netlist all the same.
-doc/response.png: `make sim` (the filter at tt, section 1 extracted).
-
-CI time since that run: the wake bench now runs 8.2 us (review R12), which alone would have added about a
-fifth to the filter's `signoff run` (1592 s in the last CI). The ac deck solves two operating points a run
-instead of three and the core's decks skip a Newton start that never converged on them; the wake bench's
-clock stops after 136 periods. From single runs of each bench (doc/design-notes.md, CI time; the rows'
-figures the same within 0.01 dB), the filter's run costs about 20 % less than before R12, some 320 s off
-CI's 1592 s. `.ci/run` has not been run on this since.
+Run J's planted faults were all caught (signoff's faults check: vb_nulling_resistor, filter_feedback_crossed,
+seq_count_off_by_one, and section 1's open Miller node by LVS). signoff's own tables call the figures "on the
+schematic" because the filter's top has no layout; its section 1 is the extracted netlist all the same.
+Over the 60 mismatch samples of run J the worse output's image rejection has a mean of 35.2 (tt), 35.8
+(ss_cold), 34.2 (ff_hot), 38.1 (ss_hot) and 32.6 dB (ff_cold); the 48-sample campaigns at tt and ss_cold
+are in doc/mismatch.md. doc/response.png: `make sim` (the filter at tt, section 1 extracted).
 
 ## Use
 

@@ -3,7 +3,7 @@
 Every figure here names the run that made it and whether it comes from the schematic, the extracted
 section 1 or the Verilog-A model. The runs:
 
-| run | command | date (2026-12-23) | netlist |
+| run | command | date (2026-12-23 unless given) | netlist |
 |---|---|---|---|
 | A | `signoff run signoff/godualiffilter.toml` (22 min on 8 cores) | 09:10 | every block from its schematic, section 1 extracted from its layout |
 | B | `signoff run signoff/cint1.toml` | 09:10 | section 1 alone, extracted |
@@ -14,12 +14,13 @@ section 1 or the Verilog-A model. The runs:
 | G | `signoff sim signoff/godualiffilter.toml ac --corner C --samples 0` (five corners), `thd --corner ss_hot`, `wake --corner tt`; plots by `make datasheet-plots` | 16:10 to 16:35 | section 1 extracted |
 | H | `signoff run signoff/cint1.toml`, section 1 redrawn for its matched cells (layout/cint1.py, ip/cint1.sp as committed) | 2026-12-24 00:37 to 00:44; again 00:53 to 01:00 on the committed sources, the same figures | section 1 alone, extracted |
 | I | `signoff sim signoff/godualiffilter.toml ac --corner tt --samples 0`; `cint --corner C --samples 0`, each of the five corners, and at ss_hot and ff_cold with `--schematic`; `cfoa_loop --corner tt` and `--corner ff_cold` | 2026-12-24 00:46 to 00:52 | section 1 extracted (as run H); cfoa_loop: schematic copies with its X loads |
+| J | `bash .ci/run` on a clean clone at commit ccceb25 (its `signoff run` of both configurations: SIGNOFF PASS and SIGNOFF PASS; 2475 s) | 2026-12-24 07:23 to 08:05 | section 1 extracted, matched cells with dpantenna diodes |
+| K | `signoff run signoff/cint1.toml` on the same layout as run J | 2026-12-24 06:21 | section 1 alone, extracted |
 
 Runs A to G predate section 1's matched cells (the copies at a = 2, the couplers' Z- mirrors at bn = 4 and
-bp = 2, Z+ lag 5, loss 95 um) and its redraw; runs H and I are on them. The filter's rows have not been
-run again on the redrawn section, except the ac bench at tt (run I, section 8). Run A's figures are those
-of the design as committed then: CI's `signoff run` on a clean clone (2026-12-23
-17:30) gave the same for every row, and runs E's and F's for the model and the sequencer (README). "Schematic" means junction areas on every device and estimated wire loads on the upper levels.
+bp = 2, Z+ lag 5, loss 95 um) and its redraw; runs H and I are on them with dantenna diodes, runs J and K
+with the dpantenna diodes of the design as committed. Section 4's rows are run J's; a figure of an older run
+is named as such. "Schematic" means junction areas on every device and estimated wire loads on the upper levels.
 
 ## 1. Description
 
@@ -89,36 +90,38 @@ ppm/K), so R*C is highest at ss_hot and lowest at ff_cold.
 
 ## 4. Results
 
-Section 1 extracted, all else schematic (run A), unless the row says otherwise.
+Section 1 extracted, all else schematic (run J), unless the row says otherwise.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|---|---|
-| centre frequency (MHz) | 1.5 to 2.5 | 1.903 | 1.557 | 2.371 | 1.564 | 2.353 | G (A: the same) |
-| image rejection, worse output (dB) | >= 28 | 37.07 | 38.11 | 35.29 | 39.43 | 34.12 | G (A: the same) |
-| attenuation at 7 MHz (dB) | >= 30 | 42.7 | 47.6 | 37.8 | 49.8 | 34.5 | G |
-| THD, 100 mV per path (dBc) | <= -40 | -45.22 | -43.0 | -45.9 | -42.15 | -46.85 | A |
-| wake-up time (us) | <= 4 | 0.373 | | | 0.495 | | A |
-| passband gain (dB) | -3 to 3 | 1.02 | 0.64 | 2.62 | 1.34 | 0.93 | G |
-| -3 dB width (MHz) | 1.8 to 2.2 at tt | 1.930 | (1.565) | (2.272) | (1.575) | (2.379) | G; held at tt only |
-| input noise, 1 to 3 MHz (uVrms) | <= 250 | 215.0 | | | | | A |
-| supply current (mA) | <= 3.5 | 2.212 | | | | | A |
-| VB buffer phase margin (deg) | >= 60 | 71.4 | | | | 65.0 | A, schematic |
-| CCII/CFOA loop phase margin (deg) | >= 45 | 62.6 | | | | 56.9 | A, schematic |
-| power-down current at 85 C (uA, stretch) | <= 2 | 1.15 | | **3.54** | | | A |
-| model centre error (%) | <= 3 | 0.73 | 0.71 | 0.44 | 0.74 | 0.75 | E, model |
-| in-band SFDR (dB, stretch) | >= 40 | 42.0 | 40.9 | **30.4** | **34.6** | 41.8 | E, model |
+| centre frequency (MHz) | 1.5 to 2.5 | 1.922 | 1.569 | 2.423 | 1.582 | 2.377 | J |
+| image rejection, worse output (dB) | >= 28 | 36.66 | 37.56 | 34.38 | 38.41 | 33.36 | J |
+| image rejection, worst of 12 mismatch samples (dB) | >= 28 | 33.70 | 33.32 | 32.95 | 35.52 | 30.71 | J |
+| attenuation at 7 MHz (dB) | >= 30 | 42.3 | 46.9 | 38.2 | 49.8 | 34.0 | J |
+| THD, 100 mV per path (dBc) | <= -40 | -45.55 | -43.38 | -46.31 | -42.39 | -47.26 | J |
+| wake-up time (us) | <= 4 | 0.376 | 0.476 | 0.317 | 0.500 | 0.298 | J |
+| passband gain (dB) | -3 to 3 | 0.66 | 0.07 | 2.80 | 1.14 | 0.44 | J |
+| -3 dB width (MHz) | 1.8 to 2.2 at tt | 1.881 | (1.538) | (2.138) | (1.516) | (2.343) | J; held at tt only |
+| input noise, 1 to 3 MHz (uVrms) | <= 250 | 224.7 | | | | | J |
+| supply current (mA) | <= 3.5 | 2.225 | | | | | J |
+| VB buffer phase margin (deg) | >= 60 | 71.4 | 75.9 | 65.9 | 71.1 | 65.0 | J, schematic |
+| CCII/CFOA loop phase margin (deg) | >= 45 | 60.3 | 51.8 | 61.1 | 63.3 | 54.1 | J, schematic cells |
+| power-down current at 85 C (uA, stretch) | <= 2 | 1.17 | | **3.63** | 0.45 | | J |
+| model centre error (%) | <= 3 | 0.75 | 0.74 | 0.47 | 0.81 | 0.77 | J, model |
+| in-band SFDR (dB, stretch) | >= 40 | 42.4 | 41.9 | **30.8** | **35.0** | 42.8 | J, model |
 
-Blank cells: the row holds there and the figure is not the worst; run A's report (build/signoff/
-godualiffilter/report.json of a `signoff run`) has every corner. The I and Q outputs' image rejection
-agree within 0.07 (tt) to 1.96 dB (ss_hot) (run A).
+Blank cells: the row is judged at tt alone (noise, supply current) or at tt, ss_hot and ff_hot (power-down).
+The I and Q outputs' image rejection agree within 0.16 (tt) to 3.86 dB (ss_hot, 42.27 against 38.41; run
+J): the worse output is the row's.
 
-Mismatch (twelve fixed seeds at each corner, run A): image rejection 27.96 dB at tt and **26.45 dB at
-ss_cold** on sample 10, against 28 dB: missed, pending (section 10). Its cause is the CCIIs' X and Z copy
-mismatch (doc/design-notes.md).
+Mismatch (twelve fixed seeds at each corner, run J): the worse output's image rejection has a mean of 35.2
+(tt), 35.8 (ss_cold), 34.2 (ff_hot), 38.1 (ss_hot) and 32.6 dB (ff_cold); the worst is 30.71 dB at ff_cold
+sample 11, against 28 (26.45 dB at ss_cold sample 10 before section 1's cells were matched, run A). The
+48-sample campaigns at tt and ss_cold, before and after: doc/mismatch.md (after: worst 32.35 dB at tt, 31.64
+at ss_cold, one ss_cold sample failed by the operating-point guard).
 
-Section 1 alone (run B): centre of its I and Q nodes 1.567 (ss_hot) to 2.376 MHz (ff_cold), 1.916 at tt;
-DRC 0, LVS match. Redrawn for its matched cells (run H): 1.557 (ss_hot) to 2.364 MHz (ff_cold), 1.906 at
-tt; DRC 0, LVS match (section 8).
+Section 1 alone (run K): centre of its I and Q nodes 1.557 (ss_hot) to 2.364 MHz (ff_cold), 1.906 at tt;
+DRC 0, LVS match (section 8).
 
 The response at the five corners (run G), the image run drawn at negative frequency:
 
@@ -138,10 +141,12 @@ width row is held at tt, where the trims set it.
 3. ready rises and pre falls on the same clock edge: the switches open and the filter runs.
 4. en or rst_n low, at any time and with or without a clock: pre = 1 and ready = 0 at once.
 
-At tt (run G, bench wake): VB within 1 mV 0.510 us after en; the outputs within 10 mV of their final
-value 0.373 us after en (they are held at VB by the switches, so they settle with VB); ready at 1.559 us
-(count 47); the switches' opening kicks VB by 4.45 mV, and the outputs stay inside the 10 mV band. At
-the five corners (run A) the outputs settle in 0.30 to 0.495 us (ss_hot), against 4 us.
+At tt (run J, bench wake, from the unpowered circuit: the supply rises over 100 ns, en at 400 ns): VB
+within 1 mV 0.515 us after en; the outputs within 10 mV of their final value 0.376 us after en (they are
+held at VB by the switches, so they settle with VB); ready at 1.546 us (count 47); the switches' opening
+kicks VB by 4.50 mV, and the outputs stay inside the 10 mV band. At the five corners (run J) the outputs
+settle in 0.298 (ff_cold) to 0.500 us (ss_hot), against 4 us; over the run's last 1 us they move by 0.009 mV
+at most.
 
 ![wake-up at tt](datasheet-wake.png)
 
@@ -159,27 +164,30 @@ setup 24.00, hold 0.11 ns, from an OpenROAD timing run on the routed design).
 
 With en low the bias reference path opens, every bias line goes to its off rail through short-L switches,
 the VB buffers' internal nodes are pulled off, the references' dividers open, and the sequencer holds pre
-high and ready low. Supply current at 85 C (bench pd, run A, the reference's open mirror counted): 1.15 uA
-at tt; 3.54 uA at ff_hot against the 2 uA stretch row (missed: leakage of the CCIIs and switches).
+high and ready low. Supply current at 85 C (bench pd, run J, the reference's open mirror counted): 1.17 uA
+at tt, 0.45 at ss_hot; 3.63 uA at ff_hot against the 2 uA stretch row (missed: leakage of the CCIIs and
+switches).
 
 ## 7. Noise and linearity
 
 Input-referred noise per path, 1 to 3 MHz: sqrt of the integral of 2 S_out(f)^2 / |H_w(f)|^2, S_out the
-output density from .noise and H_w the wanted gain at each frequency: 215.0 uVrms at tt (run A; limit 250).
-Shares (run C, schematic): CCIIs 202, resistors 49, VB buffers 50 uVrms. It is an estimate from .noise of a
+output density from .noise and H_w the wanted gain at each frequency: 224.7 uVrms at tt (run J; limit 250;
+215.0 before section 1's loss and R_X were re-set for its matched cells, run A). Shares (run C, schematic,
+before that re-set): CCIIs 202, resistors 49, VB buffers 50 uVrms. It is an estimate from .noise of a
 continuous-time circuit: the clocked sequencer is static in that run.
 
-THD for a 100 mV peak 2 MHz quadrature tone per path (8 whole periods after 6 us of settling): -45.22 dBc
-at tt, -42.15 dBc at ss_hot, the worst corner (run A).
+THD for a 100 mV peak 2 MHz quadrature tone per path (8 whole periods after 6 us of settling): -45.55 dBc
+at tt, -42.39 dBc at ss_hot, the worst corner (run J).
 
 At ss_hot (run G, bench thd, 114 mV output): outI -44.65 dBc (H2 -44.8, H3 -59.0, H5 -81.1 dBc), outQ
 -42.15 dBc (H2 -42.2, H3 -61.2): the second harmonic dominates; the third stays 15 dB under it.
 
 ![THD spectrum at ss_hot](datasheet-thd.png)
 
-In-band two-tone SFDR from the model (run E), two 100 mV tones at 1.9 and 2.1 MHz (the largest
-third-order product against a tone): 42.0 dB at tt, 40.9 to 41.8 dB at ss_cold and ff_cold, 30.4 dB at
-ff_hot and 34.6 dB at ss_hot, under the 40 dB stretch row (pending). The transistors miss it too at the hot
+In-band two-tone SFDR from the model (run J), two 100 mV tones at 1.9 and 2.1 MHz (the largest
+third-order product against a tone): 42.4 dB at tt, 41.9 and 42.8 dB at ss_cold and ff_cold, 30.8 dB at
+ff_hot and 35.0 dB at ss_hot, under the 40 dB stretch row (pending; run E gave 30.4 and 34.6 before section
+1's cells were matched). The transistors miss it too at the hot
 corners: the same two tones on the analog core (section 1 extracted, a one-off deck outside the benches,
 2026-12-23 17:00) gave 44.08 dB at tt, 38.79 at ff_hot and 33.67 at ss_hot (worse output). The model's
 cubic terms come from DC sweeps over +-150 mV and miss the W buffer's dynamic IM3, so the model reads 8 dB
@@ -188,8 +196,8 @@ low at ff_hot and 0.9 dB high at ss_hot (doc/design-notes.md).
 ## 8. Layout of section 1
 
 Section 1 (both paths: mains, couplers, R_X, R_IF1, loss Ro, C1, switches) is drawn from the kit's PCells
-by layout/cint1.py: 440.28 x 194.17 um, 85489 um2 (run H: SIGNOFF PASS, DRC 0, LVS match, the planted
-open Miller node caught by LVS). Like cells sit in adjacent pairs, I over Q (MI and MQ, then KI and KQ),
+by layout/cint1.py: 436.97 x 194.17 um, 84846 um2 (run K: SIGNOFF PASS, DRC 0, LVS match, the planted
+open Miller node caught by LVS; run J the same). Like cells sit in adjacent pairs, I over Q (MI and MQ, then KI and KQ),
 each pair mirrored about the axis between its two NMOS rows, so that a gradient along the axis moves I
 and Q alike. Inside each cell the copies that share a gate and a source are one diffusion, each drain
 strip with its two fingers one copy's, in an order whose centroids agree: push and pull X and Z, with
@@ -199,12 +207,11 @@ diode (dpantenna, 0.61 um2, anode on the track, cathode the PMOS row's NWell on 
 track of each CCII cell, in ip/cint1.sp too, clears the 20 power-down gates (Ant.b): `make layout` runs
 the kit's antenna deck (run_drc.py --antenna_only) and fails on any violation (0; 80 without the
 diodes). It replaced the kit's dantenna, whose model (internal nodes, tt = 700 ns) stopped the wake
-bench's transient at the enb edge; with it the section is 436.97 x 194.17 um, 84846 um2
-(`signoff run signoff/cint1.toml`, 2026-12-24 06:21: SIGNOFF PASS, DRC 0, LVS match, the same section
-centres as run H to the third digit). The area grew from 61133 um2: with the copies at
+bench's transient at the enb edge (with it the section was 440.28 x 194.17 um, run H; run K gives the
+same section centres as run H to the third digit). The area grew from 61133 um2: with the copies at
 a = 2, the Z- mirrors' 2 um fingers at bn = 4 and 15 lag fingers, the couplers' NMOS row is 250 um long.
 
-Its extracted netlist (capacitance) is what every filter bench simulates. Run H, section bench: centre of
+Its extracted netlist (capacitance) is what every filter bench simulates. Run K, section bench: centre of
 the I and Q nodes 1.906 and 1.903 MHz at tt, 1.578 / 1.576 (ss_cold), 2.342 / 2.340 (ff_hot), 1.560 /
 1.557 (ss_hot, the lowest), 2.364 / 2.362 (ff_cold, the highest); limit 1.5 to 2.5. X wire (every Cw on
 the net, run I, ac at tt): xI 60.8 fF, xQ 53.9, xkI 62.7, xkQ 57.4 (benches/cfoa_loop.sp carries 70.8
@@ -219,9 +226,9 @@ and 62.7: cfoa_loop's worst margin stays 60.29 degrees at tt and 54.06 at ff_col
 | mains' lag, lag_i / lag_q_deg_1 (deg) | 1.33 / 1.42 | 0.33 / 0.42 | 2.66 / 2.74 | 2.35 / 2.44 | 0.76 / 0.84 |
 
 The schematic gives the same gain apart (-0.446 % at ss_hot, 0.467 % at ff_cold; run I with
---schematic): the drawing adds under 0.01 %. The filter at tt with the redrawn section (run I, ac):
-centre 1.922 MHz, image rejection 36.68 dB (worse output), -3 dB width 1.881 MHz, passband gain 0.66 dB,
-7 MHz attenuation 42.3 dB; its other corners and the mismatch samples are not run yet.
+--schematic): the drawing adds under 0.01 %. Runs I and D predate the dpantenna diodes, which sit on en
+and enb only. The filter with the redrawn section at every corner and on its mismatch samples: section 4
+(run J).
 
 ![section 1](cint1-layout.png)
 
@@ -248,10 +255,12 @@ Table 2) ran from 1.5 V with VB = 1 V on a 0.35 um process: centre and width 1.9
 
 signoff/pending lists every item not met, each printed by CI. Of the specification:
 
-- powerdown_current (stretch) at ff_hot, 85 C: 3.54 uA against 2.
+- powerdown_current (stretch) at ff_hot, 85 C: 3.63 uA against 2 (run J).
+- sfdr_inband (stretch, the model) at ff_hot and ss_hot: 30.8 and 35.0 dB against 40 (run J); the model's
+  distortion and SFDR are to be taken as the specification words them (design review R7 to R9).
 - passband gain at two crossings outside the locked corners (ff_hot at 1.08 V: 3.28 dB; ss with bcs
   passives at 85 C: 3.47 dB; limit 3; doc/crossings.md).
-- plan budgets inside the limits: THD -45.2 dBc at tt against -50; noise 215 against 210 uVrms;
+- plan budgets inside the limits: THD -45.55 dBc at tt against -50; noise 224.7 against 210 uVrms (run J);
   nominal image rejection 33.36 dB at ff_cold against the revision target of 34 (section 1's extra loss,
   which takes back its matched cells' lag); VB Z_out 25.6 ohm and noise 12.2 nV/rtHz at ss_hot against 20
   and 10; CCII r_X, Z noise and Z output resistance.

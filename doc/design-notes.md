@@ -150,6 +150,16 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
   in benches/bench.inc), reset is released at 150 ns and en rises at 400 ns, so that its operating point
   is that of the unpowered circuit (it converged at every corner tried) and the core powers up disabled
   before en.
+- **Campaign 2's ss_cold sample 36 (not one of CI's seeds): dynamic gmin stepping converged, to a point
+  with N2Q 473 mV, N1Q 270 mV and N1I 259 mV off their VB; the guard failed the run** (`make mismatch`,
+  2026-12-24 06:48, doc/mismatch.md). The DC equations of that sample have a second solution, which gmin
+  stepping can reach. ngspice on a copy of the run with the operating point solved by a transient from
+  the cleared state instead (`optran 0 0 0 10n 30u 0`, 180 s) found the proper point (every node within
+  10.4 mV of its VB) and 36.10 dB on the worse output (40.18 on I; centre 1.562 MHz). Whether the second
+  solution is a state the circuit can hold has not been simulated (the wake bench, which reaches the
+  point through the precharge, runs on nominal corners only); left open. The guard is what stops such a
+  point from giving figures; the transient from a cleared state for every run costs 127 to 393 s a run
+  (over 10 minutes at tt), too much for CI's sixty samples.
 
 ## Bias (ip/bias.sp)
 - **vbp settled with a 0.5 us time constant at wake-up (bench wake, tt).** Cause: about 17 pF of CFOA and
@@ -520,3 +530,10 @@ s for the new one side by side, and 960 s with the clock running to 8.2 us again
 those; noise 88 and 70 s. The model from these single runs gives 1462 s for the filter before the changes,
 against the 1592 s CI measured (scheduling and start-up), and 1167 s after: 20 % less than before R12 and 34
 % less than R12 as first written, about 320 s off CI's 1592 s at the same ratio.
+
+Measured since (2026-12-24): `bash .ci/run` on a clean clone at commit ccceb25 took 2475 s, with the
+48-sample mismatch campaign (3 ngspice runs) sharing the machine for its first 34 minutes; its filter
+`signoff run` spent 2144 s on the rows. The run on commit 6d048aa took 2977 s, with the gear retry's two
+voided samples and the wake bench failing at two corners. Neither was on an idle machine, so the 27-minute
+target is not shown met; the wake bench (five runs of 924 to 1090 s, the clock's edges) and the ac
+samples that reach their point through the 30 us transient (seven at ss_cold, 370 to 528 s) are the long poles.
