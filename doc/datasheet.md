@@ -16,6 +16,7 @@ section 1 or the Verilog-A model. The runs:
 | I | `signoff sim signoff/godualiffilter.toml ac --corner tt --samples 0`; `cint --corner C --samples 0`, each of the five corners, and at ss_hot and ff_cold with `--schematic`; `cfoa_loop --corner tt` and `--corner ff_cold` | 2026-12-24 00:46 to 00:52 | section 1 extracted (as run H); cfoa_loop: schematic copies with its X loads |
 | J | `bash .ci/run` on a clean clone at commit ccceb25 (its `signoff run` of both configurations: SIGNOFF PASS and SIGNOFF PASS; 2475 s) | 2026-12-24 07:23 to 08:05 | section 1 extracted, matched cells with dpantenna diodes |
 | K | `signoff run signoff/cint1.toml` on the same layout as run J | 2026-12-24 06:21 | section 1 alone, extracted |
+| L | `make datasheet-plots` on a clean clone at commit 8c21a48 (the design of run J): `ac` at the five corners, `wake --corner tt`, `thd --corner ss_hot` | 2026-12-24 08:13 to 08:31 | section 1 extracted |
 
 Runs A to G predate section 1's matched cells (the copies at a = 2, the couplers' Z- mirrors at bn = 4 and
 bp = 2, Z+ lag 5, loss 95 um) and its redraw; runs H and I are on them with dantenna diodes, runs J and K
@@ -123,14 +124,14 @@ at ss_cold, one ss_cold sample failed by the operating-point guard).
 Section 1 alone (run K): centre of its I and Q nodes 1.557 (ss_hot) to 2.364 MHz (ff_cold), 1.906 at tt;
 DRC 0, LVS match (section 8).
 
-The response at the five corners (run G), the image run drawn at negative frequency:
+The response at the five corners (run L), the image run drawn at negative frequency:
 
 ![response at five corners](datasheet-response.png)
 
-Run G: the wanted band sits between -3 dB edges about 1.0 and 2.9 MHz at tt; the image (left) stays
-34 dB or more under the wanted gain at -2 MHz at every corner (34.12 dB at ff_cold, the R*C-fast corner);
-ff_hot peaks 2.62 dB at the upper band edge. Widths away from tt follow R*C (1.565 to 2.379 MHz); the
-width row is held at tt, where the trims set it.
+Run L (the same figures as run J): the wanted band is 1.881 MHz wide at tt, centred at 1.922 MHz; the
+image (left) stays 33.4 dB or more under the wanted gain at -2 MHz at every corner (33.36 dB at ff_cold,
+the R*C-fast corner); ff_hot peaks 2.80 dB at the upper band edge. Widths away from tt follow R*C (1.516 to
+2.343 MHz); the width row is held at tt, where the trims set it.
 
 ## 5. Wake-up sequence and timing
 
@@ -141,7 +142,7 @@ width row is held at tt, where the trims set it.
 3. ready rises and pre falls on the same clock edge: the switches open and the filter runs.
 4. en or rst_n low, at any time and with or without a clock: pre = 1 and ready = 0 at once.
 
-At tt (run J, bench wake, from the unpowered circuit: the supply rises over 100 ns, en at 400 ns): VB
+At tt (runs J and L, bench wake, from the unpowered circuit: the supply rises over 100 ns, en at 400 ns): VB
 within 1 mV 0.515 us after en; the outputs within 10 mV of their final value 0.376 us after en (they are
 held at VB by the switches, so they settle with VB); ready at 1.546 us (count 47); the switches' opening
 kicks VB by 4.50 mV, and the outputs stay inside the 10 mV band. At the five corners (run J) the outputs
@@ -179,8 +180,8 @@ continuous-time circuit: the clocked sequencer is static in that run.
 THD for a 100 mV peak 2 MHz quadrature tone per path (8 whole periods after 6 us of settling): -45.55 dBc
 at tt, -42.39 dBc at ss_hot, the worst corner (run J).
 
-At ss_hot (run G, bench thd, 114 mV output): outI -44.65 dBc (H2 -44.8, H3 -59.0, H5 -81.1 dBc), outQ
--42.15 dBc (H2 -42.2, H3 -61.2): the second harmonic dominates; the third stays 15 dB under it.
+At ss_hot (run L, bench thd, 111.5 mV output): outI -44.92 dBc (H2 -45.1, H3 -59.5, H5 -81.5 dBc), outQ
+-42.39 dBc (H2 -42.4, H3 -61.8): the second harmonic dominates; the third stays 14 dB under it.
 
 ![THD spectrum at ss_hot](datasheet-thd.png)
 
