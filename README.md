@@ -65,7 +65,8 @@ seq_count_off_by_one, and section 1's open Miller node by LVS). signoff's own ta
 schematic" because the filter's top has no layout; its section 1 is the extracted netlist all the same.
 Over the 60 mismatch samples of run J the worse output's image rejection has a mean of 35.2 (tt), 35.8
 (ss_cold), 34.2 (ff_hot), 38.1 (ss_hot) and 32.6 dB (ff_cold); the 48-sample campaigns at tt and ss_cold
-are in doc/mismatch.md. doc/response.png: `make sim` (the filter at tt, section 1 extracted).
+are in doc/mismatch.md. doc/response.png: `make sim` (the filter at tt, section 1 extracted) on a clean clone at
+commit 7aa1b87, 2026-12-24 08:35.
 
 ## Use
 
