@@ -26,7 +26,8 @@ The datasheet, with pins, timing, plots and the changes from the 1.5 V original:
 Run J (doc/datasheet.md's run letters): `bash .ci/run` on a clean clone of main at commit ccceb25 beside ../shared with an empty HOME,
 2026-12-24 07:23 UTC, 2475 s of wall time on 8 cores (the machine shared with the mismatch campaign until
 07:57): its `signoff run signoff/godualiffilter.toml` (SIGNOFF PASS) and `signoff run signoff/cint1.toml`
-(SIGNOFF PASS). Every block is simulated from its schematic except section 1, the netlist extracted from its
+(SIGNOFF PASS). On an idle machine the same CI on commit cabb110 (same design, later docs) took 1769 s,
+both SIGNOFF PASS. Every block is simulated from its schematic except section 1, the netlist extracted from its
 layout ("extracted" below), drawn with its cells matched (copies at a = 2, Z- mirrors at bn = 4, bp = 2) and
 its dpantenna diodes. Run C: `signoff sim signoff/godualiffilter.toml noise --corner tt --schematic` (noise
 shares by block, which the flat extracted section does not keep; before section 1's cells were matched).

@@ -129,8 +129,9 @@ the `signoff sim` run that showed them (schematic, estimated wire loads).
 - **The gear retry could not save a run, and CI stayed red on the wake bench: at ff_cold its transient
   stopped at the enb edge (203.6 ns, "timestep too small ... trouble with node
   xs1.x707.d1#internal", x707 being a dantenna on enb), and at ss_cold the disabled core found no
-  operating point (gmin, source and transient stepping all stopped)** (CI's run on commit 6d048aa,
-  2026-12-24 04:05, its wake runs' logs). Causes, from ngspice on copies of CI's runs (2026-12-24 05:45 to
+  operating point (gmin, source and transient stepping all stopped)** (the wake runs' logs of a `bash
+  .ci/run` on commit 6d048aa, 2026-12-24 04:05, stopped before its end; the project's CI on 0219394, with
+  the same decks, failed its spec check after 2977 s). Causes, from ngspice on copies of CI's runs (2026-12-24 05:45 to
   07:45): (1) signoff voids a run on any ngspice error line, and a retry comes only after the first try
   has printed one, so the retry of commit 6d048aa could never give a figure; (2) ngspice's transient
   operating point starts from the state that the failed gmin and source stepping left (it clears it only
@@ -409,7 +410,8 @@ for M2 at ff_cold; k of M2 (2.5 to 4.5) does not move that margin.
   gives the antenna deck's 80 violations again (copies). The wake bench on the new extracted section
   (`signoff sim signoff/godualiffilter.toml wake --corner ff_cold --samples 0 -j 1`, 2026-12-24, 12 min)
   runs to its end: settle 0.301 us (row wake_time, at most 4), VB settle 0.409 us, ready 1.559 us, VB
-  kick 4.81 mV, drift 0.009 mV. Its other corners, and the other benches on the new netlist, were not run.
+  kick 4.81 mV, drift 0.009 mV. Every bench at every corner on this netlist: CI's run of 2026-12-24 07:23
+  (README, run J).
 
 ## Image rejection with mismatch (row image_rejection_mismatch, limit 28 dB; revision target 30)
 - **26.45 dB at ss_cold, sample 10 (27.96 at tt, 28.41 at ff_cold; the Q output), once the couplers' lag
@@ -533,7 +535,9 @@ against the 1592 s CI measured (scheduling and start-up), and 1167 s after: 20 %
 
 Measured since (2026-12-24): `bash .ci/run` on a clean clone at commit ccceb25 took 2475 s, with the
 48-sample mismatch campaign (3 ngspice runs) sharing the machine for its first 34 minutes; its filter
-`signoff run` spent 2144 s on the rows. The run on commit 6d048aa took 2977 s, with the gear retry's two
-voided samples and the wake bench failing at two corners. Neither was on an idle machine, so the 27-minute
-target is not shown met; the wake bench (five runs of 924 to 1090 s, the clock's edges) and the ac
+`signoff run` spent 2144 s on the rows. The project's CI on commit 0219394 took 2977 s and failed, with
+the gear retry's two voided samples and the wake bench failing at two corners. On an idle machine,
+`bash .ci/run` on commit cabb110 (the same design and benches as ccceb25; 2026-12-24 08:32) took 1769 s
+(29.5 min), its filter `signoff run` 1418 s on the rows: over the 27-minute target by 149 s. The wake
+bench (five runs of 924 to 1090 s, the clock's edges) and the ac
 samples that reach their point through the 30 us transient (seven at ss_cold, 370 to 528 s) are the long poles.
