@@ -43,7 +43,7 @@ XPRE ibias enb ibr  vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 *      it ramps the supplies, and a ramp settled two samples in a wrong state), so where it stops no
 *      second try in the same run can help: ngspice has printed its error, and the run is void. On the
 *      redrawn section 1 it stopped at two of CI's sixty ac samples on the kit dantenna diodes' internal
-*      nodes; with dpantenna diodes both settle (doc/design-notes.md, operating points).
+*      nodes; with dpantenna diodes both settle (doc/design-notes.md, Benches).
 if oppoint > 0
   if opguard = 2
     optran 0 1 1 10n 30u 0
