@@ -293,10 +293,10 @@ numbering kept; a row is added here as each finding is answered. "Run A" is the 
        couplers' Z- mirrors at bn = 4, bp = 2 and Z+ lag 5 (ip/ccii.sp, ip/doccii.sp, ip/cint1.sp); the
        extra lag this brings taken back by section 1's loss (95 um), R_X (56.80 um) and R_IF1 (62.00 um)
        (doc/design-notes.md)
-     - bench ac (row image_rejection_mismatch): 30.43 dB worst over CI's sixty samples (ff_cold, sample
-       2), from 26.45 (``signoff run signoff/godualiffilter.toml -j 4``, 2026-12-24 01:54, stopped after
-       its ac bench, with two samples settled on copies as in doc/design-notes.md); the 48-sample
-       campaigns at tt and ss_cold (doc/mismatch.md); bench copy_spread (doc/design-notes.md)
+     - bench ac (row image_rejection_mismatch): 30.71 dB worst over CI's sixty samples (ff_cold, sample
+       11), from 26.45 (``bash .ci/run`` on a clean clone at commit ccceb25, 2026-12-24 07:23, run J:
+       SIGNOFF PASS); the 48-sample campaigns at tt and ss_cold (doc/mismatch.md: after, worst 32.35 and
+       31.64 dB, one ss_cold sample failed by the guard); bench copy_spread (doc/design-notes.md)
    * - R7 S
      - the model's distortion has no H2 and its H3 is 10 to 13 dB low at tt and ss_hot
      - not built yet
