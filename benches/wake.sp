@@ -37,7 +37,7 @@
 .csparam opguard = 0
 .csparam oppoint = 0
 .param vdd_on = 0                 ; the supply rises over the first 100 ns
-.param tend = 8.4u                ; 8 us after en (0.4 us), twice the row's limit; the last 1 us gives the final value
+.param tend = 5.4u                ; 5 us after en (0.4 us), 1 us past the row's limit; the last 1 us gives the final value
 
 * inputs at VB through 1 kOhm
 Rini vbi inI 1k

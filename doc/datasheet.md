@@ -349,7 +349,8 @@ mismatch samples); a node that cannot be read fails the run.
   for H_w on the same grid; the referral of section 7.
 - **wake**: the top level with its sequencer, from the unpowered circuit: the supply rises over the first
   100 ns, rst_n at 150 ns, en at 400 ns, count 47, inputs at VB through 1 kOhm, the 32 MHz clock for 142
-  periods (to 4.45 us); 8.4 us in all; settle = last crossing of
+  periods (to 4.45 us); 5.4 us in all (8.4 us in runs J and L, with the same figures at tt: 0.3755 and
+  0.3752 us); settle = last crossing of
   the 10 mV band about the final value (the average over the run's last 1 us), worse output; an output
   that moves more than 1 mV over that last 1 us fails the run (drift_mv); VB settling to 1 mV; ready.
 - **idd, pd**: the top level; supply current averaged over 2.7 to 3.2 us after en (ready at about 1.8

@@ -541,3 +541,10 @@ the gear retry's two voided samples and the wake bench failing at two corners. O
 (29.5 min), its filter `signoff run` 1418 s on the rows: over the 27-minute target by 149 s. The wake
 bench (five runs of 924 to 1090 s, the clock's edges) and the ac
 samples that reach their point through the 30 us transient (seven at ss_cold, 370 to 528 s) are the long poles.
+
+The wake bench runs 5.4 us instead of 8.4 (en at 0.4 us; the final value is the average over 4.4 to 5.4
+us, 1 us past the row's 4 us from en, and the drift guard still fails an output that moves more than 1 mV
+over that last 1 us). At tt (`signoff sim signoff/godualiffilter.toml wake --corner tt --samples 0 -j 1`,
+2026-12-24 14:00, section 1 extracted, three other workers' runs sharing the machine) it took 490 s and
+gave settle_us 0.3752, vb_settle_us 0.5118, ready_us 1.5464, drift_mv 0.013 (CI's run J at 8.4 us: 0.3755,
+0.5146, 1.5464, 0.007, 683 s).
