@@ -103,6 +103,11 @@ Round 2: cases found after the first landing
      - the density divided by the wanted gain at each frequency, then integrated
      - tests/test_measure.py (a gain varying with frequency, where the peak-gain division reads more than
        10 % low); bench noise
+   * - 3 M
+     - the datasheet left the precharge count and power-up order open: a short count, or rst_n and en
+       high during the supply ramp, raises ready early
+     - doc/datasheet.md sections 2 and 5 state both
+     - bench wake, at count 47 in that order
 
 Round 3: the revision before drawing section 1
 ----------------------------------------------
