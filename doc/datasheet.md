@@ -66,7 +66,7 @@ R_IF2 = 3.71 kOhm, trimmed by 1.05; R_in = Ro/2.
 | outI, outQ | analog out | I and Q outputs (W of M3I, M3Q), each into a 2 pF next stage |
 | vbi, vbq | analog out | VB_I and VB_Q, the paths' mid-supply references (the input stage may sit on them) |
 | ibias | current in | 10 uA from vdd; the radio's reference, which follows en |
-| en | digital in | 1: on. Bias, VB buffers and CCIIs follow it through kit cells with no clock. Rises only with the supply in range and rst_n high; the wake-up time counts from that edge (section 5) |
+| en | digital in | 1: on. Bias, VB buffers and CCIIs follow it through kit cells with no clock. Raise it only once the supply is in range and rst_n is high (section 5) |
 | clk | digital in | 32 MHz bench clock for the wake-up count |
 | rst_n | digital in | asynchronous reset, low active: pre = 1, ready = 0 at once. rst_n or en low while the supply comes up (section 5) |
 | count5..count0 | digital in | static precharge length: pre lasts count + 1 clock periods. Set 47 (1.5 us); a much shorter count fails the wake-up row (section 5) |
@@ -139,9 +139,9 @@ the R*C-fast corner); ff_hot peaks 2.80 dB at the upper band edge. Widths away f
    references' noise filters are bypassed while pre is high.
 2. en is synchronised to clk in two flops. From the edge on which the synchroniser's output rises, pre
    holds every integrating node at its VB for count + 1 clock periods: 1.5 us at 32 MHz with count = 47,
-   the setting of every figure here. A much shorter count ends the precharge before the
-   reference's filter (0.5 MOhm, 8.4 pF: 4.2 us) has charged; VB and the outputs then creep on that time
-   constant after ready, and the wake-up row fails at the slow corners.
+   the setting of every figure here. A much shorter count ends the precharge before the reference's
+   filter (0.5 MOhm, 8.4 pF: 4.2 us) has charged; VB and the outputs then creep on that time constant
+   after ready, and the wake-up row fails at the slow corners.
 3. ready rises and pre falls on the same clock edge: the switches open and the filter runs.
 4. en or rst_n low, at any time and with or without a clock: pre = 1 and ready = 0 at once.
 
